@@ -1,0 +1,40 @@
+# Varinga build and checks
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= typical
+
+.PHONY: all logic test sim check pending clean
+
+all: logic
+
+# Build the logic image that the transistor benches co-simulate
+logic:
+	$(MAKE) -C logic
+
+# Run the script tests and the logic bench
+test: logic
+	tclsh tests/all.tcl
+	$(MAKE) -C logic test
+
+# Run the whole converter at one corner
+sim: logic
+	signoff sim signoff/varinga.toml sine --corner $(CORNER)
+
+# Run the tests, then sign-off on every configuration
+check: test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

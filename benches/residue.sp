@@ -1,0 +1,52 @@
+Stage-1 residue over the full scale
+.include benches/fixture.inc
+.include cells/subadc.spice
+.include cells/stage1.spice
+.include cells/stage.spice
+
+* wake at 10 ns
+vsrc_en en_src 0 pwl(0 0 10n 0 10.1n {vdd})
+rsrc_en en_src en 50
+
+* 33 input levels from -0.6 to +0.6 V, each held for one sample
+* a level changes 5 ns after a rising clock edge, so it is steady while stage 1 samples
+bsrc_in in_src 0 v = -0.6 + 0.0375*min(32, max(0, floor((time - 5n)/50n + 1e-6)))
+esrc_p inp_src 0 vol = 'v(vcm) + 0.5*v(in_src)'
+esrc_m inm_src 0 vol = 'v(vcm) - 0.5*v(in_src)'
+rsrc_p inp_src vinp 50
+rsrc_m inm_src vinm 50
+
+xclk clk en p1s p1sb p1se p1seb p1q p1a p1ab p2s p2sb p2se p2seb p2q p2a p2ab vdd 0 clockgen
+xinv enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinn enb en 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xdut vinp vinm o1p o1m vrefp vrefn vcm p1s p1sb p1se p1a p1q en enb 0 0 d1h d1l vbh vbl vdd 0 stage1
+
+* stage 2 as the load, with a next-stage dummy on its own outputs
+xs2 o1p o1m o2p o2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 d2h d2l vbh vbl vdd 0 stage
+xdp o2p vcm cap_cmim w=8.16u l=8.16u
+xdm o2m vcm cap_cmim w=8.16u l=8.16u
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 1730n
+rusage all
+
+* sample n is taken at 50n+50 ns; read its residue 1 ns before stage 2 samples
+let vres = v(o1p) - v(o1m)
+echo "vin residue segment" > residue.txt
+let n = 0
+while n < 33
+  let ts = 50n*n + 50n
+  let vinn = -0.6 + 0.0375*n
+  let tres = ts + 24n
+  let tdec = ts + 12n
+  meas tran res find vres at=$&tres
+  meas tran dh find v(d1h) at=$&tdec
+  meas tran dl find v(d1l) at=$&tdec
+  let seg = (dh gt 0.6) - (dl gt 0.6)
+  echo "$&vinn $&res $&seg" >> residue.txt
+  let n = n + 1
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+* Common-mode ring amplifier
+.subckt cmfb_ringamp outp outm sump summ vcm phs pha en enb preset vdd vss
++ cse=20f cin=20f cinj=70f w1n=0.5u w1p=1.5u l1=0.4u lr=0.2u w3n=1u w3p=3u l3=0.13u
+
+* sense and offset caps
+xcsp outp sense cap_cmim w={sqrt(cse/1.5f)*1u} l={sqrt(cse/1.5f)*1u}
+xcsm outm sense cap_cmim w={sqrt(cse/1.5f)*1u} l={sqrt(cse/1.5f)*1u}
+xcin sense ain cap_cmim w={sqrt(cin/1.5f)*1u} l={sqrt(cin/1.5f)*1u}
+
+* injection caps, driven plate on ctl
+xcip ctl sump cap_cmim w={sqrt(cinj/1.5f)*1u} l={sqrt(cinj/1.5f)*1u}
+xcim ctl summ cap_cmim w={sqrt(cinj/1.5f)*1u} l={sqrt(cinj/1.5f)*1u}
+
+* refresh in sampling: sense and ctl to VCM, first stage auto-zeroed at its mid node
+* preset holds ain at VCM while en is low, so the caps wake from a known charge
+xrs sense phs vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xrc ctl phs vcm vss sg13_lv_nmos w=0.5u l=0.13u
+xaz ain phs mid vss sg13_lv_nmos w=0.3u l=0.13u
+xpr ain preset vcm vss sg13_lv_nmos w=0.15u l=0.13u
+
+* split first stage, on whenever en is high
+* the drop across the two resistor halves opens the dead zone of the output pair
+* l1 of 0.4 um raises its gain, which narrows the input-referred dead zone
+xe1p s1p enb vdd vdd sg13_lv_pmos w={2*w1p} l=0.13u
+xm1p gp ain s1p vdd sg13_lv_pmos w={w1p} l={l1}
+xrpn gp en mid vss sg13_lv_nmos w=0.15u l={lr}
+xrpp gp enb mid vdd sg13_lv_pmos w=0.15u l={lr}
+xrnn mid en gn vss sg13_lv_nmos w=0.15u l={lr}
+xrnp mid enb gn vdd sg13_lv_pmos w=0.15u l={lr}
+xm1n gn ain s1n vss sg13_lv_nmos w={w1n} l={l1}
+xe1n s1n en vss vss sg13_lv_nmos w={2*w1n} l=0.13u
+xkp gp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xkn gn enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* output pair, gated to the amplify phase
+xpab phab pha vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnab phab pha vss vss sg13_lv_nmos w=0.15u l=0.13u
+xe3p s3p phab vdd vdd sg13_lv_pmos w={2*w3p} l=0.13u
+xm3p ctl gp s3p vdd sg13_lv_pmos w={w3p} l={l3}
+xm3n ctl gn s3n vss sg13_lv_nmos w={w3n} l={l3}
+xe3n s3n pha vss vss sg13_lv_nmos w={2*w3n} l=0.13u
+.ends
