@@ -59,6 +59,11 @@ proc read_trim {path} {
         error "$path: '$last' is not time, W1, W2, done and error"
     }
     lassign $last time w1 w2 done failed
+    foreach value [list $time $w1 $w2] {
+        if {![::wrdata::finite $value]} {
+            error "$path: '$last' holds '$value', not a number"
+        }
+    }
     if {$done != 1 || $failed != 0} {
         error "the test mode ended with done $done and error $failed at $time ns"
     }

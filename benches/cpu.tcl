@@ -12,7 +12,11 @@ proc cpu_seconds {path} {
     if {![llength $times]} {
         error "the run log has no resource report (the deck must end with 'rusage all')"
     }
-    return [lindex $times end]
+    set seconds [lindex $times end]
+    if {![string is double -strict $seconds]} {
+        error "the last resource report gives '$seconds' seconds, not a number"
+    }
+    return $seconds
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,424 @@
+# Tests of the converter bench codes
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set bench [file join $root benches converter.tcl]
+source $bench
+configure -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] varinga-converter-[pid]] {*}$argv
+
+# Make an empty folder for one test and point the entries at it
+set cases 0
+proc fresh {} {
+    set ::folder [makeDirectory case[incr ::cases]]
+}
+
+# Write lines into the test folder and return the path
+proc write {name lines} {
+    makeFile [join $lines \n] $name $::folder
+}
+
+# Collect what stdout receives
+proc capture {command args} {
+    switch -- $command {
+        initialize {return {initialize finalize write}}
+        write {append ::printed [lindex $args 1]; return {}}
+    }
+}
+
+# Run a body and return what it printed
+proc printed {body} {
+    set ::printed {}
+    flush stdout
+    chan push stdout capture
+    set status [catch {uplevel 1 $body} message options]
+    chan pop stdout
+    if {$status} {
+        return -options $options $message
+    }
+    return $::printed
+}
+
+# Run the bench script as a command on the test folder
+proc cli {args} {
+    set ::env(SIGNOFF_DIR) $::folder
+    set status [catch {exec [info nameofexecutable] $::bench {*}$args 2>@1} output options]
+    unset ::env(SIGNOFF_DIR)
+    if {!$status} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list [lindex $code 2] $output]
+    }
+    return [list -1 $output]
+}
+
+# Read one name = value line
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+# Quantize a differential voltage to 8 bits
+proc quantize {vin} {
+    expr {min(255, max(0, int(floor($vin / $::codefit::lsb + 128))))}
+}
+
+# Write a ramp of 64 samples from first ns, each in the middle of a code,
+# and the dout log with the codes 175 ns plus lag later and the reset code before them
+proc ramp {first {changes {}} {lag 0}} {
+    set edges [list "time vin"]
+    set log [list "[expr {$first - 400}].000 128"]
+    for {set index 0} {$index < 64} {incr index} {
+        set time [expr {$first + 50 * $index}]
+        set vin [expr {(30 + 3 * $index + 0.5 - 128) * $::codefit::lsb}]
+        set code [quantize $vin]
+        if {[dict exists $changes $index]} {
+            incr code [dict get $changes $index]
+        }
+        lappend edges [format "%.4e %.9e" [expr {$time * 1e-9}] $vin]
+        lappend log [format "%.3f %d" [expr {$time + 175 + $lag}] $code]
+    }
+    write edges.txt $edges
+    write dout.txt $log
+}
+
+# Write the test-mode log, ending with the given line
+proc trimlog {last} {
+    write trim.txt [list "100 0 0 0 0" "400 15 7 0 0" $last]
+}
+
+# Write the probed stage outputs for the four force settings, with skipped rows between
+proc probe {settings} {
+    set pins {A {1 0 0 0} B {1 1 0 0} C {1 0 1 0} D {1 0 1 1}}
+    set lines [list "time r1 r2 force1 fcode1 force2 fcode2"]
+    set time 100
+    for {set sample 0} {$sample < 4} {incr sample} {
+        foreach setting {A B C D} {
+            if {![dict exists $settings $setting]} {
+                continue
+            }
+            set values [dict get $settings $setting]
+            if {$sample >= [llength $values]} {
+                continue
+            }
+            set value [lindex $values $sample]
+            set pair [expr {$setting in {A B} ? [list $value -7.0] : [list 9.0 $value]}]
+            lappend lines "[incr time 50]e-9 [join $pair] [dict get $pins $setting]"
+            lappend lines "[incr time 50]e-9 5.0 -5.0 0 1 1 1"
+        }
+    }
+    write probe.txt $lines
+}
+
+# Probe values with A - B = 16 and C - D = 8 output LSBs
+set stages {
+    A {0.40 0.41 0.42 0.43}
+    B {0.25 0.26 0.27 0.28}
+    C {0.60 0.62 0.64 0.66}
+    D {0.47 0.48 0.48 0.49}
+}
+
+# Write wake instants from first ns and their codes, logged 175 ns plus lag later
+proc wakeup {first codes {lag 0}} {
+    set edges [list time]
+    set log {}
+    foreach code $codes {
+        lappend edges [format %.4e [expr {$first * 1e-9}]]
+        lappend log [format "%.3f %d" [expr {$first + 175 + $lag}] $code]
+        set first [expr {$first + 50}]
+    }
+    write edges.txt $edges
+    write dout.txt $log
+}
+
+test read-codes-1 {the dout log is read in seconds} -body {
+    fresh
+    read_codes [write dout.txt {"1175.0 131" "" "1225.5 7"}]
+} -result [list [expr {1175.0 * 1e-9}] 131 [expr {1225.5 * 1e-9}] 7]
+
+test read-codes-2 {a missing log fails} -body {
+    fresh
+    read_codes [file join $folder dout.txt]
+} -returnCodes error -match glob -result {no dout log at *}
+
+test read-codes-3 {a ragged line fails} -body {
+    fresh
+    read_codes [write dout.txt {"1175.0 131" "1225.0 132 1"}]
+} -returnCodes error -match glob -result {*line 2: '1225.0 132 1' is not a time and a code}
+
+test read-codes-4 {a non-numeric code fails} -body {
+    fresh
+    read_codes [write dout.txt {"1175.0 131" "1225.0 x"}]
+} -returnCodes error -match glob -result {*line 2: *is not a time and a code}
+
+test codes-at-1 {each sample takes the code logged 175 ns later} -body {
+    codes_at {1125e-9 90 1175e-9 91 1225e-9 92 1275e-9 93} {1000e-9 1050e-9}
+} -result {91 92}
+
+test codes-at-2 {a code within 5 ns of the latency is found} -body {
+    codes_at {1179e-9 91 1221e-9 92} {1000e-9 1050e-9}
+} -result {91 92}
+
+test codes-at-3 {a log one clock late has no code} -body {
+    codes_at {1225e-9 91 1275e-9 92} {1000e-9 1050e-9}
+} -returnCodes error -result {no code for the sample at 1000.00 ns}
+
+test codes-at-4 {a log one clock early has no code} -body {
+    codes_at {1125e-9 91} {1000e-9}
+} -returnCodes error -result {no code for the sample at 1000.00 ns}
+
+test codes-at-5 {a code 6 ns off is not taken} -body {
+    codes_at {1181e-9 91} {1000e-9}
+} -returnCodes error -match glob -result {no code for the sample*}
+
+test read-trim-1 {the last line gives the weights} -body {
+    fresh
+    read_trim [write trim.txt {"400 15 7 0 1" "800 16.25 8.1 1 0"}]
+} -result [list [expr {800 * 1e-9}] 16.25 8.1]
+
+test read-trim-2 {a test mode that ends with an error fails} -body {
+    fresh
+    read_trim [write trim.txt {"400 15 7 0 0" "800 16.25 8.1 1 1"}]
+} -returnCodes error -result {the test mode ended with done 1 and error 1 at 800 ns}
+
+test read-trim-3 {a test mode that never finished fails} -body {
+    fresh
+    read_trim [write trim.txt {"400 15 7 0 0" "800 16.25 8.1 0 0"}]
+} -returnCodes error -match glob -result {*done 0 and error 0*}
+
+test read-trim-4 {a missing log fails} -body {
+    fresh
+    read_trim [file join $folder trim.txt]
+} -returnCodes error -match glob -result {the test mode wrote no weights*}
+
+test read-trim-5 {a ragged last line fails} -body {
+    fresh
+    read_trim [write trim.txt {"400 15 7 0 0" "800 16.25 1 0"}]
+} -returnCodes error -match glob -result {*is not time, W1, W2, done and error}
+
+test read-trim-6 {a non-numeric weight fails} -body {
+    fresh
+    read_trim [write trim.txt {"400 15 7 0 0" "800 16.2x 8.1 1 0"}]
+} -returnCodes error -match glob -result {*holds '16.2x', not a number}
+
+test sine-1 {the sine entry reports the code error and the weights} -body {
+    fresh
+    trimlog "800 16.25 8.1 1 0"
+    ramp 1000 {10 2}
+    set output [printed sine]
+    list [figure $output code_error_lsb] [figure $output samples] \
+        [figure $output trim_w1] [figure $output trim_w2] [format %.2f [figure $output fit_gain]]
+} -result {2 64 16.25 8.1 1.00}
+
+test sine-2 {the larger bad code wins, larger one first} -body {
+    fresh
+    trimlog "800 16.25 8.1 1 0"
+    ramp 1000 {5 -3 50 2}
+    figure [printed sine] code_error_lsb
+} -result 3
+
+test sine-3 {the larger bad code wins, larger one last} -body {
+    fresh
+    trimlog "800 16.25 8.1 1 0"
+    ramp 1000 {5 2 50 -3}
+    figure [printed sine] code_error_lsb
+} -result 3
+
+test sine-4 {a test mode that finished after the first sample fails} -body {
+    fresh
+    trimlog "1200 16.25 8.1 1 0"
+    ramp 1000
+    printed sine
+} -returnCodes error -match glob -result {the test mode finished at 1200.0 ns, after the first sample}
+
+test sine-5 {a dout log one clock late has no code for the first sample} -body {
+    fresh
+    trimlog "800 16.25 8.1 1 0"
+    ramp 1000 {} 50
+    printed sine
+} -returnCodes error -result {no code for the sample at 1000.00 ns}
+
+test sine-6 {a dout log one clock early has no code for the last sample} -body {
+    fresh
+    trimlog "800 16.25 8.1 1 0"
+    ramp 1000 {} -50
+    printed sine
+} -returnCodes error -result {no code for the sample at 4150.00 ns}
+
+test sine-9 {a ragged edge record fails} -body {
+    fresh
+    trimlog "800 16.25 8.1 1 0"
+    ramp 1000
+    write edges.txt {"time vin" "1e-6 0.1" "1.05e-6"}
+    printed sine
+} -returnCodes error -match glob -result {*line 3: 1 fields under 2 names}
+
+test sine-7 {the command runs the sine entry} -body {
+    fresh
+    trimlog "800 16.25 8.1 1 0"
+    ramp 1000
+    lassign [cli sine] code output
+    list $code [figure $output code_error_lsb] [figure $output trim_w1]
+} -result {0 0 16.25}
+
+test sine-8 {a non-numeric weight fails the command} -body {
+    fresh
+    trimlog "800 16.2x 8.1 1 0"
+    ramp 1000
+    lindex [cli sine] 0
+} -result 1
+
+test trim-1 {the bench weights, with the error set by W1} -body {
+    fresh
+    trimlog "800 16.25 8.1 1 0"
+    probe $stages
+    ramp 1000
+    set output [printed trim]
+    list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]] \
+        [figure $output w1_test] [figure $output w2_test] \
+        [format %.4f [figure $output weight_error_lsb]] [figure $output code_error_lsb]
+} -result {16.0000 8.0000 16.25 8.1 0.2500 0}
+
+test trim-2 {the weight error set by W2} -body {
+    fresh
+    trimlog "800 16.05 7.5 1 0"
+    probe $stages
+    ramp 1000
+    format %.4f [figure [printed trim] weight_error_lsb]
+} -result 0.5000
+
+test trim-3 {swapped settings A and B turn the sign of W1} -body {
+    fresh
+    trimlog "800 16 8 1 0"
+    probe [dict merge $stages [list A [dict get $stages B] B [dict get $stages A]]]
+    ramp 1000
+    set output [printed trim]
+    list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]]
+} -result {-16.0000 8.0000}
+
+test trim-4 {swapped settings C and D turn the sign of W2} -body {
+    fresh
+    trimlog "800 16 8 1 0"
+    probe [dict merge $stages [list C [dict get $stages D] D [dict get $stages C]]]
+    ramp 1000
+    set output [printed trim]
+    list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]]
+} -result {16.0000 -8.0000}
+
+test trim-5 {the ramp after the test mode is judged} -body {
+    fresh
+    trimlog "800 16 8 1 0"
+    probe $stages
+    ramp 1000 {40 -2}
+    figure [printed trim] code_error_lsb
+} -result 2
+
+test trim-6 {a setting probed fewer than 4 times fails} -body {
+    fresh
+    trimlog "800 16 8 1 0"
+    probe [dict replace $stages D {0.47 0.48 0.49}]
+    ramp 1000
+    printed trim
+} -returnCodes error -result {setting D was probed in 3 samples, not 4 or more}
+
+test trim-7 {a test mode with an error fails} -body {
+    fresh
+    trimlog "800 16 8 1 1"
+    probe $stages
+    ramp 1000
+    printed trim
+} -returnCodes error -match glob -result {the test mode ended with done 1 and error 1*}
+
+test trim-8 {a missing probe record fails} -body {
+    fresh
+    trimlog "800 16 8 1 0"
+    ramp 1000
+    printed trim
+} -returnCodes error -match glob -result {no such file: *probe.txt}
+
+test trim-9 {a non-numeric probe value fails} -body {
+    fresh
+    trimlog "800 16 8 1 0"
+    probe [dict replace $stages A {0.40 0.41 0.42 0.43x}]
+    ramp 1000
+    printed trim
+} -returnCodes error -match glob -result {*not a number: 0.43x}
+
+test trim-10 {a test mode that finished after the first ramp sample fails} -body {
+    fresh
+    trimlog "1001 16 8 1 0"
+    probe $stages
+    ramp 1000
+    printed trim
+} -returnCodes error -result {the test mode finished after the first ramp sample}
+
+test trim-11 {the command runs the trim entry} -body {
+    fresh
+    trimlog "800 16.25 8.1 1 0"
+    probe $stages
+    ramp 1000
+    lassign [cli trim] code output
+    list $code [format %.4f [figure $output weight_error_lsb]]
+} -result {0 0.2500}
+
+test wake-1 {the first code against the median of the six after it} -body {
+    fresh
+    wakeup 100 {140 128 128 128 130 130 130}
+    set output [printed wake]
+    list [figure $output first_code] [figure $output settled_code] \
+        [figure $output settled_spread] [figure $output first_code_error_lsb]
+} -result {140 129 2 11}
+
+test wake-2 {a first code below the settled codes} -body {
+    fresh
+    wakeup 101.5 {120 128 129 128 130 128 129}
+    figure [printed wake] first_code_error_lsb
+} -result 8.5
+
+test wake-3 {six instants fail} -body {
+    fresh
+    wakeup 100 {140 128 128 128 130 130}
+    printed wake
+} -returnCodes error -result {expected 7 sampling instants, found 6}
+
+test wake-4 {a first instant 3 ns late fails} -body {
+    fresh
+    wakeup 103 {140 128 128 128 130 130 130}
+    printed wake
+} -returnCodes error -match glob -result {the first judged sample is at 103.00 ns, not 100 ns}
+
+test wake-5 {a dout log one clock late has no code} -body {
+    fresh
+    wakeup 100 {140 128 128 128 130 130 130} 50
+    printed wake
+} -returnCodes error -result {no code for the sample at 100.00 ns}
+
+test wake-6 {a missing dout log fails} -body {
+    fresh
+    wakeup 100 {140 128 128 128 130 130 130}
+    file delete [file join $folder dout.txt]
+    printed wake
+} -returnCodes error -match glob -result {no dout log at *}
+
+test wake-7 {the command runs the wake entry and fails on a short record} -body {
+    fresh
+    wakeup 100 {140 128 128 128 130 130 130}
+    set good [cli wake]
+    wakeup 100 {140 128 128 128 130 130}
+    set short [cli wake]
+    list [lindex $good 0] [figure [lindex $good 1] first_code_error_lsb] [lindex $short 0] [lindex $short 1]
+} -result {0 11 1 {converter.tcl: expected 7 sampling instants, found 6}}
+
+test entry-1 {an unknown entry fails} -body {
+    fresh
+    cli ramp
+} -result {1 {converter.tcl: usage: converter.tcl sine|trim|wake}}
+
+cleanupTests
+file delete -force [temporaryDirectory]
