@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all logic test sim check pending clean
+.PHONY: all logic test sim check pending clean plots
 
 all: logic
 
@@ -38,3 +38,7 @@ pending:
 
 clean:
 	rm -rf build
+
+# Draw the datasheet plots from the last full run (needs gnuplot)
+plots:
+	tclsh doc/plots.tcl build/signoff/varinga/spec

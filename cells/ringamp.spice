@@ -24,6 +24,7 @@ xb inm outm gn_r gp_r en enb vdd vss ringamp_chain w1n={w1n} w1p={w1p} l1={l1} w
 xe1p s1p enb vdd vdd sg13_lv_pmos w={2*w1p} l=0.13u
 xm1p v1 in s1p vdd sg13_lv_pmos w={w1p} l={l1}
 xm1n v1 in s1n vss sg13_lv_nmos w={w1n} l={l1}
+xe1n s1n en vss vss sg13_lv_nmos w={2*w1n} l=0.13u
 xd1p v1 v1 s1p vdd sg13_lv_pmos w={w1p/k1} l={l1}
 xd1n v1 v1 s1n vss sg13_lv_nmos w={w1n/k1} l={l1}
 xk1 v1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
