@@ -26,11 +26,32 @@ and VREFP, VREFN = VCM +- 0.3 V from the bench.
 
 ## Results
 
-Figures are from `signoff sim` or `signoff run` on the schematics (no layout yet), each with its
-bench and corner. The full table of the last CI run is in build/signoff/varinga/ after
-`make check`; signoff/pending lists every row that is not met yet.
+Figures are on the schematics with junction areas and estimated wire loads (no layout yet),
+each with its bench and corner. signoff/pending lists every row that is not met yet, with its
+reason.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench and corner |
+|---|---|---|---|
+| sine_codes | at most 2 LSB | not measured: the test mode ends with trim_error | sine, typical |
+| active_power | at most 2 mW | not measured (same run) | sine, typical |
+| trim_weights, ramp_codes | 1 LSB, 2 LSB | not measured: trim_error at typical and fast; no operating point at slow_cold | trim, every corner |
+| wake_first_sample | at most 1 LSB | 2 LSB typical, 0 fast, 1 slow (settled codes spread 24 LSB) | wake, vin_diff +-0.53 V |
+| residue_linearity | at most 1.5 mV | 6.4 mV typical, 179 mV slow, 1.61 mV fast | residue |
+| residue_settling | at most 1.0 mV | 1.75 mV typical | settling |
+| loop_stability | at least 45 deg | 75.7 typical, 52.6 slow, 10.1 slow_cold, 84.0 fast | loop |
+| loop_stability_stage | at least 45 deg | 76.3 typical, 61.5 slow, 29.9 slow_cold, 82.9 fast | loop |
+| cmfb_stability | at most 25 mV | 59 mV typical | cmfb |
+| cmfb_stability_stage | at most 25 mV | 52 mV typical | cmfb |
+| sleep_current (stretch) | at most 5 uA | 35.9 uA at fast and 70 C | sleep |
+| model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | |
+
+The figures are from the full run of commit 60016a1 (`.ci/run` in a clean clone), except the
+loop figures at slow, slow_cold and fast and the cmfb figures, which are `signoff sim` runs of
+the same cells. The converter converts: a DC input of 0.3 V gives code 192 at typical (the
+ideal floor code is 192), and the settled wake codes are 239 and 16 for +-0.53 V (ideal 241
+and 14, before any gain fit). What fails first is the test mode, because the stage-2
+comparators' threshold moves to about 0.25 V in the converter; doc/design_notes.md has the
+details.
 
 ## Measured CPU time
 
@@ -38,7 +59,23 @@ Every bench prints `cpu_s`, the ngspice analysis time of one run. One SG13G2 MOS
 8 us of CPU a Newton iteration, so the whole converter (about 1,400 MOS) costs 45 to 60 s a
 clock at typical on this machine's cores.
 
-CPU_TABLE
+| Bench | Runs in `make check` | Simulated | CPU a run (s) |
+|---|---|---|---|
+| sine | 1 | 4.94 us, about 99 clocks of the whole converter | about 5,100 (estimate) |
+| trim | 7 (4 corners, 3 mismatch samples) | 2.54 us, 51 clocks | about 2,600 (estimate) |
+| wake | 8 (4 corners, 2 inputs) | 0.59 us, 12 clocks | 553 to 621 (fast, typical), 1,082 to 1,140 (slow) |
+| residue | 12 (4 corners, 8 samples) | 1.73 us, stage 1 and stage 2 | 307 (typical), 448 (fast), 466 (slow) |
+| settling | 4 | 6 x 1.4 us, stage 1 and stage 2 | about 250 (typical, wall time of a `signoff sim` run) |
+| cmfb | 4 | 2 x 0.3 us, stage 1, stage 2 and a cell | about 200 (typical, wall time) |
+| loop | 4 (and 4 for the fault) | AC | 2.1 (typical) |
+| sleep | 1 | 0.2 us, the whole converter parked | 52.5 (fast, 70 C) |
+
+The whole converter holds about 1,400 MOS. The wake run at typical took 621 s of CPU for 12
+clocks, 52 s a clock; a `signoff sim` run of the same bench counted 13,260 time points (9,506
+accepted) and 3.8 Newton iterations a point, with 85 % of the time in model evaluation. The sine
+and trim figures are estimates from that rate, because those runs of the full run end on the
+test mode's rejection. A looser reltol (5e-4) ran 30 % faster but made the Icarus shim of d_cosim report
+time reversals, which void a run, so the benches keep 1e-4.
 
 ## Using it
 
@@ -56,8 +93,8 @@ off, and SIGNOFF OPEN means that what failed is on the pending list. The Debian 
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `signoff sim signoff/varinga.toml BENCH --corner typical` | one bench at one corner while designing |
 
-A whole `make check` takes about an hour and a half on 8 cores, most of it in the
-whole-converter benches, which run in parallel.
+A whole `make check` takes about an hour and a half on 8 cores, most of it in the sine bench,
+the longest single run; on 2 cores it would exceed two hours.
 
 ## Files
 

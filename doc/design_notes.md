@@ -22,9 +22,29 @@ pair in weak inversion (gp 0.85 V, gn 0.28 V).
 ## Ringamp bias does not hold over the corners
 
 With the sizing above the loop bench gives 75.7 deg at typical but 10.1 deg at slow_cold and a
-crossing of only 12.6 MHz at fast (loop bench, each corner). The drop across the CMOS resistor
-grows with supply and device strength faster than the output pair's gate window. Open; see
-signoff/pending.
+crossing of only 12.6 MHz at fast (loop bench, each corner). At slow_cold the CMOS resistor
+devices saturate and act as level shifters, so the resistor length hardly moves the result
+there; the cause is that the poles at v1 (84 MHz) and at gp and gn (126 MHz) sit below the
+crossing. At fast the resistor drop grows with supply and device strength faster than the
+output pair's gate window, and the output pair ends deep in weak inversion.
+
+Attempts, each as phase margin and crossing of stage 1 (loop bench, hand runs of its deck):
+
+| Change | slow_cold | fast | Result |
+|---|---|---|---|
+| vbh fixed at 1.0 V | 37.6 deg, 136 MHz | 0.2 MHz | fast collapses, so vbh stays at vdd |
+| first-stage gain k1 = 2 | 29 deg, 214 MHz | 7 MHz | not enough |
+| resistor l = 0.2 um | 13.5 deg, 255 MHz | 325 MHz | lr barely moves slow_cold |
+| second stage and resistor doubled, k1 = 2 | 42.4 deg, 150 MHz | 1.5 MHz | fast collapses |
+| replica diodes beside gp and gn (l = 0.3 um), k1 = 2, lr = 0.25 um | 80.4 deg, 117 MHz | 88.3 deg, 72 MHz | all corners pass the loop bench |
+
+The last candidate passed the loop bench at every corner (at least 79 deg, 35 to 121 MHz), but
+the settling bench at typical showed a steady limit cycle of about +-45 mV differential with a
+5 ns period in every record, which the small-signal loop bench, with the CMFB sense held at VCM,
+cannot see. Its operating point also failed to converge at slow_cold with every ringamp parked.
+It was not taken; the ringamp stays as sized above, and the corners remain open in
+signoff/pending. The next step is a transient check of the main and common-mode loops together
+for each candidate, and k1 of 2.5 to 3.
 
 ## Common-mode loop had positive feedback
 
@@ -41,6 +61,36 @@ With the input common mode 100 mV off, stage 1's output common mode ended 484 mV
 its own amplify phase, pull stage 1's outputs to about 1 V while stage 1 is still in its
 sampling phase, and the sense node was being reset to VCM at that moment. Fix: the CMFB refreshes
 on the early phase (phse), which falls before the next stage samples. The error fell to 59 mV.
+
+## Common-mode reference still 59 mV off
+
+After the refresh moved to the early phase, the output common mode still ended 59 mV (stage 1)
+and 52 mV (cell) from VCM at typical (cmfb bench). Two causes were found in hand runs of the
+bench's deck. First, the early phase of stage 1 falls only at about 200.35 ns, after the next
+stage has started to sample at about 200.2 ns, so the refresh still stores part of the kick.
+Second, the charge of the sense and auto-zero switches lands on a poorly coupled node: with
+CIN = 20 fF against the Miller-loaded first-stage gate, the output common mode reaches ain with
+a gain of only about 0.05 in the cell, so a few mV of injection becomes over 50 mV at the output.
+
+A candidate switches the outer plates of the sense capacitors to VCM while refreshing and to
+the outputs in the amplify phase, uses minimum sense and auto-zero switches, raises CIN to
+60 fF (30 fF in the cell), and halves the output pair (wcm 0.5 um, 0.25 um in the cell). It gave
+11.2 mV and 19.5 mV at typical and 16.1 mV and 14.2 mV at fast, but at slow the common-mode loop
+rings with a period of about 3.3 ns (223 mV and 131 mV), as the present design also does
+(350 mV and 225 mV). A quartered output pair or a dead zone twice as wide reduced the ringing at
+slow to about 100 mV without stopping it. The candidate is not in the cells yet, because it must
+first be run with the main-path ringamp's corner fix and in the whole converter; the rows stay
+in signoff/pending.
+
+## Operating point at slow_cold
+
+At slow_cold the operating point at t = 0 does not converge in the whole-converter benches or
+in the cmfb bench: dynamic gmin, true gmin and source stepping all fail after about 7 minutes,
+with trouble at node vcm, and every analysis of the run is then empty. With every ringamp
+parked, the sources of its first inverters are held only by leakage, which is smallest in the
+cold. Raising gmin to 1e-10 or adding 1e13 ohm shunts did not help; starting the transient from
+rest with uic (every node at 0 V, supplies on) ran the first 30 ns of the trim deck in 52 s.
+That start is a true start-up from rest and is the fix planned for the benches.
 
 ## Common-mode loop of the cell oscillated
 
@@ -59,8 +109,20 @@ below the 10 kHz start of the sweep.
 
 The first flash added switched reference devices to each comparator. Their shifts were 37 to
 59 mV for code 1 instead of 75 mV, and far short for codes 2 and 3 (flash bench, typical),
-because a pair driven with its gates at the references is not linear in width. See the flash
-section of the datasheet for the scheme that replaced it.
+because a pair driven with its gates at the references is not linear in width.
+
+A resistor ladder with a transmission-gate mux from its taps to each comparator's reference
+pair was tried next. At slow_cold (VCM = 0.54 V) the single-polarity switches near VCM are
+almost off, and with decoupling on the reference gates they missed by up to 122 mV 20 ns after a
+dither change. Fix: two sliding ladders of 19 rppd segments (37.5 mV each), whose 16-segment
+window the dither code moves in opposite directions, with the switches at the references where
+they have full overdrive; the comparator gates sit on fixed taps. The flash bench then makes no
+wrong decision at 20 mV either side of all 12 thresholds, at every corner.
+
+The StrongARM's reference pair is one finger against the signal pair's four, and on a fixed
+reference it carries 15 to 30 % more current, so the flash uses kref = 0.88 and the sub-ADC
+kref = 0.18 for their thresholds. Drawing the reference pair with matching fingers would remove
+the factor.
 
 ## Bench mechanics
 
@@ -69,3 +131,39 @@ section of the datasheet for the scheme that replaced it.
 - A transient's print step is also its largest time step. `tran 20p` cost four times the CPU of
   `tran 1n` for a 0.15 mV difference at the stage output; benches use 0.5 ns and give long runs
   an explicit largest step.
+
+## Enable device lost in an edit
+
+A rewrite of the ringamp chain's comments dropped the first inverter's NMOS enable device
+(xe1n), which left the inverter's NMOS source floating. It was found in the diff of the cell
+before the full run and restored; the loop bench at typical then gave the same 75.7 deg as
+before the edit.
+
+## Test mode rejects its run at typical
+
+In every trim run and in the sine run at typical the test mode ends with trim_error, so no
+weights are written (trim.txt at 1475 ns: done 0, error 1). A copy of the logic that prints
+each test-mode sample, run in the trim deck at typical, showed why:
+
+| Setting | Stage-2 decision d2 over the four dither positions | Back-end sum (quarter LSB) |
+|---|---|---|
+| A (d1 = 0, d2 free) | 0, 0, 0, +1 | 336 |
+| B (d1 = +1, d2 free) | -1, -1, -1, -1 | 8 |
+| C (d2 = 0) | 0 (forced) | 348 |
+| D (d2 = +1) | +1 (forced) | -20 |
+| A again | 0, 0, 0, 0 | 396 |
+
+With d1 forced to 0 the stage-1 residue is about 0.25 V (the back end reads 27 LSB, 0.5 V at
+stage 2's output), yet stage 2 decides 0 for three of four samples, so its upper threshold sits
+near 0.25 V instead of 0.15 V in the converter. The sub-ADC thresholds were set on a bench with
+stiff inputs at VCM; in the converter the comparators see stage 1's outputs, driven by a ringamp
+in weak inversion and with its common mode 59 mV off. The redundancy absorbs this in normal
+conversion (the codes are right), but the test mode assumes every next-stage input lies at
+least 50 mV from a threshold. Two checks then fire: the repeat of setting A differs by 60
+quarter LSB because d2 changed between the passes, and a flash code 3 at dither position 0
+counts as over range. Note also that the repeat check compares the back-end sums alone; since
+d2 is free in setting A, it should compare d2 W2 plus the back-end code, which is what W1 uses.
+
+Open: the sub-ADC thresholds must be set and checked with the real stage output as source (or
+the comparator input made less sensitive to the source and its common mode), and the repeat
+check must include d2 W2. Both are in signoff/pending.
