@@ -69,7 +69,8 @@ xdmn bsm agh vrefn vss sg13_lv_nmos w={wsw} l=0.13u
 xdmz bsm zg vcm vss sg13_lv_nmos w={wsw} l=0.13u
 
 * amplifiers
-* the CMFB refreshes on the early phase, before the next stage starts to sample and kicks the outputs
+* the CMFB refreshes on the early phase, which ends only about 0.15 ns after the next stage
+* starts to sample, so part of that stage's kick on the outputs is still stored
 xra sump summ outp outm pha phab vbh vbl vdd vss ringamp w3n={wout} w3p={3*wout}
 xcm outp outm sump summ vcm phse pha en enb enb vdd vss cmfb_ringamp cse={cse} cin={cin} cinj={cinj} w3n={wcm} w3p={3*wcm}
 .ends

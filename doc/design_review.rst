@@ -34,7 +34,7 @@ yet; signoff/pending lists it.
      - The logic sets the flash dither of each sample from the two fractional bits of that
        sample's coarse sum, and dout is the integer part; the flash lowers its thresholds by
        n/4 of a step.
-     - logic bench (ramp with fractional weights, exact against the ideal floor); flash bench
+     - the logic's Icarus testbench (a ramp with fractional weights, exact against the ideal floor); flash bench
        (thresholds at every dither code); sndr row (model, not built yet).
    * - 3
      - An idle ringamp still draws current through its first inverter.
@@ -88,13 +88,14 @@ yet; signoff/pending lists it.
      - low
      - The logic checks that the unforced d1 is 0 and that a repeat of the first setting agrees,
        else it keeps the old weights and raises trim_error.
-     - logic bench (test mode entered at 0.4 V).
+     - the logic's Icarus testbench (test mode entered at 0.4 V).
    * - R2-1
      - Thermal noise makes an exact repeat check reject about one good calibration in three.
      - medium
      - The repeat of the first setting is compared as the sum of its four back-end codes, with
-       up to 2 counts of difference accepted.
-     - logic bench; a many-seed noise case is not built yet (listed).
+       up to 2 counts of difference accepted. The transistor runs show that the comparison must
+       also include d2 W2, because d2 is free in that setting (open, listed).
+     - the logic's Icarus testbench; a many-seed noise case is not built yet (listed).
    * - R2-2
      - The direction of the flash dither was open, and the wrong one passes every transistor
        row.

@@ -1,7 +1,7 @@
 # Datasheet plots from a signoff run
 #
-# Usage: tclsh doc/plots.tcl RUN_FOLDER, where RUN_FOLDER holds the spec folders of a run
-# (build/signoff/varinga/spec). Writes doc/plots/*.png through gnuplot.
+# Usage: tclsh doc/plots.tcl RUN_FOLDER ?PLOT ...?, where RUN_FOLDER holds the spec folders of
+# a run (build/signoff/varinga/spec). Writes doc/plots/PLOT.png through gnuplot.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts wrdata.tcl]
@@ -93,13 +93,21 @@ proc sine {spec out} {
     file delete $table
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh doc/plots.tcl RUN_FOLDER"
+if {[llength $argv] < 1} {
+    puts stderr "usage: tclsh doc/plots.tcl RUN_FOLDER ?residue settling sine?"
     exit 1
 }
 set spec [lindex $argv 0]
+set names [lrange $argv 1 end]
+if {![llength $names]} {
+    set names {residue settling sine}
+}
 set out [file join $root doc plots]
 file mkdir $out
-residue $spec [file join $out residue.png]
-settling $spec [file join $out settling.png]
-sine $spec [file join $out sine.png]
+foreach name $names {
+    if {$name ni {residue settling sine}} {
+        puts stderr "unknown plot $name"
+        exit 1
+    }
+    $name $spec [file join $out $name.png]
+}

@@ -84,3 +84,10 @@ and the comparators rest in reset. Note that the flash's reference ladders still
 
 The figures come from the full run of commit 60016a1 and from `signoff sim` runs of the same
 cells; the README names each.
+
+![Stage-1 residue against the input at typical](plots/residue.png)
+
+The stage-1 residue over 33 inputs at typical (residue bench in the full run of commit
+60016a1, stage 2 as the load). The three segments share a slope of 1.990; the ends of the
+range fall about 6 mV short of the fitted lines, which gives the 6.4 mV of the linearity row.
+The plot is drawn by doc/plots.tcl (`make plots` after a full run).

@@ -60,7 +60,8 @@ With the input common mode 100 mV off, stage 1's output common mode ended 484 mV
 (cmfb bench, typical). When the next stage starts to sample, its capacitors, still charged from
 its own amplify phase, pull stage 1's outputs to about 1 V while stage 1 is still in its
 sampling phase, and the sense node was being reset to VCM at that moment. Fix: the CMFB refreshes
-on the early phase (phse), which falls before the next stage samples. The error fell to 59 mV.
+on the early phase (phse), which ends sooner. The error fell to 59 mV; the next section explains
+what is left.
 
 ## Common-mode reference still 59 mV off
 
