@@ -40,14 +40,13 @@ reason.
 | residue_settling | at most 1.0 mV | 1.75 mV typical | settling |
 | loop_stability | at least 45 deg | 75.7 typical, 52.6 slow, 10.1 slow_cold, 84.0 fast | loop |
 | loop_stability_stage | at least 45 deg | 76.3 typical, 61.5 slow, 29.9 slow_cold, 82.9 fast | loop |
-| cmfb_stability | at most 25 mV | 59 mV typical | cmfb |
-| cmfb_stability_stage | at most 25 mV | 52 mV typical | cmfb |
-| sleep_current (stretch) | at most 5 uA | 35.9 uA at fast and 70 C | sleep |
+| cmfb_stability | at most 25 mV | 59 mV typical, 350 mV slow (the loop rings), 96 mV fast | cmfb |
+| cmfb_stability_stage | at most 25 mV | 52 mV typical, 225 mV slow, 64 mV fast | cmfb |
+| sleep_current (stretch) | at most 5 uA | 1.22 uA at fast and 70 C | sleep |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | |
 
-The figures are from the full run of commit 60016a1 (`.ci/run` in a clean clone), except the
-loop figures at slow, slow_cold and fast and the cmfb figures, which are `signoff sim` runs of
-the same cells. The converter converts: a DC input of 0.3 V gives code 192 at typical (the
+The figures are from the full run of commit 60016a1 and the clean-clone CI run of 8b03f5f
+(`.ci/run`, the same cells and benches), which agree wherever both finished. The converter converts: a DC input of 0.3 V gives code 192 at typical (the
 ideal floor code is 192), and the settled wake codes are 239 and 16 for +-0.53 V (ideal 241
 and 14, before any gain fit). What fails first is the test mode, because the stage-2
 comparators' threshold moves to about 0.25 V in the converter; doc/design_notes.md has the
@@ -66,9 +65,9 @@ clock at typical on this machine's cores.
 | wake | 8 (4 corners, 2 inputs) | 0.59 us, 12 clocks | 553 to 621 (fast, typical), 1,082 to 1,140 (slow) |
 | residue | 12 (4 corners, 8 samples) | 1.73 us, stage 1 and stage 2 | 307 (typical), 448 (fast), 466 (slow) |
 | settling | 4 | 6 x 1.4 us, stage 1 and stage 2 | about 250 (typical, wall time of a `signoff sim` run) |
-| cmfb | 4 | 2 x 0.3 us, stage 1, stage 2 and a cell | about 200 (typical, wall time) |
+| cmfb | 4 | 2 x 0.3 us, stage 1, stage 2 and a cell | 86 (typical), 80 (fast), 129 (slow) |
 | loop | 4 (and 4 for the fault) | AC | 2.1 (typical) |
-| sleep | 1 | 0.2 us, the whole converter parked | 52.5 (fast, 70 C) |
+| sleep | 1 | 0.2 us, the whole converter parked | 40.0 (fast, 70 C) |
 
 The whole converter holds about 1,400 MOS. The wake run at typical took 621 s of CPU for 12
 clocks, 52 s a clock; a `signoff sim` run of the same bench counted 13,260 time points (9,506

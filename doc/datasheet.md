@@ -62,8 +62,8 @@ trim_done rises 28 clocks after test_mode.
 With en low the clock generator parks the sampling phases high and the amplify and strobe
 phases low. The ringamps' CMOS resistors and first inverters are switched off and their output
 gates are pulled to the rails, the common-mode ringamps' offset capacitors are preset to VCM,
-and the comparators rest in reset. Note that the flash's reference ladders still draw about
-40 uA from VREFP and VREFN.
+and the comparators rest in reset. The supply then draws 1.22 uA at fast and 70 C (sleep bench).
+Note that the flash's reference ladders still draw about 40 uA from VREFP and VREFN.
 
 ## Results
 
@@ -77,13 +77,13 @@ and the comparators rest in reset. Note that the flash's reference ladders still
 | residue_settling | at most 1.0 mV | 1.75 mV typical | settling |
 | loop_stability | at least 45 deg | 75.7 typical, 52.6 slow, 10.1 slow_cold, 84.0 fast | loop |
 | loop_stability_stage | at least 45 deg | 76.3 typical, 61.5 slow, 29.9 slow_cold, 82.9 fast | loop |
-| cmfb_stability | at most 25 mV | 59 mV typical | cmfb |
-| cmfb_stability_stage | at most 25 mV | 52 mV typical | cmfb |
-| sleep_current (stretch) | at most 5 uA | 35.9 uA at fast and 70 C | sleep |
+| cmfb_stability | at most 25 mV | 59 mV typical, 350 mV slow (the loop rings), 96 mV fast | cmfb |
+| cmfb_stability_stage | at most 25 mV | 52 mV typical, 225 mV slow, 64 mV fast | cmfb |
+| sleep_current (stretch) | at most 5 uA | 1.22 uA at fast and 70 C | sleep |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | |
 
-The figures come from the full run of commit 60016a1 and from `signoff sim` runs of the same
-cells; the README names each.
+The figures come from the full run of commit 60016a1 and the clean-clone CI run of 8b03f5f,
+which use the same cells and benches.
 
 ![Stage-1 residue against the input at typical](plots/residue.png)
 
