@@ -168,3 +168,16 @@ d2 is free in setting A, it should compare d2 W2 plus the back-end code, which i
 Open: the sub-ADC thresholds must be set and checked with the real stage output as source (or
 the comparator input made less sensitive to the source and its common mode), and the repeat
 check must include d2 W2. Both are in signoff/pending.
+
+## A moving input converts wrong
+
+DC inputs convert right (0.3 V gives code 192, and the settled wake codes are within 2 LSB of
+the ideal before any gain fit), but a moving input does not. In the sine run at typical, whose
+test mode failed, the 64 codes taken with the design weights err by up to 35 LSB from the best
+fit, and the fitted gain is 0.76; in the trim run's ramp, whose level moves by 16 LSB each
+sample, single codes err by 16 to 30 LSB (CI run of 8b03f5f, sine and trim benches). An error
+that only appears when consecutive samples differ points at memory between samples: a residue
+that keeps part of the previous sample, or a decision that the logic adds to the wrong sample.
+Errors in the ramp that are multiples of 16 LSB suggest the second. The cause is not found yet;
+the next step is to log every stage's decision and residue per sample in the trim deck and
+compare them with the logic's partial sums.
