@@ -69,8 +69,8 @@ Note that the flash's reference ladders still draw about 40 uA from VREFP and VR
 
 | Row | Limit | Figure | Bench and corner |
 |---|---|---|---|
-| sine_codes | at most 2 LSB | not measured: the test mode ends with trim_error | sine, typical |
-| active_power | at most 2 mW | not measured (same run) | sine, typical |
+| sine_codes | at most 2 LSB | not measured: the deck's common-mode measures fail, and the test mode ends with trim_error | sine, typical |
+| active_power | at most 2 mW | not measured (same run); the deck printed 0.55 mW | sine, typical |
 | trim_weights, ramp_codes | 1 LSB, 2 LSB | not measured: trim_error at typical and fast; no operating point at slow_cold | trim, every corner |
 | wake_first_sample | at most 1 LSB | 2 LSB typical, 0 fast, 1 slow (settled codes spread 24 LSB) | wake, vin_diff +-0.53 V |
 | residue_linearity | at most 1.5 mV | 6.4 mV typical, 179 mV slow, 1.61 mV fast | residue |

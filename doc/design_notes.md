@@ -181,3 +181,11 @@ that keeps part of the previous sample, or a decision that the logic adds to the
 Errors in the ramp that are multiples of 16 LSB suggest the second. The cause is not found yet;
 the next step is to log every stage's decision and residue per sample in the trim deck and
 compare them with the logic's partial sums.
+
+## Sine deck's common-mode measures
+
+The sine deck reads each stage's output common mode with `meas tran ... find` on an
+expression of node voltages, which ngspice's meas does not take ("no such vector"). The failed
+measures void the whole run, so the sine run of the clean-clone CI gave no figure at all, even
+for power. Fix for the next run: compute the common modes with `let` vectors first, as the
+residue deck does.
