@@ -4,7 +4,7 @@
 # a run (build/signoff/varinga/spec). Writes doc/plots/PLOT.png through gnuplot.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts wrdata.tcl]
+source [file join $root benches converter.tcl]
 
 proc need {path} {
     if {![file exists $path]} {
@@ -61,20 +61,11 @@ proc sine {spec out} {
     set edges [::wrdata::load [need [file join $folder edges.txt]]]
     set times [::wrdata::column $edges time]
     set inputs [::wrdata::column $edges vin]
+    set codes [codes_at [read_codes [file join $folder dout.txt]] $times]
     set table [file join [file dirname $out] sine_codes.tmp]
     set channel [open $table w]
-    set codes {}
-    foreach line [split [read [set log [open [need [file join $folder dout.txt]]]]] \n][close $log] {
-        if {[llength $line] == 2} {
-            lappend codes [lindex $line 0] [lindex $line 1]
-        }
-    }
-    foreach time $times input $inputs {
-        foreach {stamp code} $codes {
-            if {abs($stamp * 1e-9 - $time - 175e-9) < 5e-9} {
-                puts $channel "[expr {$time * 1e9}] $input $code"
-            }
-        }
+    foreach time $times input $inputs code $codes {
+        puts $channel "[expr {$time * 1e9}] $input $code"
     }
     close $channel
     puts "plotting [file tail $out] from $folder"

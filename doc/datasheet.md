@@ -91,3 +91,11 @@ The stage-1 residue over 33 inputs at typical (residue bench in the full run of 
 60016a1, stage 2 as the load). The three segments share a slope of 1.990; the ends of the
 range fall about 6 mV short of the fitted lines, which gives the 6.4 mV of the linearity row.
 The plot is drawn by doc/plots.tcl (`make plots` after a full run).
+
+![Codes of the sine record at typical](plots/sine.png)
+
+The 64 codes of the sine record at typical with the design weights, against the source's value
+at each sampling instant (sine bench in the CI run of 8b03f5f, whose test mode failed and whose
+run was voided by its common-mode measures; the codes and instants were read from its folder).
+The codes are compressed and lag the input, which is the memory between samples that
+signoff/pending lists as moving_input_memory.
