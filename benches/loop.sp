@@ -3,6 +3,8 @@ Ringamp loop gain of stage 1 and of the repeated cell
 .include cells/subadc.spice
 .include cells/stage.spice
 .include cells/flash.spice
+.include cells/mdac.spice
+.include cells/strongarm.spice
 
 
 * amplify phase held on, decision 0
