@@ -1,5 +1,6 @@
 Output common mode with the input common mode 100 mV off
 .include benches/fixture.inc
+.include benches/bias.inc
 .include cells/subadc.spice
 .include cells/stage1.spice
 .include cells/stage.spice
@@ -24,12 +25,12 @@ rsrc_cn cmm_src c1m 200
 xclk clk en p1s p1sb p1se p1seb p1q p1a p1ab p2s p2sb p2se p2seb p2q p2a p2ab vdd 0 clockgen
 xinv enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinn enb en 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xdut vinp vinm o1p o1m vrefp vrefn vcm p1s p1sb p1se p1a p1q en enb 0 0 d1h d1l vbh vbl vdd 0 stage1
-xs2 o1p o1m o2p o2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 d2h d2l vbh vbl vdd 0 stage
+xdut vinp vinm o1p o1m vrefp vrefn vcm p1s p1sb p1se p1a p1q en enb 0 0 d1h d1l vbh vbl vch vcl vdd 0 stage1
+xs2 o1p o1m o2p o2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 d2h d2l vbh vbl vch vcl vdd 0 stage
 xdp o2p vcm cap_cmim w=8.16u l=8.16u
 xdm o2m vcm cap_cmim w=8.16u l=8.16u
 
-xcell c1p c1m c2p c2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 dch dcl vbh vbl vdd 0 stage
+xcell c1p c1m c2p c2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 dch dcl vbh vbl vch vcl vdd 0 stage
 xcdp c2p vcm cap_cmim w=8.16u l=8.16u
 xcdm c2m vcm cap_cmim w=8.16u l=8.16u
 

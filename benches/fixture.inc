@@ -12,12 +12,6 @@ vsrc_rn rn_src 0 {vdd/2-0.3}
 rsrc_rn rn_src vrefn 10
 cdec_rn vrefn 0 20p
 
-* resistor bias gates, nominally the rails
-vsrc_bh bh_src 0 {vdd}
-rsrc_bh bh_src vbh 1k
-vsrc_bl bl_src 0 0
-rsrc_bl bl_src vbl 1k
-
 * 20 MHz clock, falling edges at 50, 100, 150 ns
 vsrc_clk clk_src 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 rsrc_clk clk_src clk 50

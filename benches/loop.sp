@@ -1,5 +1,6 @@
 Ringamp loop gain of stage 1 and of the repeated cell
 .include benches/fixture.inc
+.include benches/bias.inc
 .include cells/subadc.spice
 .include cells/stage.spice
 .include cells/flash.spice
@@ -14,15 +15,15 @@ vsrc_off off_src 0 0
 rsrc_off off_src off 50
 
 * stage 1 with stage 2 sampling its output
-xdut vinp vinm o1p o1m vrefp vrefn vcm off off off off on on off vbh vbl vdd 0 mdac1
+xdut vinp vinm o1p o1m vrefp vrefn vcm off off off off on on off vbh vbl vch vcl vdd 0 mdac1
 rin_p vinp vcm 1k
 rin_m vinm vcm 1k
-xs2 o1p o1m o2p o2m vrefp vrefn vcm on on off off on off off off d2h d2l vbh vbl vdd 0 stage
+xs2 o1p o1m o2p o2m vrefp vrefn vcm on on off off on off off off d2h d2l vbh vbl vch vcl vdd 0 stage
 xd2p o2p vcm cap_cmim w=8.16u l=8.16u
 xd2m o2m vcm cap_cmim w=8.16u l=8.16u
 
 * repeated cell with its lightest load, the stage-6 dummy and the flash
-xcell o5p o5m o6p o6m vrefp vrefn vcm off off off off on on off vbh vbl vdd 0 mdac
+xcell o5p o5m o6p o6m vrefp vrefn vcm off off off off on on off vbh vbl vch vcl vdd 0 mdac
 rin5_p o5p vcm 1k
 rin5_m o5m vcm 1k
 xd6p o6p vcm cap_cmim w=8.16u l=8.16u

@@ -1,5 +1,5 @@
 * Common-mode ring amplifier
-.subckt cmfb_ringamp outp outm sump summ vcm phs pha en enb preset vdd vss
+.subckt cmfb_ringamp outp outm sump summ vcm phs pha en enb preset vch vcl vdd vss
 + cse=20f cin=20f cinj=70f w1n=0.5u w1p=1.5u l1=0.4u lr=0.2u w3n=1u w3p=3u l3=0.13u
 
 * sense and offset caps
@@ -18,15 +18,21 @@ xrc ctl phs vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xaz ain phs mid vss sg13_lv_nmos w=0.3u l=0.13u
 xpr ain preset vcm vss sg13_lv_nmos w=0.15u l=0.13u
 
+* resistor gate drivers, off while parked
+xgnp gn_c enb vch vch sg13_lv_pmos w=0.3u l=0.13u
+xgnn gn_c enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xgpp gp_c en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xgpn gp_c en vcl vcl sg13_lv_nmos w=0.15u l=0.13u
+
 * split first stage, on whenever en is high
 * the drop across the two resistor halves opens the dead zone of the output pair
 * l1 of 0.4 um raises its gain, which narrows the input-referred dead zone
 xe1p s1p enb vdd vdd sg13_lv_pmos w={2*w1p} l=0.13u
 xm1p gp ain s1p vdd sg13_lv_pmos w={w1p} l={l1}
-xrpn gp en mid vss sg13_lv_nmos w=0.15u l={lr}
-xrpp gp enb mid vdd sg13_lv_pmos w=0.15u l={lr}
-xrnn mid en gn vss sg13_lv_nmos w=0.15u l={lr}
-xrnp mid enb gn vdd sg13_lv_pmos w=0.15u l={lr}
+xrpn gp gn_c mid vss sg13_lv_nmos w=0.15u l={lr}
+xrpp gp gp_c mid vdd sg13_lv_pmos w=0.15u l={lr}
+xrnn mid gn_c gn vss sg13_lv_nmos w=0.15u l={lr}
+xrnp mid gp_c gn vdd sg13_lv_pmos w=0.15u l={lr}
 xm1n gn ain s1n vss sg13_lv_nmos w={w1n} l={l1}
 xe1n s1n en vss vss sg13_lv_nmos w={2*w1n} l=0.13u
 xkp gp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u

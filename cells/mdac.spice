@@ -1,5 +1,5 @@
 * Repeated MDAC, stages 2 to 6
-.subckt mdac inp inm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vdd vss
+.subckt mdac inp inm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss
 .include cells/mdac_core.spice
 
 * input switches from the previous stage's output
@@ -11,6 +11,6 @@ xinm inm phs bsm vss sg13_lv_nmos w=0.5u l=0.13u
 xinn inm phsb bsm vdd sg13_lv_pmos w=1u l=0.13u
 
 * half the stage-1 capacitors, since the input-referred noise is divided by 2
-xcore bsp bsm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vdd vss mdac_core
+xcore bsp bsm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss mdac_core
 + cs=50f cf=50f cinj=35f cse=10f cin=10f wsw=0.5u wout=0.15u wcm=0.5u
 .ends
