@@ -31,18 +31,18 @@ xd6m o6m vcm cap_cmim w=8.16u l=8.16u
 xfl o6p o6m vrefp vrefn off off off f2 f1 f0 vdd 0 flash
 
 * loop broken at the summing nodes: DC through 1 Gohm from the outputs, AC forced differentially
-rdc1p xdut.xcore.sump o1p 1g
-rdc1m xdut.xcore.summ o1m 1g
+rdc1p xdut.sump o1p 1g
+rdc1m xdut.summ o1m 1g
 vac1p ac1p 0 dc 0 ac 0.5
 vac1m ac1m 0 dc 0 ac -0.5
-cbk1p ac1p xdut.xcore.sump 1
-cbk1m ac1m xdut.xcore.summ 1
-rdc2p xcell.xcore.sump o6p 1g
-rdc2m xcell.xcore.summ o6m 1g
+cbk1p ac1p xdut.sump 1
+cbk1m ac1m xdut.summ 1
+rdc2p xcell.sump o6p 1g
+rdc2m xcell.summ o6m 1g
 vac2p ac2p 0 dc 0 ac 0.5
 vac2m ac2m 0 dc 0 ac -0.5
-cbk2p ac2p xcell.xcore.sump 1
-cbk2m ac2m xcell.xcore.summ 1
+cbk2p ac2p xcell.sump 1
+cbk2m ac2m xcell.summ 1
 
 * CMFB sense nodes held at VCM for DC only
 rdc1s xdut.xcore.xcm.sense vcm 1g

@@ -1,5 +1,5 @@
 * Flip-around MDAC core
-.subckt mdac_core bsp bsm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss
+.subckt mdac_core bsp bsm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss
 + cs=100f cf=100f cinj=70f cse=20f cin=20f wsw=1u wout=0.3u wcm=1u
 
 .include cells/ringamp.spice
@@ -16,8 +16,6 @@ xcsp sump bsp cap_cmim w={sqrt(cs/1.5f)*1u} l={sqrt(cs/1.5f)*1u}
 xcfp sump bfp cap_cmim w={sqrt(cf/1.5f)*1u} l={sqrt(cf/1.5f)*1u}
 xcsm summ bsm cap_cmim w={sqrt(cs/1.5f)*1u} l={sqrt(cs/1.5f)*1u}
 xcfm summ bfm cap_cmim w={sqrt(cf/1.5f)*1u} l={sqrt(cf/1.5f)*1u}
-cwsp sump vss 3f $ wire load
-cwsm summ vss 3f $ wire load
 
 * summing nodes to VCM, opened first by the early phase
 * kept small since its charge lands on the summing node
