@@ -8,6 +8,4 @@ xcore inp inm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh 
 + cs=100f cf=100f cinj=70f cse=20f cin=20f wsw=1u wout=0.3u wcm=1u
 
 * summing-node wiring, estimated until drawn
-cwsp sump vss 3f
-cwsm summ vss 3f
 .ends
