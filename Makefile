@@ -39,6 +39,9 @@ pending:
 clean:
 	rm -rf build
 
+# Draw the stage-1 MDAC into build/layout; a double-colon rule, since layout/ is also a folder
+layout:: ; rm -f build/layout/mdac1.gds && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/build.tcl < /dev/null
+
 # Draw the datasheet plots from the last full run (needs gnuplot)
 plots:
 	tclsh doc/plots.tcl build/signoff/varinga/spec

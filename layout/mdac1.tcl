@@ -1,0 +1,794 @@
+# Stage-1 MDAC layout
+
+# schematic parameters of mdac1 (cells/mdac1.spice and the defaults of its subcircuits)
+set cs 100.0
+set cf 100.0
+set cinj 70.0
+set cse 20.0
+set cin 20.0
+set wsw 1.0
+set wout 0.3
+set wcm 1.0
+set ra {w1n 1.0 w1p 3.0 l1 0.13 w2n 1.0 w2p 3.0 l2 0.13 wrn 0.15 wrp 0.15 lr 0.4 l3 0.3 k1 4}
+dict set ra w3n $wout
+dict set ra w3p [expr {3 * $wout}]
+set cm {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 0.13}
+dict set cm w3n $wcm
+dict set cm w3p [expr {3 * $wcm}]
+
+# MIM density of cap_cmim in fF/um2, as the schematic sizes it
+set mim_density 1.5
+
+# unit capacitors of each Cs and Cf
+set units_per_cap 4
+
+# device sizes: kind, total width, length (um), fingers
+proc size {name kind w l {fingers 1}} {
+    set ::size($name) [list $kind $w $l $fingers]
+}
+dict with ra {
+    size a_e1p p [expr {2 * $w1p}] 0.13 4
+    size a_m1p p $w1p $l1 2
+    size a_m1n n $w1n $l1
+    size a_e1n n [expr {2 * $w1n}] 0.13 2
+    size a_d1p p [expr {$w1p / $k1}] $l1
+    size a_d1n n [expr {$w1n / $k1}] $l1
+    size a_k1 n 0.15 0.13
+    size a_m2p p $w2p $l2 2
+    size a_rn n $wrn $lr
+    size a_rp p $wrp $lr
+    size a_m2n n $w2n $l2
+    size a_m3p p $w3p $l3
+    size a_m3n n $w3n $l3
+    size a_k3p p 0.3 0.13
+    size a_k3n n 0.15 0.13
+}
+foreach name [array names size a_*] {
+    set size(b_[string range $name 2 end]) $size($name)
+}
+size r_gnp p 0.3 0.13
+size r_gnn n 0.15 0.13
+size r_gpp p 0.3 0.13
+size r_gpn n 0.15 0.13
+dict with cm {
+    size c_rs n 0.3 0.13
+    size c_rc n 0.5 0.13
+    size c_az n 0.3 0.13
+    size c_pr n 0.15 0.13
+    size c_gnp p 0.3 0.13
+    size c_gnn n 0.15 0.13
+    size c_gpp p 0.3 0.13
+    size c_gpn n 0.15 0.13
+    size c_e1p p [expr {2 * $w1p}] 0.13 2
+    size c_m1p p $w1p $l1
+    size c_rpn n 0.15 $lr
+    size c_rpp p 0.15 $lr
+    size c_rnn n 0.15 $lr
+    size c_rnp p 0.15 $lr
+    size c_m1n n $w1n $l1
+    size c_e1n n [expr {2 * $w1n}] 0.13
+    size c_kp p 0.3 0.13
+    size c_kn n 0.15 0.13
+    size c_pab p 0.3 0.13
+    size c_nab n 0.15 0.13
+    size c_e3p p [expr {2 * $w3p}] 0.13 4
+    size c_m3p p $w3p $l3 2
+    size c_m3n n $w3n $l3
+    size c_e3n n [expr {2 * $w3n}] 0.13 2
+}
+size isp p 0.6 0.13
+size isn n 0.3 0.13
+size iap p 0.6 0.13
+size ian n 0.3 0.13
+size xxp n [expr {$wsw / 2}] 0.13
+size xxm n [expr {$wsw / 2}] 0.13
+size xtsp n $wsw 0.13
+size xtsq p [expr {2 * $wsw}] 0.13 2
+size xtsm n $wsw 0.13
+size xtsn p [expr {2 * $wsw}] 0.13 2
+size xfap n $wsw 0.13
+size xfaq p [expr {2 * $wsw}] 0.13 2
+size xfam n $wsw 0.13
+size xfan p [expr {2 * $wsw}] 0.13 2
+size xorp n [expr {$wsw / 2}] 0.13
+size xorm n [expr {$wsw / 2}] 0.13
+size xdpp p [expr {2 * $wsw}] 0.13 2
+size xdpn n $wsw 0.13
+size xdpz n $wsw 0.13
+size xdmp p [expr {2 * $wsw}] 0.13 2
+size xdmn n $wsw 0.13
+size xdmz n $wsw 0.13
+foreach name {nhp1 nhp2 nlp1 nlp2 ahp alp} {size $name p 0.3 0.13}
+foreach name {nhn1 nhn2 nln1 nln2} {size $name n 0.3 0.13}
+foreach name {ahn aln zn1 zn2 zn3} {size $name n 0.15 0.13}
+foreach name {zp1 zp2 zp3} {size $name p 0.6 0.13}
+
+# device nets: drain, gate, source, and the body where it is not a rail
+proc nets {name drain gate source {body {}}} {
+    set ::nets($name) [list $drain $gate $source $body]
+}
+
+# phase complements
+nets isp phsb phs vdd
+nets isn phsb phs vss
+nets iap phab pha vdd
+nets ian phab pha vss
+
+# switches of each side
+nets xxp sump phse vcm
+nets xxm summ phse vcm
+nets xtsp inp phs bfp
+nets xtsq inp phsb bfp
+nets xtsm inm phs bfm
+nets xtsn inm phsb bfm
+nets xfap bfp pha outp
+nets xfaq bfp phab outp
+nets xfam bfm pha outm
+nets xfan bfm phab outm
+nets xorp outp phs vcm
+nets xorm outm phs vcm
+nets xdpp inp ngh vrefp
+nets xdpn inp agl vrefn
+nets xdpz inp zg vcm
+nets xdmp inm ngl vrefp
+nets xdmn inm agh vrefn
+nets xdmz inm zg vcm
+
+# DAC gates
+nets nhp1 ngh dh vdd
+nets nhp2 ngh pha vdd
+nets nhn1 ngh dh nh1
+nets nhn2 nh1 pha vss
+nets ahp agh ngh vdd
+nets ahn agh ngh vss
+nets nlp1 ngl dl vdd
+nets nlp2 ngl pha vdd
+nets nln1 ngl dl nl1
+nets nln2 nl1 pha vss
+nets alp agl ngl vdd
+nets aln agl ngl vss
+nets zp1 z1 dh vdd
+nets zp2 z2 dl z1
+nets zp3 zg phab z2
+nets zn1 zg dh vss
+nets zn2 zg dl vss
+nets zn3 zg phab vss
+
+# ringamp resistor gate drivers
+nets r_gnp gnr phab vbh vbh
+nets r_gnn gnr phab vss
+nets r_gpp gpr pha vdd
+nets r_gpn gpr pha vbl vbl
+
+# ringamp chains, a on sump and outp, b on summ and outm
+foreach {chain in out} {a sump outp b summ outm} {
+    nets ${chain}_e1p ${chain}_s1p phab vdd
+    nets ${chain}_m1p ${chain}_v1 $in ${chain}_s1p
+    nets ${chain}_m1n ${chain}_v1 $in ${chain}_s1n
+    nets ${chain}_e1n ${chain}_s1n pha vss
+    nets ${chain}_d1p ${chain}_v1 ${chain}_v1 ${chain}_s1p
+    nets ${chain}_d1n ${chain}_v1 ${chain}_v1 ${chain}_s1n
+    nets ${chain}_k1 ${chain}_v1 phab vss
+    nets ${chain}_m2p ${chain}_gp ${chain}_v1 vdd
+    nets ${chain}_rn ${chain}_gp gnr ${chain}_gn
+    nets ${chain}_rp ${chain}_gp gpr ${chain}_gn
+    nets ${chain}_m2n ${chain}_gn ${chain}_v1 vss
+    nets ${chain}_m3p $out ${chain}_gp vdd
+    nets ${chain}_m3n $out ${chain}_gn vss
+    nets ${chain}_k3p ${chain}_gp pha vdd
+    nets ${chain}_k3n ${chain}_gn phab vss
+}
+
+# CMFB ringamp
+nets c_rs sense phse vcm
+nets c_rc ctl phse vcm
+nets c_az ain phse mid
+nets c_pr ain enb vcm
+nets c_gnp gnc enb vch vch
+nets c_gnn gnc enb vss
+nets c_gpp gpc en vdd
+nets c_gpn gpc en vcl vcl
+nets c_e1p c_s1p enb vdd
+nets c_m1p c_gp ain c_s1p
+nets c_rpn c_gp gnc mid
+nets c_rpp c_gp gpc mid
+nets c_rnn mid gnc c_gn
+nets c_rnp mid gpc c_gn
+nets c_m1n c_gn ain c_s1n
+nets c_e1n c_s1n en vss
+nets c_kp c_gp en vdd
+nets c_kn c_gn enb vss
+nets c_pab c_phab pha vdd
+nets c_nab c_phab pha vss
+nets c_e3p c_s3p c_phab vdd
+nets c_m3p ctl c_gp c_s3p
+nets c_m3n ctl c_gn c_s3n
+nets c_e3n c_s3n pha vss
+
+# capacitors: top plate, bottom plate
+set mims {
+    c_csp {outp sense cse}
+    c_cip {ctl sump cinj}
+    c_cin {sense ain cin}
+    c_cim {ctl summ cinj}
+    c_csm {outm sense cse}
+}
+
+# rows from top to bottom: kind, devices on the axis, then each side from the axis outward
+set rows {
+    {n {c_rs c_rc c_az c_pr} {xxp xorp xfap xtsp xdpn xdpz} {xxm xorm xfam xtsm xdmn xdmz}}
+    {p {} {xfaq xtsq xdpp} {xfan xtsn xdmp}}
+    {p {c_m3p c_e3p c_pab c_kp c_rpp c_rnp c_m1p c_e1p c_gpp}
+       {a_m3p a_k3p a_rp a_m2p a_d1p a_m1p a_e1p} {b_m3p b_k3p b_rp b_m2p b_d1p b_m1p b_e1p}}
+    {n {c_m3n c_e3n c_nab c_kn c_rpn c_rnn c_m1n c_e1n c_gnn}
+       {a_m3n a_k3n a_rn a_m2n a_k1 a_d1n a_m1n a_e1n} {b_m3n b_k3n b_rn b_m2n b_k1 b_d1n b_m1n b_e1n}}
+    {p {zp1 zp2 zp3 isp iap r_gpp} {nhp1 nhp2 ahp r_gnp} {nlp1 nlp2 alp c_gnp}}
+    {n {zn1 zn2 zn3 isn ian r_gnn} {nhn1 nhn2 ahn r_gpn} {nln1 nln2 aln c_gpn}}
+}
+
+# ports and probed inner nets, labelled on metal
+set ports {inp inm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss}
+set probes {sump sump summ summ sense xcore_xcm_sense ain xcore_xcm_ain mid xcore_xcm_mid}
+
+# wiring pitches (um)
+set track_pitch 0.46
+set trunk_pitch 0.46
+set device_gap 0.3
+set well_gap 3.4
+set island_gap 3.6
+
+# um to Magic's internal units of 5 nm
+proc u {um} {
+    expr {int(round($um / 0.005))}
+}
+
+# start the top cell
+units internal
+drc off
+set top mdac1
+cellname create $top
+load $top
+
+# generate a device cell once, with its bounding box and terminals
+proc device_cell {kind w l fingers} {
+    set key [list $kind $w $l $fingers]
+    if {[info exists ::cells($key)]} {
+        return $::cells($key)
+    }
+    set finger [format %.3f [expr {$w / $fingers}]]
+    # gate contacts only below, far enough from the diffusion contacts that a via fits on each
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_${kind}mos w $finger l $l nf $fingers m 1 \
+                  topc 0 botc 1 guard 0 viagate 0 gate_to_polycont 0.43]
+    load $cell
+    select top cell
+    set bbox [box values]
+    set terminals {}
+    set contacts {}
+    for {set port [port first]} {$port >= 0} {set port [port $port next]} {
+        set text [port $port name]
+        findlabel $text
+        lassign [box values] x y
+        if {[string index $text 0] eq "G"} {
+            lappend terminals G $x $y
+        } else {
+            lappend contacts [list $x $y]
+        }
+    }
+    load $::top
+
+    # the generator leaves the last contact of an even finger count unlabelled, so count from the first
+    set contacts [lsort -integer -index 0 $contacts]
+    lassign [lindex $contacts 0] x0 y0
+    set pitch [expr {[lindex $contacts 1 0] - $x0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend terminals [expr {$k % 2 ? "S" : "D"}] [expr {$x0 + $k * $pitch}] $y0
+    }
+    set ::cells($key) [list $cell $bbox $terminals]
+}
+
+# generate a MIM cell of a given area in um2
+proc mim_cell {area} {
+    set w [expr {0.005 * round(sqrt($area) / 0.005)}]
+    set l [expr {0.005 * ceil($area / $w / 0.005)}]
+    set key [list mim $w $l]
+    if {![info exists ::cells($key)]} {
+        set ::cells($key) [list [magic::gencell_makecell sg13g2::cap_cmim w $w l $l] $w $l]
+    }
+    return $::cells($key)
+}
+
+# display lists: each group is drawn once its height in the stack of rows is known
+proc emit {group args} {
+    lappend ::shapes($group) $args
+}
+
+# a terminal joins its net's track in a channel by a Metal2 drop from (x, y)
+proc terminal {group net x y direction {from m2}} {
+    lappend ::drops($group) [list $net $x $y $direction $from]
+}
+
+# via stack from a plate or pad down to Metal2
+proc stack {group x y from} {
+    set pad [u 0.2]
+    if {$from eq "m6"} {
+        emit $group rect metal5 [expr {$x - [u 0.5]}] [expr {$y - [u 0.5]}] [expr {$x + [u 0.5]}] [expr {$y + [u 0.5]}]
+        emit $group via 5 $x $y
+        emit $group rect metal6 [expr {$x - [u 0.82]}] [expr {$y - [u 0.82]}] [expr {$x + [u 0.82]}] [expr {$y + [u 0.82]}]
+    }
+    if {$from in {m5 m6}} {
+        emit $group via 4 $x $y
+        emit $group rect metal4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        emit $group via 3 $x $y
+        emit $group rect metal3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        emit $group via 2 $x $y
+        lappend ::blocked($group) [expr {$x - $pad}] [expr {$x + $pad}]
+    }
+}
+
+# capacitor array: rows 1 and 4 hold the p side, rows 2 and 3 the m side, the ring is dummies
+# letters: s and f are Cs and Cf of the row's side, d a dummy
+set array_rows {
+    {vss  {d d d d d d}}
+    {sump {d s f f s d}}
+    {summ {d f s s f d}}
+    {summ {d s f f s d}}
+    {sump {d f s s f d}}
+    {vss  {d d d d d d}}
+}
+set plates {sump {s inp f bfp} summ {s inm f bfm}}
+set array_exit {vss left sump left summ right}
+
+# one unit, a quarter of Cs or Cf
+lassign [mim_cell [expr {$cs / $units_per_cap / $mim_density}]] unit unit_w unit_l
+if {abs($cs - $cf) > 1e-9} {
+    error "the array assumes Cs = Cf"
+}
+set half_x [u [expr {$unit_w / 2 + 0.6}]]
+set half_y [u [expr {$unit_l / 2 + 0.6}]]
+set pitch_x [expr {2 * $half_x + [u 0.6]}]
+set pitch_y [expr {2 * $half_y + [u 0.6]}]
+set extension [u 3.0]
+set left [expr {-3 * $pitch_x + [u 0.3]}]
+set right [expr {-$left}]
+
+# place the units, their plate strips and the exits of each row
+set row 0
+foreach spec $array_rows {
+    lassign $spec top_net letters
+    set y [expr {(5 - 2 * $row) * $pitch_y / 2}]
+
+    # join the top plates of the row on TopMetal1, over both extensions
+    emit array rect metal6 [expr {$left - $extension}] [expr {$y - [u 1.0]}] [expr {$right + $extension}] [expr {$y + [u 1.0]}]
+
+    # extend the end plates on Metal5, where TopVia1 shorts the dummies to the row's net
+    foreach {x1 x2 via_x} [list [expr {$left - $extension}] $left [expr {$left - [u 0.8]}] \
+                               $right [expr {$right + $extension}] [expr {$right + [u 0.8]}]] {
+        emit array rect metal5 $x1 [expr {$y - $half_y}] $x2 [expr {$y + $half_y}]
+        emit array via 5 $via_x $y
+    }
+    if {$top_net eq "vss"} {
+        emit array rect metal5 $left [expr {$y - $half_y}] $right [expr {$y + $half_y}]
+    }
+
+    # place the units and drop each active bottom plate to the channel below
+    set column 0
+    foreach letter $letters {
+        set x [expr {(2 * $column - 5) * $pitch_x / 2}]
+        emit array use $unit $x $y 0
+        if {$letter ne "d"} {
+            set drop_x [expr {$x + int(($row - 2.5) * [u 0.5])}]
+            stack array $drop_x $y m5
+            terminal array [dict get $plates $top_net $letter] $drop_x $y down m5
+        }
+        incr column
+    }
+
+    # take the row's net down from one extension
+    set side [dict get $array_exit $top_net]
+    set offset [expr {$row in {0 5} ? [u 2.6] : $row in {1 3} ? [u 2.1] : [u 1.6]}]
+    if {$row == 5} {
+        set side right
+    }
+    set drop_x [expr {$side eq "left" ? $left - $offset : $right + $offset}]
+    stack array $drop_x $y m5
+    terminal array $top_net $drop_x $y down m5
+    incr row
+}
+set bounds(array) [list [expr {-5 * $pitch_y / 2 - $half_y}] [expr {5 * $pitch_y / 2 + $half_y}]]
+
+# CMFB capacitors in one row under the array, each top plate taken down beside its plate
+set x 0
+set caprow {}
+foreach {name spec} $mims {
+    lassign $spec top_net bottom_net value
+    lassign [mim_cell [expr {[set $value] / $mim_density}]] cell w l
+    lappend caprow $name $cell [u [expr {$w / 2 + 0.6}]] [u [expr {$l / 2 + 0.6}]] $top_net $bottom_net
+}
+set total 0
+foreach {name cell hx hy top_net bottom_net} $caprow {
+    incr total [expr {2 * $hx + [u 1.0]}]
+}
+set x [expr {-$total / 2}]
+foreach {name cell hx hy top_net bottom_net} $caprow {
+    set center [expr {$x + $hx + [u 0.5]}]
+    emit caps use $cell $center 0 0
+
+    # bottom plate
+    set drop_x [expr {$center + [u 1.0]}]
+    stack caps $drop_x 0 m5
+    terminal caps $bottom_net $drop_x 0 down m5
+
+    # top plate by a TopMetal1 tab to a pad below the plate
+    set pad_y [expr {-$hy - [u 1.3]}]
+    emit caps rect metal6 [expr {$center - [u 0.82]}] $pad_y [expr {$center + [u 0.82]}] 0
+    stack caps $center $pad_y m6
+    terminal caps $top_net $center $pad_y down m6
+    incr x [expr {2 * $hx + [u 1.0]}]
+    lappend low [expr {$pad_y - [u 0.82]}]
+    lappend high $hy
+}
+set bounds(caps) [list [tcl::mathfunc::min {*}$low] [tcl::mathfunc::max {*}$high]]
+
+# body net of a device
+proc body {name} {
+    set net [lindex $::nets($name) 3]
+    if {$net ne ""} {
+        return $net
+    }
+    expr {[lindex $::size($name) 0] eq "p" ? "vdd" : "vss"}
+}
+
+# space between neighbours, wider between wells of different nets
+proc gap {kind first second} {
+    if {$first eq "" || [body $first] eq [body $second]} {
+        return [u $::device_gap]
+    }
+    u [expr {$kind eq "p" ? $::well_gap : $::island_gap}]
+}
+
+# lay out devices from a start x in one direction: a list of name, origin x, flip
+proc lay_out {kind names start direction previous} {
+    set placed {}
+    set cursor $start
+    foreach name $names {
+        lassign [device_cell {*}$::size($name)] cell bbox
+        lassign $bbox x1 y1 x2 y2
+        set cursor [expr {$cursor + $direction * [gap $kind $previous $name]}]
+        if {$direction > 0} {
+            lappend placed $name [expr {$cursor - $x1}] 0
+        } else {
+            lappend placed $name [expr {$cursor - $x2}] 0
+        }
+        set cursor [expr {$cursor + $direction * ($x2 - $x1)}]
+        set previous $name
+    }
+    return [list $placed $cursor]
+}
+
+# device rows: taps above the devices, sources and drains taken up, gates down
+set index 0
+foreach spec $rows {
+    lassign $spec kind center lefts rights
+    set group row$index
+
+    # place the devices on the axis, then each side outward, the right side mirrored
+    lassign [lay_out $kind $center [expr {-[u $::device_gap]}] 1 ""] placed width
+    set shift [expr {-($width / 2)}]
+    set row_devices {}
+    foreach {name x flip} $placed {
+        lappend row_devices $name [expr {$x + $shift}] 0
+    }
+    set edge [expr {$center eq "" ? 0 : $shift}]
+    lassign [lay_out $kind $lefts $edge -1 [lindex $center 0]] placed
+    lappend row_devices {*}$placed
+    lassign [lay_out $kind $rights [expr {-$edge}] 1 [lindex $center end]] placed
+    foreach {name x flip} $placed {
+        lassign [device_cell {*}$::size($name)] cell bbox
+        lassign $bbox x1 y1 x2 y2
+        lappend row_devices $name [expr {$x + $x1 + $x2}] 1
+    }
+
+    # draw the devices bottom-aligned and collect their terminals
+    set height 0
+    foreach {name x flip} $row_devices {
+        lassign [device_cell {*}$::size($name)] cell bbox terminals
+        lassign $bbox x1 y1 x2 y2
+        set y [expr {-$y1}]
+        emit $group use $cell $x $y $flip
+        lassign $nets($name) drain gate source
+        foreach {letter tx ty} $terminals {
+            set tx [expr {$flip ? $x - $tx : $x + $tx}]
+            set ty [expr {$y + $ty}]
+            if {$letter eq "G"} {
+                emit $group rect metal1 [expr {$tx - [u 0.13]}] [expr {$ty - [u 0.3]}] [expr {$tx + [u 0.13]}] [expr {$ty + [u 0.1]}]
+                emit $group via 1 $tx $ty
+                terminal $group $gate $tx $ty down
+            } else {
+                emit $group rect metal1 [expr {$tx - [u 0.105]}] [expr {$ty - [u 0.105]}] [expr {$tx + [u 0.105]}] [expr {$ty + [u 0.34]}]
+                terminal $group [expr {$letter eq "D" ? $drain : $source}] $tx $ty up
+            }
+        }
+        set height [expr {max($height, $y2 - $y1)}]
+        set left_edge($name) [expr {$flip ? $x - $x2 : $x + $x1}]
+        set right_edge($name) [expr {$flip ? $x - $x1 : $x + $x2}]
+    }
+
+    # split the row into runs of one body net
+    set order [lsort -integer -stride 2 -index 1 [concat {*}[lmap {name x flip} $row_devices {list $name $x}]]]
+    set runs {}
+    set previous ""
+    foreach {name x} $order {
+        if {$previous ne "" && [body $previous] eq [body $name]} {
+            lset runs end 2 $right_edge($name)
+        } else {
+            lappend runs [list [body $name] $left_edge($name) $right_edge($name)]
+        }
+        set previous $name
+    }
+
+    # tie each run's well or substrate with a tap strip over the devices
+    set tap_y [expr {$height + [u 0.35]}]
+    set tap_top [expr {$tap_y + [u 0.16]}]
+    set low 0
+    set high [expr {$tap_top + [u 0.4]}]
+    foreach run $runs {
+        lassign $run net xa xb
+        if {$kind eq "p"} {
+            emit $group rect nwell [expr {$xa - [u 1.0]}] 0 [expr {$xb + [u 0.4]}] [expr {$tap_top + [u 0.4]}]
+        } elseif {$net ne "vss"} {
+            # isolated p-well on nBuLay, ringed by n-well tied to vdd; wells go first, since paint
+            # on n-well turns a p tap into an n tap
+            set x1 [expr {$xa - [u 2.0]}]
+            set y1 [u -2.0]
+            set x2 [expr {$xb + [u 2.0]}]
+            set y2 [expr {$tap_top + [u 2.0]}]
+            emit $group rect dnwell $x1 $y1 $x2 $y2
+            emit $group rect nwell [expr {$x1 - [u 0.2]}] [expr {$y1 - [u 0.2]}] [expr {$x2 + [u 0.2]}] [expr {$y2 + [u 0.2]}]
+            emit $group erase nwell [expr {$x1 + [u 0.9]}] [expr {$y1 + [u 0.9]}] [expr {$x2 - [u 0.9]}] [expr {$y2 - [u 0.9]}]
+            set ring_y [expr {$y2 - [u 0.43]}]
+            emit $group tap n [expr {$x1 + [u 0.3]}] $ring_y [expr {$x2 - [u 0.3]}] [expr {$ring_y + [u 0.16]}]
+            emit $group via 1 [expr {$x1 + [u 0.45]}] [expr {$ring_y + [u 0.08]}]
+            terminal $group vdd [expr {$x1 + [u 0.45]}] [expr {$ring_y + [u 0.08]}] up
+            set low [expr {min($low, $y1 - [u 0.2])}]
+            set high [expr {max($high, $y2 + [u 0.4])}]
+        }
+        emit $group tap [expr {$kind eq "p" ? "n" : "p"}] [expr {$xa - [u 0.6]}] $tap_y $xb $tap_top
+        emit $group via 1 [expr {$xa - [u 0.45]}] [expr {$tap_y + [u 0.08]}]
+        terminal $group $net [expr {$xa - [u 0.45]}] [expr {$tap_y + [u 0.08]}] up
+    }
+    set bounds($group) [list [expr {$low - [u 0.4]}] $high]
+    incr index
+}
+
+# stack of bands from the top: groups, and the channels that their terminals drop into
+set bands {array ch_array caps ch_caps}
+set into(array,down) ch_array
+set into(caps,down) ch_caps
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    lappend bands row${index}_up row$index row${index}_down
+    set into(row$index,up) row${index}_up
+    set into(row$index,down) row${index}_down
+}
+foreach band $bands {
+    set place($band) [llength [array names place]]
+}
+
+# collect each channel's attachments
+foreach group [array names drops] {
+    foreach item $drops($group) {
+        lassign $item net x y direction
+        set channel $into($group,$direction)
+        lappend attached($channel) $net $x
+        dict lappend spread $net $x
+        dict set reach $net $place($channel) 1
+    }
+}
+
+# give each net that spans channels a Metal4 trunk, near the middle of its terminals
+proc free {x low high} {
+    foreach trunk $::trunk_list {
+        lassign $trunk other_x other_low other_high
+        if {$other_low <= $high && $low <= $other_high && abs($x - $other_x) < [u $::trunk_pitch]} {
+            return 0
+        }
+    }
+    foreach group {array caps} {
+        if {$low < $::place($group) && $::place($group) < $high} {
+            foreach {x1 x2} [expr {[info exists ::blocked($group)] ? $::blocked($group) : {}}] {
+                if {$x > $x1 - [u 0.4] && $x < $x2 + [u 0.4]} {
+                    return 0
+                }
+            }
+        }
+    }
+    return 1
+}
+set trunk_list {}
+set spans {}
+dict for {net channels} $reach {
+    if {[dict size $channels] > 1} {
+        set indices [lsort -integer [dict keys $channels]]
+        lappend spans [list $net [lindex $indices 0] [lindex $indices end]]
+    }
+}
+foreach span [lsort -integer -decreasing -command {apply {{a b} {
+    expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}
+}}} $spans] {
+    lassign $span net low high
+    set xs [lsort -integer [dict get $spread $net]]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    set found ""
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * [u $trunk_pitch]}]
+        if {[free $x $low $high]} {
+            set found $x
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "no room for the trunk of $net"
+    }
+    lappend trunk_list [list $found $low $high]
+    set trunk($net) [list $found $low $high]
+}
+
+# pack each channel's nets onto tracks, left edge first
+foreach channel [array names attached] {
+    set extent [dict create]
+    foreach {net x} $attached($channel) {
+        dict lappend extent $net $x
+    }
+    set intervals {}
+    dict for {net xs} $extent {
+        if {[info exists trunk($net)]} {
+            lappend xs [lindex $trunk($net) 0]
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - [u 0.25]}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + [u 0.25], $x1 + [u 0.8])}]
+        lappend intervals [list $net $x1 $x2]
+    }
+    set ends {}
+    foreach interval [lsort -integer -index 1 $intervals] {
+        lassign $interval net x1 x2
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + [u 0.3] > $x1} {
+            incr slot
+        }
+        if {$slot == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $slot $x2
+        }
+        set track($channel,$net) [list $slot $x1 $x2]
+    }
+    set tracks($channel) [llength $ends]
+}
+
+# stack the bands from the top
+set y 0
+foreach band $bands {
+    if {[info exists bounds($band)]} {
+        lassign $bounds($band) low high
+        set origin($band) [expr {$y - $high}]
+        set y [expr {$y - ($high - $low)}]
+    } else {
+        set count [expr {[info exists tracks($band)] ? $tracks($band) : 0}]
+        set top_of($band) $y
+        set y [expr {$y - 2 * [u 0.35] - $count * [u $track_pitch]}]
+        set bottom_of($band) $y
+    }
+}
+
+# centre line of a net's track
+proc track_y {channel net} {
+    set slot [lindex $::track($channel,$net) 0]
+    set offset [expr {[u 0.35] + int(($slot + 0.5) * [u $::track_pitch])}]
+    if {[string match *_up $channel]} {
+        return [expr {$::bottom_of($channel) + $offset}]
+    }
+    expr {$::top_of($channel) - $offset}
+}
+
+# draw one group's shapes at its place
+proc draw {group dy} {
+    foreach shape $::shapes($group) {
+        set args [lassign $shape op]
+        switch $op {
+            rect - erase {
+                lassign $args layer x1 y1 x2 y2
+                box values $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
+                if {$op eq "rect"} {
+                    paint $layer
+                } else {
+                    erase $layer
+                }
+            }
+            use {
+                lassign $args cell x y flip
+                box values $x [expr {$y + $dy}] $x [expr {$y + $dy}]
+                if {$flip} {
+                    getcell $cell h child 0 0 parent $x [expr {$y + $dy}]
+                } else {
+                    getcell $cell child 0 0 parent $x [expr {$y + $dy}]
+                }
+            }
+            via {
+                lassign $args level x y
+                set half [expr {$level == 5 ? [u 0.31] : [u 0.1]}]
+                box values [expr {$x - $half}] [expr {$y + $dy - $half}] [expr {$x + $half}] [expr {$y + $dy + $half}]
+                sg13g2::via${level}_draw
+            }
+            tap {
+                lassign $args type x1 y1 x2 y2
+                box values $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
+                if {$type eq "p"} {
+                    sg13g2::subconn_draw
+                } else {
+                    paint nsc
+                    box grow c [u 0.07]
+                    paint nsd
+                    box values [expr {$x1 - [u 0.05]}] [expr {$y1 + $dy}] [expr {$x2 + [u 0.05]}] [expr {$y2 + $dy}]
+                    paint metal1
+                }
+            }
+        }
+    }
+}
+
+# draw the groups and their drops
+foreach group [array names shapes] {
+    puts "drawing $group"
+    draw $group $origin($group)
+    foreach item $drops($group) {
+        lassign $item net x y direction
+        set channel $into($group,$direction)
+        set y [expr {$y + $origin($group)}]
+        set target [track_y $channel $net]
+        box values [expr {$x - [u 0.1]}] [expr {min($y, $target)}] [expr {$x + [u 0.1]}] [expr {max($y, $target)}]
+        paint metal2
+        box values [expr {$x - [u 0.1]}] [expr {$target - [u 0.1]}] [expr {$x + [u 0.1]}] [expr {$target + [u 0.1]}]
+        sg13g2::via2_draw
+    }
+}
+
+# draw the tracks
+foreach key [array names track] {
+    lassign [split $key ,] channel net
+    lassign $track($key) slot x1 x2
+    set y [track_y $channel $net]
+    box values $x1 [expr {$y - [u 0.1]}] $x2 [expr {$y + [u 0.1]}]
+    paint metal3
+    set label_at($net) [list metal3 [expr {($x1 + $x2) / 2}] $y]
+}
+
+# draw the trunks, with a via onto each of their tracks
+foreach net [array names trunk] {
+    lassign $trunk($net) x
+    set ys {}
+    foreach channel [array names attached] {
+        if {[info exists track($channel,$net)]} {
+            set y [track_y $channel $net]
+            lappend ys $y
+            box values [expr {$x - [u 0.1]}] [expr {$y - [u 0.1]}] [expr {$x + [u 0.1]}] [expr {$y + [u 0.1]}]
+            sg13g2::via3_draw
+        }
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    box values [expr {$x - [u 0.1]}] $y1 [expr {$x + [u 0.1]}] $y2
+    paint metal4
+    set label_at($net) [list metal4 $x [expr {($y1 + $y2) / 2}]]
+}
+
+# label the ports and the probed inner nets
+foreach {net text} [concat {*}[lmap port $ports {list $port $port}] $probes] {
+    lassign $label_at($net) layer x y
+    box values $x $y $x $y
+    label $text c $layer
+}
+
+# write the GDS
+select top cell
+file mkdir build/layout
+gds write build/layout/mdac1.gds
+puts "wrote build/layout/mdac1.gds"
