@@ -207,23 +207,26 @@ nets c_e3n c_s3n pha vss
 
 # capacitors: top plate, bottom plate
 set mims {
-    c_csp {outp sense cse}
     c_cip {ctl sump cinj}
+    c_csp {outp sense cse}
     c_cin {sense ain cin}
-    c_cim {ctl summ cinj}
     c_csm {outm sense cse}
+    c_cim {ctl summ cinj}
 }
 
-# rows from top to bottom: kind, devices on the axis, then each side from the axis outward
+# rows in pairs from the top, N and P of one pair lined up block by block; each row gives its
+# kind, its blocks on the axis from left to right, and each side's blocks from the axis outward
 set rows {
-    {n {c_rs c_rc c_az c_pr} {xxp xorp xfap xtsp xdpn xdpz} {xxm xorm xfam xtsm xdmn xdmz}}
-    {p {} {xfaq xtsq xdpp} {xfan xtsn xdmp}}
-    {p {c_m3p c_e3p c_pab c_kp c_rpp c_rnp c_m1p c_e1p c_gpp}
-       {a_m3p a_k3p a_rp a_m2p a_d1p a_m1p a_e1p} {b_m3p b_k3p b_rp b_m2p b_d1p b_m1p b_e1p}}
-    {n {c_m3n c_e3n c_nab c_kn c_rpn c_rnn c_m1n c_e1n c_gnn}
-       {a_m3n a_k3n a_rn a_m2n a_k1 a_d1n a_m1n a_e1n} {b_m3n b_k3n b_rn b_m2n b_k1 b_d1n b_m1n b_e1n}}
-    {p {zp1 zp2 zp3 isp iap r_gpp} {nhp1 nhp2 ahp r_gnp} {nlp1 nlp2 alp c_gnp}}
-    {n {zn1 zn2 zn3 isn ian r_gnn} {nhn1 nhn2 ahn r_gpn} {nln1 nln2 aln c_gpn}}
+    {n {{c_rs c_rc c_az c_pr}}
+       {{xorp} {xfap} {xtsp} {xdpn xdpz} {xxp}} {{xorm} {xfam} {xtsm} {xdmn xdmz} {xxm}}}
+    {p {{}}
+       {{} {xfaq} {xtsq} {xdpp} {}} {{} {xfan} {xtsn} {xdmp} {}}}
+    {p {{c_e1p c_m1p} {c_rpp c_rnp} {c_kp} {c_m3p c_e3p} {c_pab} {c_gpp}}
+       {{a_m3p a_k3p} {a_rp a_m2p} {a_d1p a_m1p a_e1p}} {{b_m3p b_k3p} {b_rp b_m2p} {b_d1p b_m1p b_e1p}}}
+    {n {{c_e1n c_m1n} {c_rpn c_rnn} {c_kn} {c_m3n c_e3n} {c_nab} {c_gnn}}
+       {{a_m3n a_k3n} {a_rn a_m2n} {a_k1 a_d1n a_m1n a_e1n}} {{b_m3n b_k3n} {b_rn b_m2n} {b_k1 b_d1n b_m1n b_e1n}}}
+    {p {{zp1 zp2 zp3} {isp} {iap} {r_gpp}} {{nhp1 nhp2} {ahp} {r_gnp}} {{nlp1 nlp2} {alp} {c_gnp}}}
+    {n {{zn1 zn2 zn3} {isn} {ian} {r_gnn}} {{nhn1 nhn2} {ahn} {r_gpn}} {{nln1 nln2} {aln} {c_gpn}}}
 }
 
 # ports and probed inner nets, labelled on metal
@@ -325,8 +328,8 @@ proc stack {group x y from} {
     }
 }
 
-# capacitor array: rows 1 and 4 hold the p side, rows 2 and 3 the m side, the ring is dummies
-# letters: s and f are Cs and Cf of the row's side, d a dummy
+# capacitor array: rows 1 and 4 hold the p side, rows 2 and 3 the m side, and a ring of dummies
+# tied to vss surrounds them; letters: s and f are Cs and Cf of the row's side, d a dummy
 set array_rows {
     {vss  {d d d d d d}}
     {sump {d s f f s d}}
@@ -336,7 +339,6 @@ set array_rows {
     {vss  {d d d d d d}}
 }
 set plates {sump {s inp f bfp} summ {s inm f bfm}}
-set array_exit {vss left sump left summ right}
 
 # one unit, a quarter of Cs or Cf
 lassign [mim_cell [expr {$cs / $units_per_cap / $mim_density}]] unit unit_w unit_l
@@ -347,54 +349,67 @@ set half_x [u [expr {$unit_w / 2 + 0.6}]]
 set half_y [u [expr {$unit_l / 2 + 0.6}]]
 set pitch_x [expr {2 * $half_x + [u 0.6]}]
 set pitch_y [expr {2 * $half_y + [u 0.6]}]
-set extension [u 3.0]
-set left [expr {-3 * $pitch_x + [u 0.3]}]
-set right [expr {-$left}]
 
-# place the units, their plate strips and the exits of each row
+# the gaps next to the dummy columns hold the summing nodes' exits, a TopMetal1 space away from the dummies
+set exit_gap [u 2.76]
+set columns {}
+foreach k {-3 -1 1 3} {
+    lappend columns [expr {$k * $pitch_x / 2}]
+}
+set dummy_x [expr {3 * $pitch_x / 2 + 2 * $half_x + $exit_gap}]
+set columns [list [expr {-$dummy_x}] {*}$columns $dummy_x]
+set ring_left [expr {-$dummy_x - $half_x}]
+set ring_right [expr {$dummy_x + $half_x}]
+set ring_extension [u 1.4]
+set exit_x [expr {3 * $pitch_x / 2 + $half_x + [u 1.1]}]
+
+# dummy ring on Metal5 and TopMetal1, with TopVia1 in its outer rim shorting the dummies
+set top_y [expr {5 * $pitch_y / 2}]
+foreach x [list [lindex $columns 0] [lindex $columns end]] {
+    set x1 [expr {$x < 0 ? $x - $half_x - $ring_extension : $x - [u 1.0]}]
+    set x2 [expr {$x < 0 ? $x + [u 1.0] : $x + $half_x + $ring_extension}]
+    emit array rect metal6 $x1 [expr {-$top_y - [u 1.0]}] $x2 [expr {$top_y + [u 1.0]}]
+    set x1 [expr {$x < 0 ? $x1 : $x - $half_x}]
+    set x2 [expr {$x < 0 ? $x + $half_x : $x2}]
+    emit array rect metal5 $x1 [expr {-$top_y - $half_y}] $x2 [expr {$top_y + $half_y}]
+}
+foreach y [list $top_y [expr {-$top_y}]] {
+    emit array rect metal6 $ring_left [expr {$y - [u 1.0]}] $ring_right [expr {$y + [u 1.0]}]
+    emit array rect metal5 $ring_left [expr {$y - $half_y}] $ring_right [expr {$y + $half_y}]
+}
+set rim [expr {$ring_extension / 2}]
+for {set row 0} {$row < 6} {incr row} {
+    set y [expr {(5 - 2 * $row) * $pitch_y / 2}]
+    emit array via 5 [expr {$ring_left - $rim}] $y
+    emit array via 5 [expr {$ring_right + $rim}] $y
+}
+stack array [expr {$ring_left - $rim}] [expr {-$top_y}] m5
+terminal array vss [expr {$ring_left - $rim}] [expr {-$top_y}] down m5
+
+# units, row strips on TopMetal1 from the exit pad over the row's top plates, bottom plates dropped
 set row 0
 foreach spec $array_rows {
     lassign $spec top_net letters
     set y [expr {(5 - 2 * $row) * $pitch_y / 2}]
-
-    # join the top plates of the row on TopMetal1, over both extensions
-    emit array rect metal6 [expr {$left - $extension}] [expr {$y - [u 1.0]}] [expr {$right + $extension}] [expr {$y + [u 1.0]}]
-
-    # extend the end plates on Metal5, where TopVia1 shorts the dummies to the row's net
-    foreach {x1 x2 via_x} [list [expr {$left - $extension}] $left [expr {$left - [u 0.8]}] \
-                               $right [expr {$right + $extension}] [expr {$right + [u 0.8]}]] {
-        emit array rect metal5 $x1 [expr {$y - $half_y}] $x2 [expr {$y + $half_y}]
-        emit array via 5 $via_x $y
-    }
-    if {$top_net eq "vss"} {
-        emit array rect metal5 $left [expr {$y - $half_y}] $right [expr {$y + $half_y}]
-    }
-
-    # place the units and drop each active bottom plate to the channel below
-    set column 0
-    foreach letter $letters {
-        set x [expr {(2 * $column - 5) * $pitch_x / 2}]
+    foreach letter $letters x $columns {
         emit array use $unit $x $y 0
         if {$letter ne "d"} {
             set drop_x [expr {$x + int(($row - 2.5) * [u 0.5])}]
             stack array $drop_x $y m5
             terminal array [dict get $plates $top_net $letter] $drop_x $y down m5
         }
-        incr column
     }
-
-    # take the row's net down from one extension
-    set side [dict get $array_exit $top_net]
-    set offset [expr {$row in {0 5} ? [u 2.6] : $row in {1 3} ? [u 2.1] : [u 1.6]}]
-    if {$row == 5} {
-        set side right
+    if {$top_net ne "vss"} {
+        set pad_x [expr {$top_net eq "sump" ? -$exit_x : $exit_x}]
+        set far_x [expr {$top_net eq "sump" ? [lindex $columns 4] + [u 1.84] : [lindex $columns 1] - [u 1.84]}]
+        emit array rect metal6 [expr {min($pad_x - [u 0.82], $far_x)}] [expr {$y - [u 0.82]}] \
+            [expr {max($pad_x + [u 0.82], $far_x)}] [expr {$y + [u 0.82]}]
+        stack array $pad_x $y m6
+        terminal array $top_net $pad_x $y down m6
     }
-    set drop_x [expr {$side eq "left" ? $left - $offset : $right + $offset}]
-    stack array $drop_x $y m5
-    terminal array $top_net $drop_x $y down m5
     incr row
 }
-set bounds(array) [list [expr {-5 * $pitch_y / 2 - $half_y}] [expr {5 * $pitch_y / 2 + $half_y}]]
+set bounds(array) [list [expr {-$top_y - $half_y}] [expr {$top_y + $half_y}]]
 
 # CMFB capacitors in one row under the array, each top plate taken down beside its plate
 set x 0
@@ -446,14 +461,70 @@ proc gap {kind first second} {
     u [expr {$kind eq "p" ? $::well_gap : $::island_gap}]
 }
 
-# lay out devices from a start x in one direction: a list of name, origin x, flip
-proc lay_out {kind names start direction previous} {
-    set placed {}
-    set cursor $start
-    foreach name $names {
+# width of a block, and the space that it needs after the block before it
+proc block_width {kind block} {
+    set width 0
+    set previous ""
+    foreach name $block {
         lassign [device_cell {*}$::size($name)] cell bbox
         lassign $bbox x1 y1 x2 y2
-        set cursor [expr {$cursor + $direction * [gap $kind $previous $name]}]
+        if {$previous ne ""} {
+            incr width [gap $kind $previous $name]
+        }
+        incr width [expr {$x2 - $x1}]
+        set previous $name
+    }
+    return $width
+}
+proc block_gap {kind before block} {
+    gap $kind [lindex $before end] [lindex $block 0]
+}
+
+# slots of a pair of rows, on the axis and on both sides: the width of each block and the space before it
+proc slots {pair} {
+    set result {}
+    foreach parts {1 {2 3}} {
+        set widths {}
+        set gaps {}
+        set count 0
+        foreach spec $pair {
+            foreach part $parts {
+                set count [expr {max($count, [llength [lindex $spec $part]])}]
+            }
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            set width 0
+            set space [u $::device_gap]
+            foreach spec $pair {
+                set kind [lindex $spec 0]
+                foreach part $parts {
+                    set blocks [lindex $spec $part]
+                    set block [lindex $blocks $k]
+                    set width [expr {max($width, [block_width $kind $block])}]
+                    if {$k > 0 && $block ne "" && [lindex $blocks $k-1] ne ""} {
+                        set space [expr {max($space, [block_gap $kind [lindex $blocks $k-1] $block])}]
+                    }
+                }
+            }
+            lappend widths $width
+            lappend gaps $space
+        }
+        lappend result $widths $gaps
+    }
+    return $result
+}
+
+# place a block's devices from one edge of its slot: name, origin x, flip
+proc place_block {kind block edge direction} {
+    set placed {}
+    set cursor $edge
+    set previous ""
+    foreach name $block {
+        lassign [device_cell {*}$::size($name)] cell bbox
+        lassign $bbox x1 y1 x2 y2
+        if {$previous ne ""} {
+            set cursor [expr {$cursor + $direction * [gap $kind $previous $name]}]
+        }
         if {$direction > 0} {
             lappend placed $name [expr {$cursor - $x1}] 0
         } else {
@@ -462,7 +533,7 @@ proc lay_out {kind names start direction previous} {
         set cursor [expr {$cursor + $direction * ($x2 - $x1)}]
         set previous $name
     }
-    return [list $placed $cursor]
+    return $placed
 }
 
 # device rows: taps above the devices, sources and drains taken up, gates down
@@ -470,22 +541,39 @@ set index 0
 foreach spec $rows {
     lassign $spec kind center lefts rights
     set group row$index
+    set pair [lrange $rows [expr {$index - $index % 2}] [expr {$index - $index % 2 + 1}]]
+    lassign [slots $pair] center_widths center_gaps side_widths side_gaps
 
-    # place the devices on the axis, then each side outward, the right side mirrored
-    lassign [lay_out $kind $center [expr {-[u $::device_gap]}] 1 ""] placed width
-    set shift [expr {-($width / 2)}]
-    set row_devices {}
-    foreach {name x flip} $placed {
-        lappend row_devices $name [expr {$x + $shift}] 0
+    # place the blocks on the axis from left to right, then each side outward, the right side mirrored
+    set total 0
+    foreach width $center_widths space $center_gaps k [lsearch -all $center_widths *] {
+        incr total [expr {$width + ($k > 0 ? $space : 0)}]
     }
-    set edge [expr {$center eq "" ? 0 : $shift}]
-    lassign [lay_out $kind $lefts $edge -1 [lindex $center 0]] placed
-    lappend row_devices {*}$placed
-    lassign [lay_out $kind $rights [expr {-$edge}] 1 [lindex $center end]] placed
-    foreach {name x flip} $placed {
-        lassign [device_cell {*}$::size($name)] cell bbox
-        lassign $bbox x1 y1 x2 y2
-        lappend row_devices $name [expr {$x + $x1 + $x2}] 1
+    set row_devices {}
+    set cursor [expr {-$total / 2}]
+    foreach block $center width $center_widths space $center_gaps k [lsearch -all $center_widths *] {
+        if {$k > 0} {
+            incr cursor $space
+        }
+        lappend row_devices {*}[place_block $kind $block $cursor 1]
+        incr cursor $width
+    }
+    set edge [expr {-$total / 2}]
+    foreach side {-1 1} blocks [list $lefts $rights] {
+        set cursor [expr {-$side * $edge}]
+        foreach block $blocks width $side_widths space $side_gaps {
+            set cursor [expr {$cursor + $side * $space}]
+            foreach {name x flip} [place_block $kind $block $cursor $side] {
+                if {$side > 0} {
+                    lassign [device_cell {*}$::size($name)] cell bbox
+                    lassign $bbox x1 y1 x2 y2
+                    lappend row_devices $name [expr {$x + $x1 + $x2}] 1
+                } else {
+                    lappend row_devices $name $x 0
+                }
+            }
+            set cursor [expr {$cursor + $side * $width}]
+        }
     }
 
     # draw the devices bottom-aligned and collect their terminals
@@ -584,7 +672,7 @@ foreach group [array names drops] {
     }
 }
 
-# give each net that spans channels a Metal4 trunk, near the middle of its terminals
+# give each net that spans channels a Metal4 trunk near the middle of its terminals, short ones first
 proc free {x low high} {
     foreach trunk $::trunk_list {
         lassign $trunk other_x other_low other_high
@@ -611,16 +699,34 @@ dict for {net channels} $reach {
         lappend spans [list $net [lindex $indices 0] [lindex $indices end]]
     }
 }
-foreach span [lsort -integer -decreasing -command {apply {{a b} {
+
+# net of the other side, so that the two sides' trunks mirror each other
+set mirrored {sump summ inp inm bfp bfm outp outm ngh ngl agh agl nh1 nl1 dh dl}
+proc mirror {net} {
+    set pairs [concat $::mirrored [lreverse $::mirrored]]
+    if {[dict exists $pairs $net]} {
+        return [dict get $pairs $net]
+    }
+    if {[regexp {^([ab])_(.*)$} $net -> chain rest]} {
+        return [expr {$chain eq "a" ? "b" : "a"}]_$rest
+    }
+    return ""
+}
+
+foreach span [lsort -command {apply {{a b} {
     expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}
 }}} $spans] {
     lassign $span net low high
+    if {[info exists trunk($net)]} {
+        continue
+    }
+    set other [mirror $net]
     set xs [lsort -integer [dict get $spread $net]]
     set middle [lindex $xs [expr {[llength $xs] / 2}]]
     set found ""
     for {set step 0} {$step < 400} {incr step} {
         set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * [u $trunk_pitch]}]
-        if {[free $x $low $high]} {
+        if {[free $x $low $high] && ($other eq "" || ([free [expr {-$x}] $low $high] && abs(2 * $x) >= [u $trunk_pitch]))} {
             set found $x
             break
         }
@@ -630,6 +736,10 @@ foreach span [lsort -integer -decreasing -command {apply {{a b} {
     }
     lappend trunk_list [list $found $low $high]
     set trunk($net) [list $found $low $high]
+    if {$other ne ""} {
+        lappend trunk_list [list [expr {-$found}] $low $high]
+        set trunk($other) [list [expr {-$found}] $low $high]
+    }
 }
 
 # pack each channel's nets onto tracks, left edge first
