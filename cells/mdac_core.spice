@@ -8,6 +8,8 @@
 * local phase complements
 xisp phsb phs vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xisn phsb phs vss vss sg13_lv_nmos w=0.3u l=0.13u
+xiep phseb phse vdd vdd sg13_lv_pmos w={1.2*wsw} l=0.13u
+xien phseb phse vss vss sg13_lv_nmos w={0.6*wsw} l=0.13u
 xiap phab pha vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xian phab pha vss vss sg13_lv_nmos w=0.3u l=0.13u
 
@@ -18,9 +20,12 @@ xcsm summ bsm cap_cmim w={sqrt(cs/1.5f)*1u} l={sqrt(cs/1.5f)*1u}
 xcfm summ bfm cap_cmim w={sqrt(cf/1.5f)*1u} l={sqrt(cf/1.5f)*1u}
 
 * summing nodes to VCM, opened first by the early phase
-* kept small since its charge lands on the summing node
-xxp sump phse vcm vss sg13_lv_nmos w={wsw/2} l=0.13u
-xxm summ phse vcm vss sg13_lv_nmos w={wsw/2} l=0.13u
+* Complementary, since a lone NMOS at VCM is nearly off at slow_cold. 7 um each in stage 1 clears
+* the previous sample's kick on about 290 fF to well under 0.2 mV within the sampling phase.
+xxp sump phse vcm vss sg13_lv_nmos w={7*wsw} l=0.13u
+xxq sump phseb vcm vdd sg13_lv_pmos w={7*wsw} l=0.13u
+xxm summ phse vcm vss sg13_lv_nmos w={7*wsw} l=0.13u
+xxn summ phseb vcm vdd sg13_lv_pmos w={7*wsw} l=0.13u
 
 * Cf tracks with Cs in sampling
 xtsp bsp phs bfp vss sg13_lv_nmos w={wsw} l=0.13u
@@ -34,9 +39,11 @@ xfaq bfp phab outp vdd sg13_lv_pmos w={2*wsw} l=0.13u
 xfam bfm pha outm vss sg13_lv_nmos w={wsw} l=0.13u
 xfan bfm phab outm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 
-* outputs reset to VCM while sampling
-xorp outp phs vcm vss sg13_lv_nmos w={wsw/2} l=0.13u
-xorm outm phs vcm vss sg13_lv_nmos w={wsw/2} l=0.13u
+* outputs reset to VCM while sampling, complementary for slow_cold
+xorp outp phs vcm vss sg13_lv_nmos w={2*wsw} l=0.13u
+xorq outp phsb vcm vdd sg13_lv_pmos w={2*wsw} l=0.13u
+xorm outm phs vcm vss sg13_lv_nmos w={2*wsw} l=0.13u
+xorn outm phsb vcm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 
 * DAC gate logic, active only in amplify
 xnhp1 ngh dh vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -57,14 +64,18 @@ xzp3 zg phab z2 vdd sg13_lv_pmos w=0.6u l=0.13u
 xzn1 zg dh vss vss sg13_lv_nmos w=0.15u l=0.13u
 xzn2 zg dl vss vss sg13_lv_nmos w=0.15u l=0.13u
 xzn3 zg phab vss vss sg13_lv_nmos w=0.15u l=0.13u
+xzbp zgb zg vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xzbn zgb zg vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * DAC switches, the m side takes the swapped reference
 xdpp bsp ngh vrefp vdd sg13_lv_pmos w={2*wsw} l=0.13u
 xdpn bsp agl vrefn vss sg13_lv_nmos w={wsw} l=0.13u
 xdpz bsp zg vcm vss sg13_lv_nmos w={wsw} l=0.13u
+xdpy bsp zgb vcm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 xdmp bsm ngl vrefp vdd sg13_lv_pmos w={2*wsw} l=0.13u
 xdmn bsm agh vrefn vss sg13_lv_nmos w={wsw} l=0.13u
 xdmz bsm zg vcm vss sg13_lv_nmos w={wsw} l=0.13u
+xdmy bsm zgb vcm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 
 * amplifiers
 * the CMFB refreshes on the early phase, which ends only about 0.15 ns after the next stage
