@@ -70,6 +70,118 @@ proc read_trim {path} {
     return [list [expr {$time * 1e-9}] $w1 $w2]
 }
 
+# Find where a record crosses a level: a list of times and directions (1 rising, -1 falling)
+proc crossings {times values level} {
+    set found {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {} && ($previous_value - $level) * ($value - $level) < 0} {
+            set share [expr {($level - $previous_value) / ($value - $previous_value)}]
+            lappend found [expr {$previous_time + $share * ($time - $previous_time)}] \
+                [expr {$value > $previous_value ? 1 : -1}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+# Pair each rise of one phase with the next fall of another: the windows a pin must keep out of
+proc windows {times start stop level} {
+    set rises [lmap {time direction} [crossings $times $start $level] {
+        if {$direction < 0} continue
+        set time
+    }]
+    set falls [lmap {time direction} [crossings $times $stop $level] {
+        if {$direction > 0} continue
+        set time
+    }]
+    set result {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend result $rise $fall
+                break
+            }
+        }
+    }
+    return $result
+}
+
+# Distance of every pin edge from the windows, negative inside one; the smallest
+proc edge_margin {edges windows} {
+    set margin {}
+    foreach edge $edges {
+        foreach {open close} $windows {
+            set distance [expr {$edge < $open ? $open - $edge : $edge > $close ? $edge - $close : -min($edge - $open, $close - $edge)}]
+            if {$margin eq {} || $distance < $margin} {
+                set margin $distance
+            }
+        }
+    }
+    return $margin
+}
+
+# Check that the force and dither pins move only where no decision or residue depends on them.
+# A stage's force pins drive its DAC from the rise of its amplify phase until the next stage
+# has sampled, which ends with the fall of the other family's early phase. The dither must be
+# settled on the flash ladders 20 ns before the flash strobes.
+proc control_timing {path} {
+    set table [::wrdata::load $path]
+    set times [::wrdata::column $table time]
+    foreach name {force1 fcode1 force2 fcode2 dither0 dither1 p1a p2a p1se p2se p1q} {
+        set $name [::wrdata::column $table $name]
+    }
+    set level [expr {[tcl::mathfunc::max {*}$p1a] / 2}]
+    set window1 [windows $times $p1a $p2se $level]
+    set window2 [windows $times $p2a $p1se $level]
+    if {![llength $window1] || ![llength $window2]} {
+        error "$path: no amplify window of stage 1 or stage 2"
+    }
+
+    foreach {pins windows figure} [list {force1 fcode1} $window1 stage1_force_margin_ns {force2 fcode2} $window2 stage2_force_margin_ns] {
+        set edges {}
+        foreach pin $pins {
+            foreach {time direction} [crossings $times [set $pin] $level] {
+                lappend edges $time
+            }
+        }
+        if {![llength $edges]} {
+            error "$path: the pins $pins never move"
+        }
+        set margin [edge_margin $edges $windows]
+        ::wrdata::report $figure [expr {1e9 * $margin}]
+        if {$margin <= 0} {
+            error "a pin of $pins moves inside an amplify window, [format %.2f [expr {-1e9 * $margin}]] ns from its edge"
+        }
+    }
+
+    set strobes [lmap {time direction} [crossings $times $p1q $level] {
+        if {$direction < 0} continue
+        set time
+    }]
+    set lead {}
+    foreach pin {dither0 dither1} {
+        foreach {time direction} [crossings $times [set $pin] $level] {
+            foreach strobe $strobes {
+                if {$strobe > $time} {
+                    if {$lead eq {} || $strobe - $time < $lead} {
+                        set lead [expr {$strobe - $time}]
+                    }
+                    break
+                }
+            }
+        }
+    }
+    if {$lead eq {}} {
+        error "$path: the dither pins never move before a flash strobe"
+    }
+    ::wrdata::report dither_lead_ns [expr {1e9 * $lead}]
+    if {$lead < 20e-9} {
+        error "a dither pin moves [format %.2f [expr {1e9 * $lead}]] ns before a flash strobe, under 20 ns"
+    }
+}
+
 # Report the code error of a record of sampling instants and inputs
 proc report_codes {edges} {
     global folder
@@ -135,6 +247,8 @@ proc trim {} {
     ::wrdata::report w2_bench $bench2
     ::wrdata::report weight_error_lsb [expr {max(abs($w1 - $bench1), abs($w2 - $bench2))}]
 
+    control_timing [file join $folder timing.txt]
+
     # Ramp after the test mode
     set times [report_codes edges.txt]
     if {$done > [lindex $times 0]} {
@@ -160,6 +274,9 @@ proc wake {} {
     ::wrdata::report settled_code $median
     ::wrdata::report settled_spread [expr {[lindex $settled end] - [lindex $settled 0]}]
     ::wrdata::report first_code_error_lsb [expr {abs([lindex $codes 0] - $median)}]
+    if {[lindex $settled end] - [lindex $settled 0] > 1} {
+        error "the six settled codes spread over [expr {[lindex $settled end] - [lindex $settled 0]}] LSB, so the converter has not settled"
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

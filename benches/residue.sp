@@ -9,11 +9,9 @@ Stage-1 residue over the full scale
 vsrc_en en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 rsrc_en en_src en 50
 
-* 33 input levels from -0.6 to +0.6 V, each held for one sample
-* a level changes 5 ns after a rising clock edge, so it is steady while stage 1 samples
-bsrc_in in_src 0 v = -0.6 + 0.0375*min(32, max(0, floor((time - 5n)/50n + 1e-6)))
-esrc_p inp_src 0 vol = 'v(vcm) + 0.5*v(in_src)'
-esrc_m inm_src 0 vol = 'v(vcm) - 0.5*v(in_src)'
+* input pair around a fixed vdd/2, levels written by the control section
+vsrc_p inp_src 0 pwl(0 {vdd/2} 1n {vdd/2})
+vsrc_m inm_src 0 pwl(0 {vdd/2} 1n {vdd/2})
 rsrc_p inp_src vinp 50
 rsrc_m inm_src vinm 50
 
@@ -30,18 +28,47 @@ xdm o2m vcm cap_cmim w=8.16u l=8.16u
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Step through the 33 levels from -0.6 to +0.6 V sixteen places apart (mod 33), so every
+* sample jumps about half the range from the one before and memory between samples shows.
+* Sample n is taken at 50n+50 ns; its level is set 5 ns after the rising clock edge before
+* it, with 0.2 ns edges.
+let common = @vdd[dc]/2
+let points_p = vector(132)
+let points_m = vector(132)
+let previous = -0.6
+let n = 0
+while n < 33
+  let index = n*16 - 33*floor(n*16/33)
+  let level = -0.6 + 0.0375*index
+  let start = 50n*n + 5n
+  let points_p[4*n] = start
+  let points_p[4*n+1] = common + previous/2
+  let points_p[4*n+2] = start + 0.2n
+  let points_p[4*n+3] = common + level/2
+  let points_m[4*n] = start
+  let points_m[4*n+1] = common - previous/2
+  let points_m[4*n+2] = start + 0.2n
+  let points_m[4*n+3] = common - level/2
+  let previous = level
+  let n = n + 1
+end
+alter @vsrc_p[pwl] = points_p
+alter @vsrc_m[pwl] = points_m
+
 tran 0.5n 1730n
 rusage all
 
-* sample n is taken at 50n+50 ns; read its residue 1 ns before stage 2 samples
+* read each residue 1 ns before stage 2 samples, and the decision behind it
 let vres = v(o1p) - v(o1m)
+let vdiff = v(inp_src) - v(inm_src)
 echo "vin residue segment" > residue.txt
 let n = 0
 while n < 33
   let ts = 50n*n + 50n
-  let vinn = -0.6 + 0.0375*n
   let tres = ts + 24n
   let tdec = ts + 12n
+  meas tran vinn find vdiff at=$&ts
   meas tran res find vres at=$&tres
   meas tran dh find v(d1h) at=$&tdec
   meas tran dl find v(d1l) at=$&tdec

@@ -45,12 +45,18 @@ let power_mw = supply_power_mw - 1000*(irefp*v(vrefp)[0] + irefn*v(vrefn)[0] + i
 print supply_power_mw power_mw
 
 * output common mode of each stage at the end of its last amplify phase
-meas tran cm1 find '(v(xadc.o1p)+v(xadc.o1m))/2-v(vcm)' at=4874n
-meas tran cm2 find '(v(xadc.o2p)+v(xadc.o2m))/2-v(vcm)' at=4899n
-meas tran cm3 find '(v(xadc.o3p)+v(xadc.o3m))/2-v(vcm)' at=4874n
-meas tran cm4 find '(v(xadc.o4p)+v(xadc.o4m))/2-v(vcm)' at=4899n
-meas tran cm5 find '(v(xadc.o5p)+v(xadc.o5m))/2-v(vcm)' at=4874n
-meas tran cm6 find '(v(xadc.o6p)+v(xadc.o6m))/2-v(vcm)' at=4899n
+let cm1 = (v(xadc.o1p) + v(xadc.o1m))/2 - v(vcm)
+let cm2 = (v(xadc.o2p) + v(xadc.o2m))/2 - v(vcm)
+let cm3 = (v(xadc.o3p) + v(xadc.o3m))/2 - v(vcm)
+let cm4 = (v(xadc.o4p) + v(xadc.o4m))/2 - v(vcm)
+let cm5 = (v(xadc.o5p) + v(xadc.o5m))/2 - v(vcm)
+let cm6 = (v(xadc.o6p) + v(xadc.o6m))/2 - v(vcm)
+meas tran stage1_cm_v find cm1 at=4874n
+meas tran stage2_cm_v find cm2 at=4899n
+meas tran stage3_cm_v find cm3 at=4874n
+meas tran stage4_cm_v find cm4 at=4899n
+meas tran stage5_cm_v find cm5 at=4874n
+meas tran stage6_cm_v find cm6 at=4899n
 rusage all
 .endc
 .end

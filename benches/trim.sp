@@ -18,8 +18,23 @@ rsrc_m inm_src vinm 50
 set wr_singlescale
 set wr_vecnames
 save v(xadc.p1se) v(in_src) v(vdd) v(xadc.o1p) v(xadc.o1m) v(xadc.o2p) v(xadc.o2m)
-+ v(force1) v(fcode1) v(force2) v(fcode2)
++ v(force1) v(fcode1) v(force2) v(fcode2) v(dither0) v(dither1)
++ v(xadc.p1a) v(xadc.p2a) v(xadc.p2se) v(xadc.p1q)
 tran 0.5n 2540n
+
+* force and dither pins against the phases that they must keep out of
+let force1 = v(force1)
+let fcode1 = v(fcode1)
+let force2 = v(force2)
+let fcode2 = v(fcode2)
+let dither0 = v(dither0)
+let dither1 = v(dither1)
+let p1a = v(xadc.p1a)
+let p2a = v(xadc.p2a)
+let p1se = v(xadc.p1se)
+let p2se = v(xadc.p2se)
+let p1q = v(xadc.p1q)
+wrdata timing.txt force1 fcode1 force2 fcode2 dither0 dither1 p1a p2a p1se p2se p1q
 
 * stage outputs and force pins of every sample of the test mode
 * stage 1 amplifies the sample taken at t until t + 25 ns, stage 2 until t + 50 ns

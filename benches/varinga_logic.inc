@@ -20,7 +20,7 @@ alogic [clk_d rst_n_d test_mode_d d1h_d d1l_d d2h_d d2l_d d3h_d d3l_d d4h_d
 + dither1_d force1_d fcode1_d force2_d fcode2_d trim_done_d trim_error_d
 + w1_0_d w1_1_d w1_2_d w1_3_d w1_4_d w1_5_d w1_6_d w1_7_d w1_8_d w1_9_d
 + w2_0_d w2_1_d w2_2_d w2_3_d w2_4_d w2_5_d w2_6_d w2_7_d w2_8_d w2_9_d] logic_core
-.model logic_core d_cosim simulation="ivlng" delay=10p
+.model logic_core d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/logic/varinga_logic.vvp"]
 
 * Drive the outputs between 0 and vdd

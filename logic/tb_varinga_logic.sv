@@ -39,6 +39,7 @@ module tb_varinga_logic;
     int  code_checks = 0;
     int  code_errors = 0;
     int  timing_errors = 0;
+    int  raised_threshold = 0;
     int  passed = 0;
     int  failed = 0;
 
@@ -101,6 +102,7 @@ module tb_varinga_logic;
     task automatic convert(input real t0, input real sample, input bit checked,
                            input int tolerance, input real scale);
         real x = sample;
+        bit  setting_a = 1'b0;
         int  d;
         int  expected;
         int  count;
@@ -112,8 +114,16 @@ module tb_varinga_logic;
             dl[k] = 1'bx;
             #1.5;
             d = sub_adc(x);
-            if (k == 1 && force1)
+            if (k == 1 && force1) begin
                 d = fcode1 ? 1 : 0;
+                setting_a = !fcode1;
+            end
+
+            // Raise the upper stage-2 threshold for the first samples of setting A only
+            if (k == 2 && setting_a && !force2 && raised_threshold > 0) begin
+                d = sub_adc(x - 0.12);
+                raised_threshold--;
+            end
             if (k == 2 && force2)
                 d = fcode2 ? 1 : 0;
             x = gain[k] * (x - d * VREF / 2);
@@ -275,6 +285,15 @@ module tb_varinga_logic;
         $display("ramp, fractional weights");
         run_ramp(300, 0.58, 0, gain[1] * gain[2] / 4.0);
         check(code_errors == 0, "ramp matches floor(128 + vin/LSB) at the trimmed scale");
+
+        // Accept a repeat in which d2 differs, since stage 2's redundancy covers it
+        $display("test mode, stage-2 threshold raised for the first pass of setting A");
+        raised_threshold = 4;
+        run_trim(0.125, clocks);
+        check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
+              "repeat with another d2 accepted, weights 63.50 and 31.75");
+        check(raised_threshold == 0, "four samples decided on the raised threshold");
+        leave_trim;
 
         // Reject a run at a large input
         w1_kept = trim_w1;

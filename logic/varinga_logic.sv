@@ -198,7 +198,7 @@ module varinga_logic #(
     logic [4:0]           issued;
     logic [4:0]           received;
     logic signed [SW-1:0] back_sum [1:5];
-    logic signed [3:0]    d2_sum_a, d2_sum_b;
+    logic signed [3:0]    d2_sum_a, d2_sum_b, d2_sum_repeat;
     logic                 d1_bad, range_bad;
     logic signed [SW-1:0] back_code;
     logic                 finish;
@@ -296,6 +296,7 @@ module varinga_logic #(
                 back_sum[i] <= '0;
             d2_sum_a <= '0;
             d2_sum_b <= '0;
+            d2_sum_repeat <= '0;
             d1_bad <= 1'b0;
             range_bad <= 1'b0;
         end else if (state == IDLE) begin
@@ -304,6 +305,7 @@ module varinga_logic #(
                 back_sum[i] <= '0;
             d2_sum_a <= '0;
             d2_sum_b <= '0;
+            d2_sum_repeat <= '0;
             d1_bad <= 1'b0;
             range_bad <= 1'b0;
         end else if (tag6.test && received < SAMPLES) begin
@@ -320,6 +322,8 @@ module varinga_logic #(
                 d2_sum_a <= d2_sum_a + 4'(code2_6);
             if (tag6.setting == SET_B)
                 d2_sum_b <= d2_sum_b + 4'(code2_6);
+            if (tag6.setting == SET_A2)
+                d2_sum_repeat <= d2_sum_repeat + 4'(code2_6);
         end
 
     assign finish = state == WAIT && received == SAMPLES;
@@ -333,7 +337,9 @@ module varinga_logic #(
         w1_diff = ((SW+6)'(d2_sum_a) - (SW+6)'(d2_sum_b)) * w2_new
                 + (SW+6)'(back_sum[SET_A]) - (SW+6)'(back_sum[SET_B]);
         w1_new = (w1_diff + 2) >>> 2;
-        repeat_diff = (SW+6)'(back_sum[SET_A2]) - (SW+6)'(back_sum[SET_A]);
+        // Compare the repeat with d2 W2 included, since d2 is free in setting A
+        repeat_diff = ((SW+6)'(d2_sum_repeat) - (SW+6)'(d2_sum_a)) * w2_new
+                    + (SW+6)'(back_sum[SET_A2]) - (SW+6)'(back_sum[SET_A]);
         repeat_bad = repeat_diff > 8 || repeat_diff < -8;
         weights_bad = w2_new < 0 || w2_new > 1023 || w1_new < 0 || w1_new > 1023;
     end

@@ -116,6 +116,93 @@ proc probe {settings} {
     write probe.txt $lines
 }
 
+# Level of a phase or pin at t ns: high inside any of the intervals, with 0.1 ns edges
+proc level {t intervals} {
+    set value 0.0
+    foreach {rise fall} $intervals {
+        set up [expr {min(1.0, max(0.0, ($t - $rise) / 0.1))}]
+        set down [expr {min(1.0, max(0.0, ($t - $fall) / 0.1))}]
+        set value [expr {max($value, $up - $down)}]
+    }
+    expr {1.2 * $value}
+}
+
+# Write a timing record over 0 to 260 ns of a 50 ns clock: stage 1 amplifies from 52 ns in
+# every period until stage 2 samples at the clock's rise, stage 2 from 77 ns until 100 ns.
+# Pins are given as their intervals high.
+proc timing {{pins {}}} {
+    set defaults {force1 {76 126} fcode1 {} force2 {101 151} fcode2 {151 201} dither0 {77.5 127.5} dither1 {}}
+    set pins [dict merge $defaults $pins]
+    foreach {name first low high} {p1a 52 0 22.8 p2a 77 0 22.8 p1se 25.3 0 24.7 p2se 50.3 0 24.7 p1q 50.1 0 24.8} {
+        set intervals {}
+        for {set start [expr {$first - 50}]} {$start < 260} {set start [expr {$start + 50}]} {
+            lappend intervals $start [expr {$start + $high}]
+        }
+        dict set pins $name $intervals
+    }
+    set names {force1 fcode1 force2 fcode2 dither0 dither1 p1a p2a p1se p2se p1q}
+    set lines [list "time [join $names]"]
+    for {set step 0} {$step <= 2600} {incr step} {
+        set t [expr {$step * 0.1}]
+        set row [format %.4e [expr {$t * 1e-9}]]
+        foreach name $names {
+            append row " " [level $t [dict get $pins $name]]
+        }
+        lappend lines $row
+    }
+    write timing.txt $lines
+}
+
+test timing-1 {the margins of the force pins and the lead of the dither} -body {
+    fresh
+    timing
+    set output [printed {control_timing [file join $folder timing.txt]}]
+    lmap name {stage1_force_margin_ns stage2_force_margin_ns dither_lead_ns} {
+        format %.2f [figure $output $name]
+    }
+} -result {1.00 1.00 22.60}
+
+test timing-2 {the smaller force margin wins, smaller one first} -body {
+    fresh
+    timing {force1 {75.5 126}}
+    format %.2f [figure [printed {control_timing [file join $folder timing.txt]}] stage1_force_margin_ns]
+} -result 0.50
+
+test timing-3 {the smaller force margin wins, smaller one last} -body {
+    fresh
+    timing {force1 {76 125.5}}
+    format %.2f [figure [printed {control_timing [file join $folder timing.txt]}] stage1_force_margin_ns]
+} -result 0.50
+
+test timing-4 {a stage-1 force edge inside its amplify window fails} -body {
+    fresh
+    timing {fcode1 {60 126}}
+    printed {control_timing [file join $folder timing.txt]}
+} -returnCodes error -result {a pin of force1 fcode1 moves inside an amplify window, 8.00 ns from its edge}
+
+test timing-5 {a stage-2 force edge after stage 2's amplify phase rose fails} -body {
+    fresh
+    timing {force2 {80 151}}
+    printed {control_timing [file join $folder timing.txt]}
+} -returnCodes error -result {a pin of force2 fcode2 moves inside an amplify window, 3.00 ns from its edge}
+
+test timing-6 {a dither edge 15 ns before a flash strobe fails} -body {
+    fresh
+    timing {dither1 {135 185}}
+    printed {control_timing [file join $folder timing.txt]}
+} -returnCodes error -result {a dither pin moves 15.10 ns before a flash strobe, under 20 ns}
+
+test timing-7 {force pins that never move fail} -body {
+    fresh
+    timing {force2 {} fcode2 {}}
+    printed {control_timing [file join $folder timing.txt]}
+} -returnCodes error -match glob -result {*the pins force2 fcode2 never move}
+
+test timing-8 {a missing record fails} -body {
+    fresh
+    printed {control_timing [file join $folder timing.txt]}
+} -returnCodes error -match glob -result {no such file: *timing.txt}
+
 # Probe values with A - B = 16 and C - D = 8 output LSBs
 set stages {
     A {0.40 0.41 0.42 0.43}
@@ -278,6 +365,7 @@ test trim-1 {the bench weights, with the error set by W1} -body {
     fresh
     trimlog "800 16.25 8.1 1 0"
     probe $stages
+    timing
     ramp 1000
     set output [printed trim]
     list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]] \
@@ -289,6 +377,7 @@ test trim-2 {the weight error set by W2} -body {
     fresh
     trimlog "800 16.05 7.5 1 0"
     probe $stages
+    timing
     ramp 1000
     format %.4f [figure [printed trim] weight_error_lsb]
 } -result 0.5000
@@ -297,6 +386,7 @@ test trim-3 {swapped settings A and B turn the sign of W1} -body {
     fresh
     trimlog "800 16 8 1 0"
     probe [dict merge $stages [list A [dict get $stages B] B [dict get $stages A]]]
+    timing
     ramp 1000
     set output [printed trim]
     list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]]
@@ -306,6 +396,7 @@ test trim-4 {swapped settings C and D turn the sign of W2} -body {
     fresh
     trimlog "800 16 8 1 0"
     probe [dict merge $stages [list C [dict get $stages D] D [dict get $stages C]]]
+    timing
     ramp 1000
     set output [printed trim]
     list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]]
@@ -315,6 +406,7 @@ test trim-5 {the ramp after the test mode is judged} -body {
     fresh
     trimlog "800 16 8 1 0"
     probe $stages
+    timing
     ramp 1000 {40 -2}
     figure [printed trim] code_error_lsb
 } -result 2
@@ -323,6 +415,7 @@ test trim-6 {a setting probed fewer than 4 times fails} -body {
     fresh
     trimlog "800 16 8 1 0"
     probe [dict replace $stages D {0.47 0.48 0.49}]
+    timing
     ramp 1000
     printed trim
 } -returnCodes error -result {setting D was probed in 3 samples, not 4 or more}
@@ -331,6 +424,7 @@ test trim-7 {a test mode with an error fails} -body {
     fresh
     trimlog "800 16 8 1 1"
     probe $stages
+    timing
     ramp 1000
     printed trim
 } -returnCodes error -match glob -result {the test mode ended with done 1 and error 1*}
@@ -346,6 +440,7 @@ test trim-9 {a non-numeric probe value fails} -body {
     fresh
     trimlog "800 16 8 1 0"
     probe [dict replace $stages A {0.40 0.41 0.42 0.43x}]
+    timing
     ramp 1000
     printed trim
 } -returnCodes error -match glob -result {*not a number: 0.43x}
@@ -354,6 +449,7 @@ test trim-10 {a test mode that finished after the first ramp sample fails} -body
     fresh
     trimlog "1001 16 8 1 0"
     probe $stages
+    timing
     ramp 1000
     printed trim
 } -returnCodes error -result {the test mode finished after the first ramp sample}
@@ -362,6 +458,7 @@ test trim-11 {the command runs the trim entry} -body {
     fresh
     trimlog "800 16.25 8.1 1 0"
     probe $stages
+    timing
     ramp 1000
     lassign [cli trim] code output
     list $code [format %.4f [figure $output weight_error_lsb]]
@@ -369,15 +466,15 @@ test trim-11 {the command runs the trim entry} -body {
 
 test wake-1 {the first code against the median of the six after it} -body {
     fresh
-    wakeup 100 {140 128 128 128 130 130 130}
+    wakeup 100 {140 128 128 129 129 129 128}
     set output [printed wake]
     list [figure $output first_code] [figure $output settled_code] \
         [figure $output settled_spread] [figure $output first_code_error_lsb]
-} -result {140 129 2 11}
+} -result {140 128.5 1 11.5}
 
 test wake-2 {a first code below the settled codes} -body {
     fresh
-    wakeup 101.5 {120 128 129 128 130 128 129}
+    wakeup 101.5 {120 128 129 128 129 128 129}
     figure [printed wake] first_code_error_lsb
 } -result 8.5
 
@@ -408,12 +505,24 @@ test wake-6 {a missing dout log fails} -body {
 
 test wake-7 {the command runs the wake entry and fails on a short record} -body {
     fresh
-    wakeup 100 {140 128 128 128 130 130 130}
+    wakeup 100 {140 128 128 128 129 129 129}
     set good [cli wake]
-    wakeup 100 {140 128 128 128 130 130}
+    wakeup 100 {140 128 128 128 129 129}
     set short [cli wake]
     list [lindex $good 0] [figure [lindex $good 1] first_code_error_lsb] [lindex $short 0] [lindex $short 1]
-} -result {0 11 1 {converter.tcl: expected 7 sampling instants, found 6}}
+} -result {0 11.5 1 {converter.tcl: expected 7 sampling instants, found 6}}
+
+test wake-8 {settled codes spread over 2 LSB fail the run, wide code last} -body {
+    fresh
+    wakeup 100 {140 128 128 128 129 129 130}
+    printed wake
+} -returnCodes error -result {the six settled codes spread over 2 LSB, so the converter has not settled}
+
+test wake-9 {settled codes spread over 2 LSB fail the run, wide code first} -body {
+    fresh
+    wakeup 100 {128 126 128 128 127 127 127}
+    printed wake
+} -returnCodes error -result {the six settled codes spread over 2 LSB, so the converter has not settled}
 
 test entry-1 {an unknown entry fails} -body {
     fresh
