@@ -87,6 +87,24 @@ test settle-worst-2 {an error at the end of the window} -body {
     list [millivolts $result] [format %.1f [expr {1e9 * [dict get $result worst]}]]
 } -result {1.0000 22.0}
 
+test settle-worst-3 {a peak inside the window, away from its bounds} -body {
+    set result [::settle::measure {*}[record 1e-6 {0.3 + 1e3 * $t + 1e-3 * exp(-((($t - 21e-9) / 0.1e-9) ** 2))}]]
+    list [millivolts $result] [format %.1f [expr {1e9 * [dict get $result worst]}]]
+} -result {1.0000 21.0}
+
+test settle-end-1 {a peak just before 22 ns counts} -body {
+    millivolts [::settle::measure {*}[record 1e-6 {0.3 + 1e-3 * exp(-((($t - 21.8e-9) / 0.1e-9) ** 2))}]]
+} -result 1.0000
+
+test settle-end-2 {a peak just after 22 ns does not count} -body {
+    expr {1e3 * [dict get [::settle::measure {*}[record 1e-6 {0.3 + 1e-3 * exp(-((($t - 22.3e-9) / 0.1e-9) ** 2))}]] error] < 0.001}
+} -result 1
+
+test settle-slope-1 {slopes 3 % apart do not agree, so the line starts one window later} -body {
+    set result [::settle::measure {*}[record 1.5e-6 {0.3 + 1e4 * min($t, 300e-9) + 1.03e4 * max(0.0, $t - 300e-9)}]]
+    list [format %.0f [expr {1e9 * [dict get $result window]}]] [format %.1f [dict get $result slope]]
+} -result {300 10300.0}
+
 test settle-bounds-1 {the window bounds are options} -body {
     set record [record 1e-6 {0.3 + 5e-3 * exp(-$t / 2e-9)}]
     list [millivolts [::settle::measure {*}$record from 10e-9 to 12e-9]] \
