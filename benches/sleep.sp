@@ -7,7 +7,8 @@ Whole converter powered down
 .include cells/stage.spice
 .include cells/varinga.spice
 
-* en held low with the clock running; the logic's pins are held low
+* en held low with the clock running, from the power-down operating point; the logic's pins
+* are held low
 vsrc_en en_src 0 0
 rsrc_en en_src en 50
 vsrc_lo lo_src 0 0
@@ -27,11 +28,22 @@ xadc vinp vinm vrefp vrefn vcm vbh vbl vch vcl clk en
 + force1 fcode1 force2 fcode2 dither0 dither1 vdd 0 varinga
 
 .control
-save i(vdd) v(vdd)
-tran 0.5n 200n
-meas tran isupply avg i(vdd) from=100n to=200n
-let current_ua = -1e6*isupply
-print current_ua
+save i(vdd) v(vdd) i(vsrc_rp) i(vsrc_rn) i(vsrc_cm)
+tran 0.5n 1200n
+
+* every current drawn from the bench, averaged once the leakage has settled
+meas tran isupply avg i(vdd) from=1000n to=1200n
+meas tran irefp avg i(vsrc_rp) from=1000n to=1200n
+meas tran irefn avg i(vsrc_rn) from=1000n to=1200n
+meas tran icm avg i(vsrc_cm) from=1000n to=1200n
+let supply_ua = -1e6*isupply
+let vrefp_ua = -1e6*irefp
+let vrefn_ua = -1e6*irefn
+let vcm_ua = -1e6*icm
+* A current that one reference sinks has been drawn from another source already, so only
+* currents out of the sources count.
+let current_ua = max(supply_ua, 0) + max(vrefp_ua, 0) + max(vrefn_ua, 0) + max(vcm_ua, 0)
+print supply_ua vrefp_ua vrefn_ua vcm_ua current_ua
 rusage all
 .endc
 .end

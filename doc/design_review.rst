@@ -4,10 +4,12 @@ Design review
 The plan was reviewed before any design work by three readers who had no part in it, each
 hunting one kind of fault: ordinary operation; limits, errors and mode changes; the budgets.
 They worked by reading and hand calculation and ran no simulation. A second reading of the plan
-and the specification added three cases (R2-1 to R2-3), again without simulation. The table
-keeps each failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. "Pending" in the last column means the covering run exists but the figure is not met
-yet; signoff/pending lists it.
+and the specification added three cases (R2-1 to R2-3), again without simulation. The first cut
+was then reviewed by reading every netlist and bench and by short simulations of stage 1 and of
+the whole converter at typical and slow_cold (findings 11 to 26). The table keeps each failing
+case, its severity, the fix or the reason for none, and the test or run that covers it.
+"Pending" in the last column means the covering run exists but the figure is not met yet;
+signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +112,122 @@ yet; signoff/pending lists it.
      - The leakage line is fitted only where two successive 200 ns windows agree in slope
        (within 2 % plus 20 V/s), and the bench fails if no two agree.
      - settle.tcl tests (a 3 mV tail with tau = 200 ns reports about 2.7 mV); settling bench.
+   * - 11
+     - Memory between samples. With the input alternating +-0.45 V at typical, a 0.5 um NMOS
+       reset left the summing nodes 123 mV apart when the early phase fell, and the residue
+       erred by 2.78 times that difference, up to 37 LSB at the input. DC converted right
+       because its two kicks cancel.
+     - high
+     - The summing nodes, the outputs and the DAC's VCM level are reset through complementary
+       switches (7 um each on the stage-1 summing nodes, scaled by the switch width in the
+       cell). The alternating-input deck of stage 1 with stage 2 as load then shows the nodes
+       within 0.001 mV at typical and 0.012 mV at slow_cold (runs of the deck outside
+       signoff), and the residue within 0.5 mV of +-0.3 V at typical.
+     - residue bench, whose 33 levels are taken 16 places apart so each sample jumps half the
+       range; settling bench after the worst previous sample; trim bench (ramp_codes); sine
+       bench (sine_codes).
+   * - 12
+     - The sub-ADC strobe kicks the previous stage's outputs (0.18 V of common mode, 28 % of
+       the difference), which moves stage 2's upper threshold to about 0.25 V and stage 3's to
+       about 0.4 V, outside the redundancy; the test mode then rejects its run.
+     - high
+     - One-finger signal pair of about 1 um / 0.25 um, reference pair drawn with the same
+       fingers so that kref is a width ratio, thresholds set with a real stage output as source.
+     - subadc bench fed by stage 1, printing the thresholds at every corner; trim_weights.
+   * - 13
+     - The ringamp bias does not track process. With the resistor gates at the rails the
+       output pair carries 277 nA at slow_cold and 48 nA at fast: 10 deg of phase margin at
+       slow_cold, a 12.6 MHz crossing at fast.
+     - high
+     - ringamp_bias, a replica dead-zone regulation of the resistor gates.
+     - loop bench (loop_stability, loop_stability_stage) at every corner and at both ends of
+       the swing; settling bench.
+   * - 14
+     - The VCM reset switches are off at slow_cold: 0.54 V of gate drive against a threshold of
+       0.58 V, 327 kohm for the summing-node switch, 92 ns against a 24 ns sampling phase.
+     - high
+     - Complementary switches, sized at slow_cold (finding 11).
+     - residue bench at slow_cold with the jumping order.
+   * - 15
+     - The two clock families overlap by 0.15 ns, so the next stage's charged capacitors kick
+       the outputs while the CMFB still refreshes, and the refresh stores the kick.
+     - medium
+     - Each family samples only after the other's early phase has fallen.
+     - clockgen bench, printing the gap and the amplify phase at every corner; cmfb rows.
+   * - 16
+     - The CMFB senses weakly: 20 fF onto a Miller-loaded gate gives 0.05 from the output
+       common mode to the first-stage input, so 2.5 mV of switch charge becomes about 50 mV at
+       the output (59 mV at typical), and the loop rings at slow (350 mV).
+     - high
+     - Sense capacitors onto the first-stage gate with the auto-zero there, switched outer
+       plates, minimum refresh switches, its own regulated resistor gates (finding 23).
+     - cmfb bench (cmfb_stability, cmfb_stability_stage) at every corner, the cell driving a
+       real next stage.
+   * - 17
+     - Power-down is not a rest state: the flash ladders draw 39 uA from the references with en
+       low, gated inverter sources float, and the operating point does not converge at
+       slow_cold.
+     - medium
+     - Ladders opened by en, floating nodes clamped to a rail.
+     - sleep bench with every source counted; every bench finding its operating point at
+       slow_cold without uic.
+   * - 18
+     - The sleep figure counted the supply alone (1.22 uA), and an earlier run of the same files
+       printed 35.9 uA.
+     - medium (figure untrue)
+     - The figure sums the currents drawn from the supply, VREFP, VREFN and VCM, averaged from
+       1.0 to 1.2 us.
+     - sleep bench (sleep_current).
+   * - 19
+     - The wake figure trusted an unsettled reference: at slow the six settled codes spread
+       over 24 LSB and the row read 1 LSB.
+     - medium (figure untrue)
+     - The wake post step fails the run when the settled codes spread by more than 1 LSB.
+     - wake bench (wake_first_sample); converter.test cases wake-8 and wake-9.
+   * - 20
+     - Benches were kinder than the converter: fixed caps in place of the next stage, a residue
+       input that steps with no edge and follows the chip's VCM, no worst previous sample, the
+       loop only at mid-swing.
+     - medium (figures optimistic)
+     - A real next stage, a fixed source with 0.2 ns edges, the worst previous sample, both ends
+       of the swing.
+     - cmfb, residue, settling and loop benches.
+   * - 21
+     - The whole-converter runs do not fit CI: 52 s of CPU a clock, 85 minutes for the sine run.
+       Any XSPICE bridge lowers trtol from 7 to 1.
+     - medium
+     - ``set xtrtol=7`` for every bench and d_cosim ``delay=1n``; the trim bench shows that the
+       force and dither pins, now 1 ns after the clock edge, move outside the amplify windows
+       that use them and at least 20 ns before the flash strobe.
+     - the README's CPU table; CI's wall time; trim bench (stage1_force_margin_ns,
+       stage2_force_margin_ns, dither_lead_ns) and converter.test cases timing-1 to timing-8.
+   * - 22
+     - ringamp_bias has no range at fast: the first-cut resistor needs vbh 0.15 V above vdd.
+     - high
+     - A resistor about twice as conductive, so the regulated gates sit at least 0.1 V inside
+       the rails.
+     - bias bench, which fails when a gate is within 0.1 V of a rail.
+   * - 23
+     - The CMFB resistor is left unregulated: its output pair carries 10 nA at slow_cold and
+       3.7 uA at fast, the opposite way to the main chain.
+     - high
+     - A second replica leg with its own gate pair (vch, vcl).
+     - cmfb rows at every corner; bias bench.
+   * - 24
+     - An always-on bias does not fit the sleep budget: the smallest tracking replica draws
+       10 uA at fast and 70 C.
+     - medium
+     - ringamp_bias wakes with en at full size.
+     - wake_first_sample; sleep_current.
+   * - 25
+     - A parked replica wakes into zero current, which satisfies its ratio loop.
+     - high
+     - vbh rests at vdd and vbl at vss while en is low, and the replica's own enable devices cut
+       its current.
+     - start-up bench from a supply ramp at slow_cold and fast; wake_first_sample.
+   * - 26
+     - A boosted early-phase gate would see about 1.7 V across its oxide at fast.
+     - medium
+     - No boost is used: the summing-node switches are complementary (finding 14), so no gate
+       sees more than vdd.
+     - none needed; the residue bench prints no stress figure because no gate is boosted.
