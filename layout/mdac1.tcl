@@ -78,10 +78,14 @@ dict with cm {
 }
 size isp p 0.6 0.13
 size isn n 0.3 0.13
+size iep p [expr {1.2 * $wsw}] 0.13
+size ien n [expr {0.6 * $wsw}] 0.13
 size iap p 0.6 0.13
 size ian n 0.3 0.13
-size xxp n [expr {$wsw / 2}] 0.13
-size xxm n [expr {$wsw / 2}] 0.13
+size xxp n [expr {7 * $wsw}] 0.13 4
+size xxq p [expr {7 * $wsw}] 0.13 4
+size xxm n [expr {7 * $wsw}] 0.13 4
+size xxn p [expr {7 * $wsw}] 0.13 4
 size xtsp n $wsw 0.13
 size xtsq p [expr {2 * $wsw}] 0.13 2
 size xtsm n $wsw 0.13
@@ -90,18 +94,23 @@ size xfap n $wsw 0.13
 size xfaq p [expr {2 * $wsw}] 0.13 2
 size xfam n $wsw 0.13
 size xfan p [expr {2 * $wsw}] 0.13 2
-size xorp n [expr {$wsw / 2}] 0.13
-size xorm n [expr {$wsw / 2}] 0.13
+size xorp n [expr {2 * $wsw}] 0.13 2
+size xorq p [expr {2 * $wsw}] 0.13 2
+size xorm n [expr {2 * $wsw}] 0.13 2
+size xorn p [expr {2 * $wsw}] 0.13 2
 size xdpp p [expr {2 * $wsw}] 0.13 2
 size xdpn n $wsw 0.13
 size xdpz n $wsw 0.13
+size xdpy p [expr {2 * $wsw}] 0.13 2
 size xdmp p [expr {2 * $wsw}] 0.13 2
 size xdmn n $wsw 0.13
 size xdmz n $wsw 0.13
+size xdmy p [expr {2 * $wsw}] 0.13 2
 foreach name {nhp1 nhp2 nlp1 nlp2 ahp alp} {size $name p 0.3 0.13}
 foreach name {nhn1 nhn2 nln1 nln2} {size $name n 0.3 0.13}
 foreach name {ahn aln zn1 zn2 zn3} {size $name n 0.15 0.13}
-foreach name {zp1 zp2 zp3} {size $name p 0.6 0.13}
+foreach name {zp1 zp2 zp3 zbp} {size $name p 0.6 0.13}
+size zbn n 0.3 0.13
 
 # device nets: drain, gate, source, and the body where it is not a rail
 proc nets {name drain gate source {body {}}} {
@@ -113,10 +122,14 @@ nets isp phsb phs vdd
 nets isn phsb phs vss
 nets iap phab pha vdd
 nets ian phab pha vss
+nets iep phseb phse vdd
+nets ien phseb phse vss
 
 # switches of each side
 nets xxp sump phse vcm
+nets xxq sump phseb vcm
 nets xxm summ phse vcm
+nets xxn summ phseb vcm
 nets xtsp inp phs bfp
 nets xtsq inp phsb bfp
 nets xtsm inm phs bfm
@@ -126,13 +139,17 @@ nets xfaq bfp phab outp
 nets xfam bfm pha outm
 nets xfan bfm phab outm
 nets xorp outp phs vcm
+nets xorq outp phsb vcm
 nets xorm outm phs vcm
+nets xorn outm phsb vcm
 nets xdpp inp ngh vrefp
 nets xdpn inp agl vrefn
 nets xdpz inp zg vcm
+nets xdpy inp zgb vcm
 nets xdmp inm ngl vrefp
 nets xdmn inm agh vrefn
 nets xdmz inm zg vcm
+nets xdmy inm zgb vcm
 
 # DAC gates
 nets nhp1 ngh dh vdd
@@ -153,6 +170,8 @@ nets zp3 zg phab z2
 nets zn1 zg dh vss
 nets zn2 zg dl vss
 nets zn3 zg phab vss
+nets zbp zgb zg vdd
+nets zbn zgb zg vss
 
 # ringamp resistor gate drivers
 nets r_gnp gnr phab vbh vbh
@@ -220,13 +239,13 @@ set rows {
     {n {{c_rs c_rc c_az c_pr}}
        {{xorp} {xfap} {xtsp} {xdpn xdpz} {xxp}} {{xorm} {xfam} {xtsm} {xdmn xdmz} {xxm}}}
     {p {{}}
-       {{} {xfaq} {xtsq} {xdpp} {}} {{} {xfan} {xtsn} {xdmp} {}}}
+       {{xorq} {xfaq} {xtsq} {xdpp xdpy} {xxq}} {{xorn} {xfan} {xtsn} {xdmp xdmy} {xxn}}}
     {p {{c_e1p c_m1p} {c_rpp c_rnp} {c_kp} {c_m3p c_e3p} {c_pab} {c_gpp}}
        {{a_m3p a_k3p} {a_rp a_m2p} {a_d1p a_m1p a_e1p}} {{b_m3p b_k3p} {b_rp b_m2p} {b_d1p b_m1p b_e1p}}}
     {n {{c_e1n c_m1n} {c_rpn c_rnn} {c_kn} {c_m3n c_e3n} {c_nab} {c_gnn}}
        {{a_m3n a_k3n} {a_rn a_m2n} {a_k1 a_d1n a_m1n a_e1n}} {{b_m3n b_k3n} {b_rn b_m2n} {b_k1 b_d1n b_m1n b_e1n}}}
-    {p {{zp1 zp2 zp3} {isp} {iap} {r_gpp}} {{nhp1 nhp2} {ahp} {r_gnp}} {{nlp1 nlp2} {alp} {c_gnp}}}
-    {n {{zn1 zn2 zn3} {isn} {ian} {r_gnn}} {{nhn1 nhn2} {ahn} {r_gpn}} {{nln1 nln2} {aln} {c_gpn}}}
+    {p {{zp1 zp2 zp3 zbp} {isp} {iep} {iap} {r_gpp}} {{nhp1 nhp2} {ahp} {r_gnp}} {{nlp1 nlp2} {alp} {c_gnp}}}
+    {n {{zn1 zn2 zn3 zbn} {isn} {ien} {ian} {r_gnn}} {{nhn1 nhn2} {ahn} {r_gpn}} {{nln1 nln2} {aln} {c_gpn}}}
 }
 
 # ports and probed inner nets, labelled on metal
