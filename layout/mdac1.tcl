@@ -360,10 +360,10 @@ set array_rows {
 set plates {sump {s inp f bfp} summ {s inm f bfm}}
 
 # one unit, a quarter of Cs or Cf
-lassign [mim_cell [expr {$cs / $units_per_cap / $mim_density}]] unit unit_w unit_l
-if {abs($cs - $cf) > 1e-9} {
-    error "the array assumes Cs = Cf"
+if {abs($cs - $cf) > 1e-9 || [llength [lsearch -all [join [lmap spec $array_rows {lindex $spec 1}]] s]] != 2 * $units_per_cap} {
+    error "the array holds $units_per_cap equal units of Cs and of Cf a side"
 }
+lassign [mim_cell [expr {$cs / $units_per_cap / $mim_density}]] unit unit_w unit_l
 set half_x [u [expr {$unit_w / 2 + 0.6}]]
 set half_y [u [expr {$unit_l / 2 + 0.6}]]
 set pitch_x [expr {2 * $half_x + [u 0.6]}]
@@ -431,7 +431,6 @@ foreach spec $array_rows {
 set bounds(array) [list [expr {-$top_y - $half_y}] [expr {$top_y + $half_y}]]
 
 # CMFB capacitors in one row under the array, each top plate taken down beside its plate
-set x 0
 set caprow {}
 foreach {name spec} $mims {
     lassign $spec top_net bottom_net value
@@ -443,6 +442,8 @@ foreach {name cell hx hy top_net bottom_net} $caprow {
     incr total [expr {2 * $hx + [u 1.0]}]
 }
 set x [expr {-$total / 2}]
+set low {}
+set high {}
 foreach {name cell hx hy top_net bottom_net} $caprow {
     set center [expr {$x + $hx + [u 0.5]}]
     emit caps use $cell $center 0 0
@@ -681,7 +682,7 @@ foreach band $bands {
 }
 
 # collect each channel's attachments
-foreach group [array names drops] {
+foreach group [lmap band $bands {expr {[info exists drops($band)] ? $band : [continue]}}] {
     foreach item $drops($group) {
         lassign $item net x y direction
         set channel $into($group,$direction)
