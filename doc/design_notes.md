@@ -189,3 +189,91 @@ expression of node voltages, which ngspice's meas does not take ("no such vector
 measures void the whole run, so the sine run of the clean-clone CI gave no figure at all, even
 for power. Fix for the next run: compute the common modes with `let` vectors first, as the
 residue deck does.
+
+## Drawn stage-1 MDAC
+
+layout/mdac1.tcl draws mdac1 in Magic from nothing, with the kit's device generators, and
+`make layout` runs it through layout/build.tcl into build/layout/mdac1.gds, the layout that
+signoff/mdac1.toml names. To look at the cell, start Magic with the kit's magicrc and the
+script (`magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mdac1.tcl`),
+which leaves the drawn cell open. doc/plots/mdac1_layout.png is generated from the GDS by
+`klayout -zz -r doc/plots/mdac1_layout.py`.
+
+From the top, the cell holds the MIM array, a row of the CMFB capacitors and three pairs of
+device rows: the switches, the ringamp chains with the CMFB ringamp, and the DAC gates with the
+phase inverters and resistor-gate drivers. The p side lies left of the array's axis and the m
+side is its mirror image; the CMFB ringamp and the shared logic sit on the axis. The N and P rows
+of a pair are lined up block by block, one block for each stage or switch. Cs and Cf of each
+side are four units of 16.7 um2 (25 fF) each, in a 4 x 4 common-centroid core (rows 1 and 4
+the p side, rows 2 and 3 the m side) inside a ring of 20 dummies that are shorted and tied to
+vss. The top plates of a row are joined on TopMetal1 and leave through a pad in the gap next to
+the dummy column.
+
+Each device takes its sources and drains up on Metal2 to a channel of Metal3 tracks above its
+row and its gates down to a channel below; a Metal4 trunk joins a net's tracks in different
+channels, and the trunks of the two sides mirror each other. The sizes stand at the top of the
+script as the subcircuit parameters of cells/mdac1.spice, so a resized device is one line, and a
+new device needs a `size` line, a `nets` line and a place in a row's blocks.
+
+The resistor-gate drivers xgpn of the ringamp and of the CMFB ringamp have their bodies at vbl
+and vcl in the schematic, so each is drawn in its own p-well on nBuLay, ringed by n-well tied
+to vdd. Their PMOS partners xgnp sit in n-wells of their own, tied to vbh and vch.
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC, kit's KLayout deck | 0 errors | `signoff run signoff/mdac1.toml`, commit 5b74c30 |
+| LVS against cells/mdac1.spice | matched | same run |
+| Area | 5,710 um2 (50.1 x 114.0 um) | same run |
+| Wiring capacitance | 603 fF in all; sump 36.8 fF, summ 30.4 fF, outp 20.8 fF, outm 16.2 fF | extracted netlist of the same run |
+| Loop phase margin, extracted | 79.8 deg typical, 50.9 slow, 3.2 slow_cold, 82.7 fast | loop bench of the same run |
+| Loop phase margin, schematic | 83.9 deg typical, 54.7 slow, 10.3 slow_cold, 81.6 fast | `signoff sim signoff/mdac1.toml loop --schematic`, same cells |
+
+The layout costs about 4 deg of phase margin at typical and slow and 7 deg at slow_cold, where
+the schematic already misses the row. The crossing falls from 64 to 53 MHz at typical, because
+the outputs carry 16 to 21 fF of wiring and the inner nodes of each chain carry v1 12 fF, gp
+9 fF and gn 7 fF. The loop bench holds beta at 100/278 and so does not see the summing nodes'
+wiring at all.
+
+The two sides are not loaded equally. The p rows of the array lie next to the vss dummy rows,
+so sump carries 4 fF more to vss than summ, and the nets shared by both sides (phs, vcm and the
+supplies) get one trunk each, nearer one side than the other.
+
+### Generator devices fail DRC at small widths
+
+With the generator's vias on every contact, devices of 0.15 to 0.5 um width failed M1.b, M2.b
+and V1.b between the gate via and the diffusion vias, and M1.d on their small contacts (KLayout
+deck on a test cell of each width). Fix: the gate contact is drawn 0.43 um from the diffusion
+(`gate_to_polycont`), the generator's gate via is left out (`viagate 0`), and the script adds
+its own via and a Metal1 pad on each gate and a Metal1 extension above each diffusion contact.
+
+### Fingers left open at even finger counts
+
+The first extraction found 58 PMOS where the schematic has 43 after parallel devices are
+merged. The generator labels only some diffusion contacts of a multi-finger device and leaves
+the last one of an even finger count without a label, so those fingers were never wired. Fix:
+the script takes the contact pitch from the first two labels and wires every contact.
+
+### Isolated p-wells shorted to vdd
+
+LVS first reported vbl, vcl and vdd shorted. The p tap inside each island reached into the
+n-well ring (1.4 um of nBuLay margin), and once the margin was 2.0 um the short stayed, because
+the n-well ring was painted after the p tap and Magic turned the tap into an n tap. Fix: 2.0 um
+margin (nmosi.b asks 1.24 um of nBuLay around the island's Activ) and the wells drawn before
+the taps.
+
+### Summing nodes loaded by the dummies
+
+The first array shorted the end dummies of each row to that row's net and took the net out
+over them. sump then carried 46 fF of wiring and sump to summ 7.9 fF (extracted netlist of the
+first LVS match), mostly the dummies' plates and the long TopMetal1 strips. Lining up the rows
+and mirroring the trunks brought sump to 41 fF. Fix: the dummies form a ring tied to vss and the
+summing nodes leave through pads in widened gaps beside it, which gave sump 29 fF, summ 24 fF
+and 2.4 fF between them. The 7 um complementary reset switches that mdac_core gained later
+added their own drops and tracks (36.8 fF and 30.4 fF in the table).
+
+### Build steps that passed on failure
+
+Magic exits with status 0 after an error in its script, so a broken layout script would have
+left an old GDS and a passing `make layout`. layout/build.tcl sources the script inside a catch
+and exits with 1, and the make target removes the GDS first. The target is a double-colon rule,
+since a plain `layout` target is always up to date next to the layout/ folder.
