@@ -229,9 +229,9 @@ to vdd. Their PMOS partners xgnp sit in n-wells of their own, tied to vbh and vc
 | Loop phase margin, schematic | 83.9 deg typical, 54.7 slow, 10.3 slow_cold, 81.6 fast | `signoff sim signoff/mdac1.toml loop --schematic`, same cells |
 
 The layout costs about 4 deg of phase margin at typical and slow and 7 deg at slow_cold, where
-the schematic already misses the row. The crossing falls from 64 to 53 MHz at typical, because
-the outputs carry 16 to 21 fF of wiring and the inner nodes of each chain carry v1 12 fF, gp
-9 fF and gn 7 fF. The loop bench holds beta at 100/278 and so does not see the summing nodes'
+the schematic already misses the row, and the crossing falls from 64 to 53 MHz at typical. The
+outputs carry 16 to 21 fF of wiring, and the inner nodes of each chain v1 12 fF, gp 9 fF and
+gn 7 fF, about as much again as their devices. The loop bench holds beta at 100/278 and so does not see the summing nodes'
 wiring at all.
 
 The two sides are not loaded equally. The p rows of the array lie next to the vss dummy rows,
@@ -240,9 +240,10 @@ supplies) get one trunk each, nearer one side than the other.
 
 ### Generator devices fail DRC at small widths
 
-With the generator's vias on every contact, devices of 0.15 to 0.5 um width failed M1.b, M2.b
-and V1.b between the gate via and the diffusion vias, and M1.d on their small contacts (KLayout
-deck on a test cell of each width). Fix: the gate contact is drawn 0.43 um from the diffusion
+With the generator's vias on every contact, devices up to 0.5 um wide failed M2.b between the
+gate via and the diffusion vias, those up to 0.3 um also M1.b, V1.b and M1.d, and the gate vias
+of neighbouring fingers at l = 0.13 um failed M1.b (KLayout deck on a test layout of single
+devices). Fix: the gate contact is drawn 0.43 um from the diffusion
 (`gate_to_polycont`), the generator's gate via is left out (`viagate 0`), and the script adds
 its own via and a Metal1 pad on each gate and a Metal1 extension above each diffusion contact.
 
@@ -255,20 +256,21 @@ the script takes the contact pitch from the first two labels and wires every con
 
 ### Isolated p-wells shorted to vdd
 
-LVS first reported vbl, vcl and vdd shorted. The p tap inside each island reached into the
-n-well ring (1.4 um of nBuLay margin), and once the margin was 2.0 um the short stayed, because
-the n-well ring was painted after the p tap and Magic turned the tap into an n tap. Fix: 2.0 um
-margin (nmosi.b asks 1.24 um of nBuLay around the island's Activ) and the wells drawn before
-the taps.
+LVS first reported vbl, vcl and vdd shorted, because the p tap inside each island reached into
+the n-well ring (1.4 um of nBuLay margin). With a 2.0 um margin LVS matched, but DRC found the
+tap almost without pSD (pSD.a, Cnt.g1): the ring was painted after the tap, Magic turns a p tap
+under new n-well paint into an n tap, and erasing the ring's inside did not undo it. Fix: the
+2.0 um margin (nmosi.b asks 1.24 um of nBuLay around the island's Activ) and the wells drawn
+before the taps.
 
 ### Summing nodes loaded by the dummies
 
 The first array shorted the end dummies of each row to that row's net and took the net out
 over them. sump then carried 46 fF of wiring and sump to summ 7.9 fF (extracted netlist of the
 first LVS match), mostly the dummies' plates and the long TopMetal1 strips. Lining up the rows
-and mirroring the trunks brought sump to 41 fF. Fix: the dummies form a ring tied to vss and the
-summing nodes leave through pads in widened gaps beside it, which gave sump 29 fF, summ 24 fF
-and 2.4 fF between them. The 7 um complementary reset switches that mdac_core gained later
+and placing the short trunks first brought sump to 41 fF. Fix: the dummies form a ring tied to
+vss and the summing nodes leave through pads in widened gaps beside it, which gave sump 29 fF,
+summ 23 fF and 2.4 fF between them. The 7 um complementary reset switches that mdac_core gained later
 added their own drops and tracks (36.8 fF and 30.4 fF in the table).
 
 ### Build steps that passed on failure
