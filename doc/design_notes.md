@@ -231,7 +231,7 @@ to vdd. Their PMOS partners xgnp sit in n-wells of their own, tied to vbh and vc
 The layout costs about 4 deg of phase margin at typical and slow and 7 deg at slow_cold, where
 the schematic already misses the row, and the crossing falls from 64 to 53 MHz at typical. The
 outputs carry 16 to 21 fF of wiring, and the inner nodes of each chain v1 12 fF, gp 9 fF and
-gn 7 fF, about as much again as their devices. The loop bench holds beta at 100/278 and so does not see the summing nodes'
+gn 7 fF. The loop bench holds beta at 100/278 and so does not see the summing nodes'
 wiring at all.
 
 The two sides are not loaded equally. The p rows of the array lie next to the vss dummy rows,
