@@ -1,11 +1,7 @@
-* Ringamp resistor gates
-
-* main and common-mode resistors fully on, from the bench
-vsrc_bh bh_src 0 {vdd}
-rsrc_bh bh_src vbh 1k
-vsrc_bl bl_src 0 0
-rsrc_bl bl_src vbl 1k
-vsrc_ch ch_src 0 {vdd}
-rsrc_ch ch_src vch 1k
-vsrc_cl cl_src 0 0
-rsrc_cl cl_src vcl 1k
+* Ringamp resistor gates from the bias cell, which wakes with en
+.include cells/ringamp_bias.spice
+xbias en vbh vbl vch vcl vdd 0 ringamp_bias
+cwire_bh vbh 0 50f
+cwire_bl vbl 0 50f
+cwire_ch vch 0 50f
+cwire_cl vcl 0 50f

@@ -1,6 +1,5 @@
 Ringamp loop gain of stage 1 and of the repeated cell
 .include benches/fixture.inc
-.include benches/bias.inc
 .include cells/subadc.spice
 .include cells/stage.spice
 .include cells/flash.spice
@@ -13,6 +12,14 @@ vsrc_on on_src 0 {vdd}
 rsrc_on on_src on 50
 vsrc_off off_src 0 0
 rsrc_off off_src off 50
+
+* resistor gates from the bias cell, enabled with the amplify phase
+.include cells/ringamp_bias.spice
+xbias on vbh vbl vch vcl vdd 0 ringamp_bias
+cwire_bh vbh 0 50f
+cwire_bl vbl 0 50f
+cwire_ch vch 0 50f
+cwire_cl vcl 0 50f
 
 * stage 1 with stage 2 sampling its output
 xdut vinp vinm o1p o1m vrefp vrefn vcm off off off off on on off vbh vbl vch vcl vdd 0 mdac1
@@ -31,14 +38,20 @@ xd6m o6m vcm cap_cmim w=8.16u l=8.16u
 xfl o6p o6m vrefp vrefn off off off f2 f1 f0 vdd 0 flash
 
 * loop broken at the summing nodes: DC through 1 Gohm from the outputs, AC forced differentially
-rdc1p xdut.xcore.sump o1p 1g
-rdc1m xdut.xcore.summ o1m 1g
+* the shift sources hold each output that far from its settled point, for the ends of the swing
+.param shift=0
+vsh1p o1p s1p dc {shift}
+vsh1m o1m s1m dc {-shift}
+vsh2p o6p s6p dc {shift}
+vsh2m o6m s6m dc {-shift}
+rdc1p xdut.xcore.sump s1p 1g
+rdc1m xdut.xcore.summ s1m 1g
 vac1p ac1p 0 dc 0 ac 0.5
 vac1m ac1m 0 dc 0 ac -0.5
 cbk1p ac1p xdut.xcore.sump 1
 cbk1m ac1m xdut.xcore.summ 1
-rdc2p xcell.xcore.sump o6p 1g
-rdc2m xcell.xcore.summ o6m 1g
+rdc2p xcell.xcore.sump s6p 1g
+rdc2m xcell.xcore.summ s6m 1g
 vac2p ac2p 0 dc 0 ac 0.5
 vac2m ac2m 0 dc 0 ac -0.5
 cbk2p ac2p xcell.xcore.sump 1
@@ -53,22 +66,32 @@ rdc2a xcell.xcore.xcm.ain xcell.xcore.xcm.mid 1g
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print v(o1p) v(o1m) v(o6p) v(o6m)
-ac dec 40 1e4 1e10
 
 * feedback factors of the networks in mdac1 and mdac (Cs, Cf, Cinj, and a summing-node
 * parasitic estimated as 3 fF of wiring plus the first inverter's gates)
 let beta1 = 100/(100 + 100 + 70 + 8)
 let beta2 = 50/(50 + 50 + 35 + 6)
-let t1 = -beta1*(v(o1p)-v(o1m))
-let t2 = -beta2*(v(o6p)-v(o6m))
-let t1re = real(t1)
-let t1im = imag(t1)
-let t2re = real(t2)
-let t2im = imag(t2)
-wrdata loop1.txt t1re t1im
-wrdata loop2.txt t2re t2im
+
+* mid-swing, then each side 0.3 V up and down
+let k = 0
+foreach offset 0 0.3 -0.3
+  alterparam shift = $offset
+  reset
+  op
+  set index = "$&k"
+  print v(o1p) v(o1m) v(o6p) v(o6m) v(vbh) v(vbl) v(vch) v(vcl)
+  echo "$&v(o1p) $&v(o1m) $&v(o6p) $&v(o6m)" > swing_$index
+  ac dec 40 1e4 1e10
+  let t1 = -beta1*(v(o1p)-v(o1m))
+  let t2 = -beta2*(v(o6p)-v(o6m))
+  let t1re = real(t1)
+  let t1im = imag(t1)
+  let t2re = real(t2)
+  let t2im = imag(t2)
+  wrdata loop1_$index t1re t1im
+  wrdata loop2_$index t2re t2im
+  let k = k + 1
+end
 rusage all
 .endc
 .end

@@ -1,6 +1,6 @@
 * Main-path ring amplifier
 .subckt ringamp inp inm outp outm en enb vbh vbl vdd vss
-+ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.15u wrp=0.15u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
++ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.3u wrp=0.9u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
 
 * resistor gate drivers, shared by both chains
 * off when parked, so the chains go high-impedance
@@ -16,7 +16,7 @@ xb inm outm gn_r gp_r en enb vdd vss ringamp_chain w1n={w1n} w1p={w1p} l1={l1} w
 .ends
 
 .subckt ringamp_chain in out gn_r gp_r en enb vdd vss
-+ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.15u wrp=0.15u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
++ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.3u wrp=0.9u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
 
 * first inverter, gated
 * the diode-connected load holds its gain near k1, so the input-referred dead zone stays wider
