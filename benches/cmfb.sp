@@ -30,9 +30,11 @@ xs2 o1p o1m o2p o2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 d2h d2l vbh vbl 
 xdp o2p vcm cap_cmim w=8.16u l=8.16u
 xdm o2m vcm cap_cmim w=8.16u l=8.16u
 
+* the cell drives a real next stage on the odd phases, so its kick is in the record
 xcell c1p c1m c2p c2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 dch dcl vbh vbl vch vcl vdd 0 stage
-xcdp c2p vcm cap_cmim w=8.16u l=8.16u
-xcdm c2m vcm cap_cmim w=8.16u l=8.16u
+xcnext c2p c2m c3p c3m vrefp vrefn vcm p1s p1se p1a p1q en enb 0 0 dc3h dc3l vbh vbl vch vcl vdd 0 stage
+xcdp c3p vcm cap_cmim w=8.16u l=8.16u
+xcdm c3m vcm cap_cmim w=8.16u l=8.16u
 
 .control
 set wr_singlescale

@@ -57,10 +57,8 @@ vac2m ac2m 0 dc 0 ac -0.5
 cbk2p ac2p xcell.xcore.sump 1
 cbk2m ac2m xcell.xcore.summ 1
 
-* CMFB sense nodes held at VCM for DC only
-rdc1s xdut.xcore.xcm.sense vcm 1g
+* CMFB first-stage gates held at their auto-zero level for DC only
 rdc1a xdut.xcore.xcm.ain xdut.xcore.xcm.mid 1g
-rdc2s xcell.xcore.xcm.sense vcm 1g
 rdc2a xcell.xcore.xcm.ain xcell.xcore.xcm.mid 1g
 
 .control

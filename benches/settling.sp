@@ -7,6 +7,10 @@ Stage-1 settling from the parked ringamp
 
 .param vin=0.14
 
+* the first sample takes the input whose residue lies farthest from the judged one
+.param residue={2*vin - (vin > 0.15 ? 0.6 : (vin < -0.15 ? -0.6 : 0))}
+.param vprev={residue > 0 ? -0.59 : 0.59}
+
 * two samples, then the clock stops low so the second amplify phase runs on for 1.3 us
 * the extra rsrc_ck keeps the bench clock of the fixture on a dummy node
 vsrc_ck ck_src 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0)
@@ -15,8 +19,8 @@ rload_clk clk 0 1meg
 
 vsrc_en en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 rsrc_en en_src en 50
-vsrc_p inp_src 0 {vdd/2 + vin/2}
-vsrc_m inm_src 0 {vdd/2 - vin/2}
+vsrc_p inp_src 0 pwl(0 {vdd/2 + vprev/2} 60n {vdd/2 + vprev/2} 60.2n {vdd/2 + vin/2})
+vsrc_m inm_src 0 pwl(0 {vdd/2 - vprev/2} 60n {vdd/2 - vprev/2} 60.2n {vdd/2 - vin/2})
 rsrc_p inp_src vinp 50
 rsrc_m inm_src vinm 50
 
@@ -37,6 +41,10 @@ foreach input -0.59 -0.16 -0.14 0.14 0.16 0.59
   reset
   tran 0.2n 1400n 0 2n
   meas tran phia when v(p1a)=0.6 rise=2
+  let vdiff = v(vinp) - v(vinm)
+  meas tran first find vdiff at=40n
+  meas tran judged find vdiff at=90n
+  echo "record $&k: first sample $&first V, judged input $&judged V"
   set index = "$&k"
   echo "$&phia" > start_$index
   wrdata settle_$index v(o1p,o1m)

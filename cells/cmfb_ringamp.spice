@@ -1,21 +1,37 @@
 * Common-mode ring amplifier
 .subckt cmfb_ringamp outp outm sump summ vcm phs pha en enb preset vch vcl vdd vss
-+ cse=20f cin=20f cinj=70f w1n=0.5u w1p=1.5u l1=0.4u lr=0.2u w3n=1u w3p=3u l3=0.13u
++ cse=30f cinj=70f w1n=0.5u w1p=1.5u l1=0.4u lr=0.2u w3n=0.5u w3p=1.5u l3=0.13u wsw=0.5u
 
-* sense and offset caps
-xcsp outp sense cap_cmim w={sqrt(cse/1.5f)*1u} l={sqrt(cse/1.5f)*1u}
-xcsm outm sense cap_cmim w={sqrt(cse/1.5f)*1u} l={sqrt(cse/1.5f)*1u}
-xcin sense ain cap_cmim w={sqrt(cin/1.5f)*1u} l={sqrt(cin/1.5f)*1u}
+* local phase complements
+xpsb phsb phs vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnsb phsb phs vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpab phab pha vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnab phab pha vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* injection caps, driven plate on ctl
+* sense caps straight onto the first-stage gate
+* their outer plates sit at VCM while refreshing and on the outputs while amplifying,
+* so the output common mode reaches ain with a gain near 0.9 and switch charge stays small
+xcsp platep ain cap_cmim w={sqrt(cse/1.5f)*1u} l={sqrt(cse/1.5f)*1u}
+xcsm platem ain cap_cmim w={sqrt(cse/1.5f)*1u} l={sqrt(cse/1.5f)*1u}
+xopn platep pha outp vss sg13_lv_nmos w={wsw} l=0.13u
+xopp platep phab outp vdd sg13_lv_pmos w={wsw} l=0.13u
+xomn platem pha outm vss sg13_lv_nmos w={wsw} l=0.13u
+xomp platem phab outm vdd sg13_lv_pmos w={wsw} l=0.13u
+xvpn platep phs vcm vss sg13_lv_nmos w={wsw} l=0.13u
+xvpp platep phsb vcm vdd sg13_lv_pmos w={wsw} l=0.13u
+xvmn platem phs vcm vss sg13_lv_nmos w={wsw} l=0.13u
+xvmp platem phsb vcm vdd sg13_lv_pmos w={wsw} l=0.13u
+
+* injection caps, driven plate on ctl, reset to VCM while sampling
 xcip ctl sump cap_cmim w={sqrt(cinj/1.5f)*1u} l={sqrt(cinj/1.5f)*1u}
 xcim ctl summ cap_cmim w={sqrt(cinj/1.5f)*1u} l={sqrt(cinj/1.5f)*1u}
+xrcn ctl phs vcm vss sg13_lv_nmos w={wsw} l=0.13u
+xrcp ctl phsb vcm vdd sg13_lv_pmos w={wsw} l=0.13u
 
-* refresh in sampling: sense and ctl to VCM, first stage auto-zeroed at its mid node
+* auto-zero of the first stage at its own mid node, minimum size for its charge
 * preset holds ain at VCM while en is low, so the caps wake from a known charge
-xrs sense phs vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xrc ctl phs vcm vss sg13_lv_nmos w=0.5u l=0.13u
-xaz ain phs mid vss sg13_lv_nmos w=0.3u l=0.13u
+xazn ain phs mid vss sg13_lv_nmos w=0.15u l=0.13u
+xazp ain phsb mid vdd sg13_lv_pmos w=0.15u l=0.13u
 xpr ain preset vcm vss sg13_lv_nmos w=0.15u l=0.13u
 
 * resistor gate drivers, off while parked
@@ -30,17 +46,15 @@ xgpn gp_c en vcl vcl sg13_lv_nmos w=0.15u l=0.13u
 xe1p s1p enb vdd vdd sg13_lv_pmos w={2*w1p} l=0.13u
 xm1p gp ain s1p vdd sg13_lv_pmos w={w1p} l={l1}
 xrpn gp gn_c mid vss sg13_lv_nmos w=0.15u l={lr}
-xrpp gp gp_c mid vdd sg13_lv_pmos w=0.15u l={lr}
+xrpp gp gp_c mid vdd sg13_lv_pmos w=0.45u l={lr}
 xrnn mid gn_c gn vss sg13_lv_nmos w=0.15u l={lr}
-xrnp mid gp_c gn vdd sg13_lv_pmos w=0.15u l={lr}
+xrnp mid gp_c gn vdd sg13_lv_pmos w=0.45u l={lr}
 xm1n gn ain s1n vss sg13_lv_nmos w={w1n} l={l1}
 xe1n s1n en vss vss sg13_lv_nmos w={2*w1n} l=0.13u
 xkp gp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xkn gn enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output pair, gated to the amplify phase
-xpab phab pha vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xnab phab pha vss vss sg13_lv_nmos w=0.15u l=0.13u
 xe3p s3p phab vdd vdd sg13_lv_pmos w={2*w3p} l=0.13u
 xm3p ctl gp s3p vdd sg13_lv_pmos w={w3p} l={l3}
 xm3n ctl gn s3n vss sg13_lv_nmos w={w3n} l={l3}

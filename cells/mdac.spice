@@ -12,5 +12,5 @@ xinn inm phsb bsm vdd sg13_lv_pmos w=1u l=0.13u
 
 * half the stage-1 capacitors, since the input-referred noise is divided by 2
 xcore bsp bsm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss mdac_core
-+ cs=50f cf=50f cinj=35f cse=10f cin=10f wsw=0.5u wout=0.15u wcm=0.5u
++ cs=50f cf=50f cinj=35f cse=15f wsw=0.5u wout=0.15u wcm=0.25u
 .ends

@@ -5,5 +5,5 @@
 * Cs = Cf = 100 fF a side sets kT/C for 8 bits with margin
 * the bootstrap switches outside drive inp and inm straight onto the Cs plates
 xcore inp inm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss mdac_core
-+ cs=100f cf=100f cinj=70f cse=20f cin=20f wsw=1u wout=0.3u wcm=1u
++ cs=100f cf=100f cinj=70f cse=30f wsw=1u wout=0.3u wcm=0.5u
 .ends
