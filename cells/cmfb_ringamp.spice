@@ -45,10 +45,10 @@ xgpn gp_c en vcl vcl sg13_lv_nmos w=0.15u l=0.13u
 * l1 of 0.4 um raises its gain, which narrows the input-referred dead zone
 xe1p s1p enb vdd vdd sg13_lv_pmos w={2*w1p} l=0.13u
 xm1p gp ain s1p vdd sg13_lv_pmos w={w1p} l={l1}
-xrpn gp gn_c mid vss sg13_lv_nmos w=0.15u l={lr}
-xrpp gp gp_c mid vdd sg13_lv_pmos w=0.45u l={lr}
-xrnn mid gn_c gn vss sg13_lv_nmos w=0.15u l={lr}
-xrnp mid gp_c gn vdd sg13_lv_pmos w=0.45u l={lr}
+xrpn gp gn_c mid vss sg13_lv_nmos w=0.3u l={lr}
+xrpp gp gp_c mid vdd sg13_lv_pmos w=0.9u l={lr}
+xrnn mid gn_c gn vss sg13_lv_nmos w=0.3u l={lr}
+xrnp mid gp_c gn vdd sg13_lv_pmos w=0.9u l={lr}
 xm1n gn ain s1n vss sg13_lv_nmos w={w1n} l={l1}
 xe1n s1n en vss vss sg13_lv_nmos w={2*w1n} l=0.13u
 xkp gp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u

@@ -9,8 +9,8 @@ xmain en enb vbh vbl vdd vss ringamp_bias_leg wsp=0.75u wsn=0.25u ls=0.13u wrn=0
 + w3n=0.3u w3p=0.9u l3=0.3u n3=6 share=0.75
 
 * common-mode ringamps at half the stage-1 first stage
-xcm en enb vch vcl vdd vss ringamp_bias_cmleg wsp=0.75u wsn=0.25u ls=0.4u wrn=0.15u wrp=0.45u lr=0.4u
-+ w3n=0.5u w3p=1.5u l3=0.13u n3=6 share=0.75
+xcm en enb vch vcl vdd vss ringamp_bias_cmleg wsp=0.75u wsn=0.25u ls=0.4u wrn=0.3u wrp=0.9u lr=0.4u
++ w3n=0.5u w3p=1.5u l3=0.13u n3=12 share=0.6
 .ends
 
 .subckt ringamp_bias_leg en enb vh vl vdd vss
