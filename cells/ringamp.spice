@@ -30,7 +30,8 @@ xd1n v1 v1 s1n vss sg13_lv_nmos w={w1n/k1} l={l1}
 xk1 v1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * second stage split by the CMOS resistor
-* about 0.6 V across the resistor at typical puts the output pair in weak inversion when settled
+* ringamp_bias sets its gates so the settled output pair carries a fixed fraction of this
+* stage's current; the PMOS device is three times wider because its source sits near vdd
 xm2p gp v1 vdd vdd sg13_lv_pmos w={w2p} l={l2}
 xrn gp gn_r gn vss sg13_lv_nmos w={wrn} l={lr}
 xrp gp gp_r gn vdd sg13_lv_pmos w={wrp} l={lr}

@@ -189,3 +189,118 @@ expression of node voltages, which ngspice's meas does not take ("no such vector
 measures void the whole run, so the sine run of the clean-clone CI gave no figure at all, even
 for power. Fix for the next run: compute the common modes with `let` vectors first, as the
 residue deck does.
+
+## Ringamp bias regulation (ringamp_bias)
+
+The CMOS resistor's gates now come from ringamp_bias, which holds the output pair's settled
+current at a fixed fraction of the second stage's current, after Venkatachala, Madhukumar and
+Hershberg (Process Invariant Biasing of Ring Amplifiers Using Deadzone Regulation Circuit,
+ISCAS 2018). The resistor is twice as conductive as in the first cut in its NMOS device
+(0.3/0.4 um) and six times in its PMOS device (0.9/0.4 um), because the PMOS device sits with
+its source near vdd and needs the width to keep vbl 0.1 V above vss.
+
+Each leg of the cell works as follows. A self-biased copy of the split stage's inverter gives
+its trip point, and its current is the reference. The replica resistor is split in its NMOS and
+PMOS devices, each in a stack between diode-connected copies of the output pair, so the stack
+sits at the gate levels that the output pair has when it carries the wanted current. Each stack
+current is compared with a copy of the reference at its own high-impedance node, which is the
+gate line itself (vbh for the NMOS stack, vbl for the PMOS stack), with a MIM capacitor. The
+NMOS stack carries 3/4 of the replica stage current and the PMOS stack 1/4, so both gates land
+inside the rails. The replica is a quarter of the stage-1 second stage (the common-mode leg half
+of the CMFB first stage), and n3 = 6 copies of the stage-1 output devices set the density.
+While en is low vbh and vch rest at vdd and vbl and vcl at vss, and the trip-point copy is
+parked with its input at vdd, which cuts every replica branch. Since the reference comes from
+the trip-point copy and not from the replica resistor, a replica with its resistor off sources
+current into its gate line and turns the resistor on, so a zero-current state cannot hold.
+
+The first regulation tried a replica of the whole later chain (a unity-gain driver, the split
+stage and the output pair, in a loop that balances the output pair) and compared the output
+current with a fraction of the stage current (runs of exploratory decks outside signoff, stage-1
+chain in unity feedback as the load):
+
+| Attempt | Result |
+|---|---|
+| replica output 300 fF, sense node 1 pF, 1 pF on vbh and vbl | not settled after 1 us at typical; at slow_cold vbh fell to 0.41 V and the replica sat in a zero-current state for 300 ns |
+| sense node 150 fF, no gate decoupling, replica output 55 fF | settles by 250 ns at slow_cold, with an undershoot to vbh 0.40 V in the first 100 ns |
+| sink limited to twice the reference, replica output 5 fF | replica oscillates rail to rail with a 20 ns period at slow_cold |
+| the same with the replica output at 55 fF | replica oscillates while its resistor is fully on at wake (slow_cold), and the loop never pulls vbh down |
+
+The replica ringamp is as unstable as the real one with its resistor fully on, which is where
+it wakes, and its output pair settles with nanoamperes near the target, so it is slow there. A
+replica with an error amplifier on the stack voltage then oscillated at slow_cold, where the
+resistor devices work as level shifters and the stack node has a gain of about 100. The split
+stacks above carry the replica stage current in every branch, so no node slews on the output
+pair's current, and the loop has one high-impedance node per gate.
+
+Figures with the regulated gates (bias bench, commit 03ba5bf):
+
+| Corner | vbh, vbl (V) | vch, vcl (V) | Smallest distance from a rail | Bias power (uW) |
+|---|---|---|---|---|
+| typical | 0.980, 0.126 | 0.953, 0.238 | 0.126 V | 37.1 |
+| slow | 0.816, 0.178 | 0.914, 0.176 | 0.166 V | 9.8 |
+| slow_cold | 0.803, 0.194 | 0.972, 0.115 | 0.108 V | 5.4 |
+| fast | 1.121, 0.116 | 0.979, 0.323 | 0.116 V | 103.9 |
+
+The bias draws 37 uW at typical against a budget of about 26 uW, because each leg runs its
+trip-point copy, two stacks and two references at the replica stage current. On the bias bench
+the gates are settled by stage 1's amplify phase after 100 ns at typical and fast (under
+0.01 mV off), while at slow_cold vbh is still 17 mV and vbl 10 mV off there. The start-up bench
+(supply ramp of 200 ns with en tied to the supply) settles within 10 mV 2.8 ns after the ramp at
+fast and 325 ns after it at slow_cold, where the references carry about 0.5 uA. The kicks of the
+ringamp gate drivers leave 23 mV (vbh) and 32 mV (vbl) of ripple at typical.
+
+## Main-path ringamp with the regulated bias
+
+With the gates regulated the loop bench gives at least 66 deg at every corner, at mid-swing and
+at both ends of the swing (commit 570ec3d). The ends are the worst points: at typical 75.4 deg at
+mid-swing and 66.4 deg at the ends.
+
+| Corner | loop, worst (deg) | crossing at mid-swing | loop_stage, worst (deg) | crossing at mid-swing |
+|---|---|---|---|---|
+| typical | 66.4 | 96 MHz | 72.6 | 56 MHz |
+| slow | 67.1 | 27 MHz | 77.1 | 12 MHz |
+| slow_cold | 67.3 | 13 MHz | 78.3 | 5.0 MHz |
+| fast | 74.6 | 164 MHz | 74.1 | 118 MHz |
+
+The output-pair density was set by n3, the number of output-device copies in the replica
+stacks. With n3 = 12 the margins were 77 to 85 deg but the crossing only 7 MHz at slow_cold;
+n3 = 6 doubles the output-pair current for 64 to 74 deg. Because the fraction of the stage
+current is held, the crossing still follows the stage current, which falls about 7 times from
+typical to slow_cold, so the settling row at the slow corners is at risk. The planted fault
+(stage-1 output pair ten times too wide) drops loop_stability to 15.7 deg at typical.
+
+## Settling after the farthest residue
+
+The settling bench now takes the first sample at the end of the range whose residue lies
+farthest from the judged one, and the judged sample after it. At typical the worst record is
+5.31 mV (settling bench, typical, commit 570ec3d), where the first cut read 1.75 mV with the same
+input twice. The four records that follow a residue of the opposite sign miss (4.7 to 5.3 mV);
+the two with d = 0 meet the row (0.73 mV). In record 1 (-0.16 V after -0.59 V) the residue is
+still 4.3 mV short at 24.7 ns and reaches its final level only after about 100 ns, and that
+level is 74 mV under the ideal 0.28 V, which points at memory between samples (the summing-node
+reset switches, widened on another branch) as well as a slow tail. The deck does not start at
+slow_cold: the transient operating point fails ("timestep too small"), as the first cut's cmfb
+and whole-converter benches did. The parked ringamp and the parked bias alone converge at
+slow_cold and draw 81 pA (exploratory deck outside signoff), so the cause lies elsewhere in the
+stage.
+
+## CMFB sense path rebuilt
+
+The CMFB now has its sense caps (30 fF a side in stage 1, 15 fF in the cell) straight onto the
+first-stage gate with the auto-zero there, outer plates switched to VCM while refreshing and to
+the outputs in the amplify phase, complementary refresh switches, its resistor on vch and vcl,
+and the output pair halved (0.5/1.5 um in stage 1). The cmfb bench loads the cell with a real
+next stage. It misses badly at typical: 229 mV for stage 1 and 227 mV for the cell (cmfb bench,
+typical, commit 570ec3d). Stage 1 is right for one sign of the input offset (2.7 mV) and fails
+for the other, and the error is the same in both judged phases, so the loop saturates rather
+than rings. The cause is not found yet.
+
+| Attempt | stage 1, cell at typical | Result |
+|---|---|---|
+| first cut: CIN 20 fF behind a sense node | 59 mV, 52 mV | rings at slow (350 mV) |
+| outer plates switched, CIN 60 fF (30 fF in the cell), output pair halved | 11.2 mV, 19.5 mV | rings at slow (223 mV) |
+| sense caps onto the gate, complementary switches, regulated vch and vcl | 229 mV, 227 mV | saturates for one sign of the offset |
+
+The CMFB rows stay missed after these three attempts. The CMFB resistor was widened afterwards
+(NMOS halves 0.3/0.2 um, PMOS halves 0.9/0.2 um) so that vch and vcl sit 0.1 V inside the rails
+at slow_cold, and the cmfb bench was not run again with it.
