@@ -1,6 +1,5 @@
 * Whole converter with its logic
 
-.include benches/bias.inc
 .include cells/subadc.spice
 .include cells/flash.spice
 .include cells/stage1.spice
@@ -12,7 +11,7 @@
 vsrc_rst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rsrc_rst rst_src rst_n 50
 
-xadc vinp vinm vrefp vrefn vcm vbh vbl vch vcl clk en
+xadc vinp vinm vrefp vrefn vcm clk en
 + d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l f2 f1 f0
 + force1 fcode1 force2 fcode2 dither0 dither1 vdd 0 varinga
 

@@ -1,6 +1,5 @@
 Whole converter powered down
 .include benches/fixture.inc
-.include benches/bias.inc
 .include cells/subadc.spice
 .include cells/flash.spice
 .include cells/stage1.spice
@@ -23,7 +22,7 @@ vsrc_m inm_src 0 {vdd/2 - 0.2}
 rsrc_p inp_src vinp 50
 rsrc_m inm_src vinm 50
 
-xadc vinp vinm vrefp vrefn vcm vbh vbl vch vcl clk en
+xadc vinp vinm vrefp vrefn vcm clk en
 + d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l f2 f1 f0
 + force1 fcode1 force2 fcode2 dither0 dither1 vdd 0 varinga
 

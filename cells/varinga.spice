@@ -1,11 +1,14 @@
 * Varinga converter
-.subckt varinga vinp vinm vrefp vrefn vcm vbh vbl vch vcl clk en
+.subckt varinga vinp vinm vrefp vrefn vcm clk en
 + d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l f2 f1 f0
 + force1 fcode1 force2 fcode2 dither0 dither1 vdd vss
 
 xclk clk en p1s p1sb p1se p1seb p1q p1a p1ab p2s p2sb p2se p2seb p2q p2a p2ab vdd vss clockgen
 xenb enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xena enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* resistor gates of every ringamp, regulated from replicas while en is high
+xbias en vbh vbl vch vcl vdd vss ringamp_bias
 
 * odd stages on the p1 phases, even stages on p2
 xs1 vinp vinm o1p o1m vrefp vrefn vcm p1s p1sb p1se p1a p1q en enb force1 fcode1 d1h d1l vbh vbl vch vcl vdd vss stage1
