@@ -9,6 +9,10 @@ xena enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * resistor gates of every ringamp, regulated from replicas while en is high
 xbias en vbh vbl vch vcl vdd vss ringamp_bias
+cwire_bh vbh vss 100f
+cwire_bl vbl vss 100f
+cwire_ch vch vss 100f
+cwire_cl vcl vss 100f
 
 * odd stages on the p1 phases, even stages on p2
 xs1 vinp vinm o1p o1m vrefp vrefn vcm p1s p1sb p1se p1a p1q en enb force1 fcode1 d1h d1l vbh vbl vch vcl vdd vss stage1
