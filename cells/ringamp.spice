@@ -1,6 +1,6 @@
 * Main-path ring amplifier
 .subckt ringamp inp inm outp outm en enb vbh vbl vdd vss
-+ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.15u wrp=0.15u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
++ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.3u wrp=0.9u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
 
 * resistor gate drivers, shared by both chains
 * off when parked, so the chains go high-impedance
@@ -16,7 +16,7 @@ xb inm outm gn_r gp_r en enb vdd vss ringamp_chain w1n={w1n} w1p={w1p} l1={l1} w
 .ends
 
 .subckt ringamp_chain in out gn_r gp_r en enb vdd vss
-+ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.15u wrp=0.15u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
++ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.3u wrp=0.9u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
 
 * first inverter, gated
 * the diode-connected load holds its gain near k1, so the input-referred dead zone stays wider
@@ -30,7 +30,8 @@ xd1n v1 v1 s1n vss sg13_lv_nmos w={w1n/k1} l={l1}
 xk1 v1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * second stage split by the CMOS resistor
-* about 0.6 V across the resistor at typical puts the output pair in weak inversion when settled
+* ringamp_bias sets its gates so the settled output pair carries a fixed fraction of this
+* stage's current; the PMOS device is three times wider because its source sits near vdd
 xm2p gp v1 vdd vdd sg13_lv_pmos w={w2p} l={l2}
 xrn gp gn_r gn vss sg13_lv_nmos w={wrn} l={lr}
 xrp gp gp_r gn vdd sg13_lv_pmos w={wrp} l={lr}
