@@ -4,17 +4,18 @@
 set cs 100.0
 set cf 100.0
 set cinj 70.0
-set cse 20.0
-set cin 20.0
+set cse 30.0
 set wsw 1.0
 set wout 0.3
-set wcm 1.0
-set ra {w1n 1.0 w1p 3.0 l1 0.13 w2n 1.0 w2p 3.0 l2 0.13 wrn 0.15 wrp 0.15 lr 0.4 l3 0.3 k1 4}
-dict set ra w3n $wout
-dict set ra w3p [expr {3 * $wout}]
-set cm {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 0.13}
-dict set cm w3n $wcm
-dict set cm w3p [expr {3 * $wcm}]
+set wcm 0.5
+set ringamp {w1n 1.0 w1p 3.0 l1 0.13 w2n 1.0 w2p 3.0 l2 0.13 wrn 0.3 wrp 0.9 lr 0.4 l3 0.3 k1 4}
+dict set ringamp w3n $wout
+dict set ringamp w3p [expr {3 * $wout}]
+set cmfb {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 0.13 wsw 0.5}
+dict set cmfb w3n $wcm
+dict set cmfb w3p [expr {3 * $wcm}]
+proc ra {key} {dict get $::ringamp $key}
+proc cm {key} {dict get $::cmfb $key}
 
 # MIM density of cap_cmim in fF/um2, as the schematic sizes it
 set mim_density 1.5
@@ -26,23 +27,21 @@ set units_per_cap 4
 proc size {name kind w l {fingers 1}} {
     set ::size($name) [list $kind $w $l $fingers]
 }
-dict with ra {
-    size a_e1p p [expr {2 * $w1p}] 0.13 4
-    size a_m1p p $w1p $l1 2
-    size a_m1n n $w1n $l1
-    size a_e1n n [expr {2 * $w1n}] 0.13 2
-    size a_d1p p [expr {$w1p / $k1}] $l1
-    size a_d1n n [expr {$w1n / $k1}] $l1
-    size a_k1 n 0.15 0.13
-    size a_m2p p $w2p $l2 2
-    size a_rn n $wrn $lr
-    size a_rp p $wrp $lr
-    size a_m2n n $w2n $l2
-    size a_m3p p $w3p $l3
-    size a_m3n n $w3n $l3
-    size a_k3p p 0.3 0.13
-    size a_k3n n 0.15 0.13
-}
+size a_e1p p [expr {2 * [ra w1p]}] 0.13 4
+size a_m1p p [ra w1p] [ra l1] 2
+size a_m1n n [ra w1n] [ra l1]
+size a_e1n n [expr {2 * [ra w1n]}] 0.13 2
+size a_d1p p [expr {[ra w1p] / [ra k1]}] [ra l1]
+size a_d1n n [expr {[ra w1n] / [ra k1]}] [ra l1]
+size a_k1 n 0.15 0.13
+size a_m2p p [ra w2p] [ra l2] 2
+size a_rn n [ra wrn] [ra lr]
+size a_rp p [ra wrp] [ra lr]
+size a_m2n n [ra w2n] [ra l2]
+size a_m3p p [ra w3p] [ra l3]
+size a_m3n n [ra w3n] [ra l3]
+size a_k3p p 0.3 0.13
+size a_k3n n 0.15 0.13
 foreach name [array names size a_*] {
     set size(b_[string range $name 2 end]) $size($name)
 }
@@ -50,32 +49,33 @@ size r_gnp p 0.3 0.13
 size r_gnn n 0.15 0.13
 size r_gpp p 0.3 0.13
 size r_gpn n 0.15 0.13
-dict with cm {
-    size c_rs n 0.3 0.13
-    size c_rc n 0.5 0.13
-    size c_az n 0.3 0.13
-    size c_pr n 0.15 0.13
-    size c_gnp p 0.3 0.13
-    size c_gnn n 0.15 0.13
-    size c_gpp p 0.3 0.13
-    size c_gpn n 0.15 0.13
-    size c_e1p p [expr {2 * $w1p}] 0.13 2
-    size c_m1p p $w1p $l1
-    size c_rpn n 0.15 $lr
-    size c_rpp p 0.15 $lr
-    size c_rnn n 0.15 $lr
-    size c_rnp p 0.15 $lr
-    size c_m1n n $w1n $l1
-    size c_e1n n [expr {2 * $w1n}] 0.13
-    size c_kp p 0.3 0.13
-    size c_kn n 0.15 0.13
-    size c_pab p 0.3 0.13
-    size c_nab n 0.15 0.13
-    size c_e3p p [expr {2 * $w3p}] 0.13 4
-    size c_m3p p $w3p $l3 2
-    size c_m3n n $w3n $l3
-    size c_e3n n [expr {2 * $w3n}] 0.13 2
-}
+size c_psb p 0.3 0.13
+size c_nsb n 0.15 0.13
+size c_pab p 0.3 0.13
+size c_nab n 0.15 0.13
+foreach name {c_opn c_omn c_vpn c_vmn c_rcn} {size $name n [cm wsw] 0.13}
+foreach name {c_opp c_omp c_vpp c_vmp c_rcp} {size $name p [cm wsw] 0.13}
+size c_azn n 0.15 0.13
+size c_azp p 0.15 0.13
+size c_pr n 0.15 0.13
+size c_gnp p 0.3 0.13
+size c_gnn n 0.15 0.13
+size c_gpp p 0.3 0.13
+size c_gpn n 0.15 0.13
+size c_e1p p [expr {2 * [cm w1p]}] 0.13 2
+size c_m1p p [cm w1p] [cm l1]
+size c_rpn n 0.3 [cm lr]
+size c_rpp p 0.9 [cm lr]
+size c_rnn n 0.3 [cm lr]
+size c_rnp p 0.9 [cm lr]
+size c_m1n n [cm w1n] [cm l1]
+size c_e1n n [expr {2 * [cm w1n]}] 0.13
+size c_kp p 0.3 0.13
+size c_kn n 0.15 0.13
+size c_e3p p [expr {2 * [cm w3p]}] 0.13 2
+size c_m3p p [cm w3p] [cm l3]
+size c_m3n n [cm w3n] [cm l3]
+size c_e3n n [expr {2 * [cm w3n]}] 0.13
 size isp p 0.6 0.13
 size isn n 0.3 0.13
 size iep p [expr {1.2 * $wsw}] 0.13
@@ -198,10 +198,23 @@ foreach {chain in out} {a sump outp b summ outm} {
     nets ${chain}_k3n ${chain}_gn phab vss
 }
 
-# CMFB ringamp
-nets c_rs sense phse vcm
-nets c_rc ctl phse vcm
-nets c_az ain phse mid
+# CMFB ringamp, its phs port on phse
+nets c_psb c_phsb phse vdd
+nets c_nsb c_phsb phse vss
+nets c_pab c_phab pha vdd
+nets c_nab c_phab pha vss
+nets c_opn platep pha outp
+nets c_opp platep c_phab outp
+nets c_omn platem pha outm
+nets c_omp platem c_phab outm
+nets c_vpn platep phse vcm
+nets c_vpp platep c_phsb vcm
+nets c_vmn platem phse vcm
+nets c_vmp platem c_phsb vcm
+nets c_rcn ctl phse vcm
+nets c_rcp ctl c_phsb vcm
+nets c_azn ain phse mid
+nets c_azp ain c_phsb mid
 nets c_pr ain enb vcm
 nets c_gnp gnc enb vch vch
 nets c_gnn gnc enb vss
@@ -217,28 +230,25 @@ nets c_m1n c_gn ain c_s1n
 nets c_e1n c_s1n en vss
 nets c_kp c_gp en vdd
 nets c_kn c_gn enb vss
-nets c_pab c_phab pha vdd
-nets c_nab c_phab pha vss
 nets c_e3p c_s3p c_phab vdd
 nets c_m3p ctl c_gp c_s3p
 nets c_m3n ctl c_gn c_s3n
 nets c_e3n c_s3n pha vss
 
-# capacitors: top plate, bottom plate
+# capacitors: top plate, bottom plate, value
 set mims {
     c_cip {ctl sump cinj}
-    c_csp {outp sense cse}
-    c_cin {sense ain cin}
-    c_csm {outm sense cse}
+    c_csp {platep ain cse}
+    c_csm {platem ain cse}
     c_cim {ctl summ cinj}
 }
 
 # rows in pairs from the top, N and P of one pair lined up block by block; each row gives its
 # kind, its blocks on the axis from left to right, and each side's blocks from the axis outward
 set rows {
-    {n {{c_rs c_rc c_az c_pr}}
+    {n {{c_vpn c_opn} {c_azn c_pr} {c_nsb} {c_rcn} {c_omn c_vmn}}
        {{xorp} {xfap} {xtsp} {xdpn xdpz} {xxp}} {{xorm} {xfam} {xtsm} {xdmn xdmz} {xxm}}}
-    {p {{}}
+    {p {{c_vpp c_opp} {c_azp} {c_psb} {c_rcp} {c_omp c_vmp}}
        {{xorq} {xfaq} {xtsq} {xdpp xdpy} {xxq}} {{xorn} {xfan} {xtsn} {xdmp xdmy} {xxn}}}
     {p {{c_e1p c_m1p} {c_rpp c_rnp} {c_kp} {c_m3p c_e3p} {c_pab} {c_gpp}}
        {{a_m3p a_k3p} {a_rp a_m2p} {a_d1p a_m1p a_e1p}} {{b_m3p b_k3p} {b_rp b_m2p} {b_d1p b_m1p b_e1p}}}
@@ -250,7 +260,7 @@ set rows {
 
 # ports and probed inner nets, labelled on metal
 set ports {inp inm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss}
-set probes {sump sump summ summ sense xcore_xcm_sense ain xcore_xcm_ain mid xcore_xcm_mid}
+set probes {sump sump summ summ ain xcore_xcm_ain mid xcore_xcm_mid}
 
 # wiring pitches (um)
 set track_pitch 0.46
@@ -721,7 +731,7 @@ dict for {net channels} $reach {
 }
 
 # net of the other side, so that the two sides' trunks mirror each other
-set mirrored {sump summ inp inm bfp bfm outp outm ngh ngl agh agl nh1 nl1 dh dl}
+set mirrored {sump summ inp inm bfp bfm outp outm platep platem ngh ngl agh agl nh1 nl1 dh dl}
 proc mirror {net} {
     set pairs [concat $::mirrored [lreverse $::mirrored]]
     if {[dict exists $pairs $net]} {
