@@ -336,31 +336,33 @@ to vdd. Their PMOS partners xgnp sit in n-wells of their own, tied to vbh and vc
 
 | Figure | Value | Run |
 |---|---|---|
-| DRC, kit's KLayout deck | 0 errors | `signoff run signoff/mdac1.toml`, commit 5b74c30 |
+| DRC, kit's KLayout deck | 0 errors | `signoff run signoff/mdac1.toml`, commit 559be37 |
 | LVS against cells/mdac1.spice | matched | same run |
-| Area | 5,710 um2 (50.1 x 114.0 um) | same run |
-| Wiring capacitance | 603 fF in all; sump 36.8 fF, summ 30.4 fF, outp 20.8 fF, outm 16.2 fF | extracted netlist of the same run |
-| Loop phase margin, extracted | 79.8 deg typical, 50.9 slow, 3.2 slow_cold, 82.7 fast | loop bench of the same run |
-| Loop phase margin, schematic | 83.9 deg typical, 54.7 slow, 10.3 slow_cold, 81.6 fast | `signoff sim signoff/mdac1.toml loop --schematic`, same cells |
+| Area | 5,508 um2 (48.3 x 114.0 um) | same run |
+| Wiring capacitance | 640 fF in all; sump 36.3 fF, summ 29.4 fF, outp 22.2 fF, outm 17.6 fF | extracted netlist of the same run |
+| Loop phase margin, extracted | 69.6 deg typical, 71.2 slow, 72.4 slow_cold, 74.8 fast | loop bench of the same run, worst of its three swing points |
+| Loop phase margin, schematic | 73.1 deg typical, 74.1 slow, 74.4 slow_cold, 76.8 fast | `signoff sim signoff/mdac1.toml loop --schematic`, same cells |
 
-The layout costs about 4 deg of phase margin at typical and slow and 7 deg at slow_cold, where
-the schematic already misses the row, and the crossing falls from 64 to 53 MHz at typical. The
-outputs carry 16 to 21 fF of wiring, and the inner nodes of each chain v1 12 fF, gp 9 fF and
-gn 7 fF. The loop bench holds beta at 100/278 and so does not see the summing nodes'
-wiring at all.
+The layout costs 2 to 3.5 deg of phase margin, and the crossing at mid-swing falls by about a
+fifth (75 to 60 MHz at typical, 10.2 to 8.1 MHz at slow_cold). The outputs carry 18 to 22 fF of
+wiring, and the inner nodes of each chain v1 12 fF, gp 9 fF and gn 8 fF. The loop bench holds
+beta at 100/278 and so does not see the summing nodes' wiring at all.
 
 The two sides are not loaded equally. The p rows of the array lie next to the vss dummy rows,
-so sump carries 4 fF more to vss than summ, and the nets shared by both sides (phs, vcm and the
-supplies) get one trunk each, nearer one side than the other.
+so sump carries about 5 fF more to vss than summ, and the nets shared by both sides (phs, vcm
+and the supplies) get one trunk each, nearer one side than the other. Giving each shared net a
+trunk on the axis or a mirrored pair evened outp and outm (23.5 and 22.8 fF) but raised the
+wiring to 843 fF in all and sump to 43 fF (extracted netlist of a trial build), so it was not
+kept.
 
 ### Generator devices fail DRC at small widths
 
 With the generator's vias on every contact, devices up to 0.5 um wide failed M2.b between the
 gate via and the diffusion vias, those up to 0.3 um also M1.b, V1.b and M1.d, and the gate vias
 of neighbouring fingers at l = 0.13 um failed M1.b (KLayout deck on a test layout of single
-devices). Fix: the gate contact is drawn 0.43 um from the diffusion
-(`gate_to_polycont`), the generator's gate via is left out (`viagate 0`), and the script adds
-its own via and a Metal1 pad on each gate and a Metal1 extension above each diffusion contact.
+devices). Fix: the gate contact is drawn 0.43 um from the diffusion (`gate_to_polycont`), the
+generator's gate via is left out (`viagate 0`), and the script adds its own via and a Metal1
+pad on each gate and a Metal1 extension above each diffusion contact.
 
 ### Fingers left open at even finger counts
 
@@ -386,7 +388,7 @@ first LVS match), mostly the dummies' plates and the long TopMetal1 strips. Lini
 and placing the short trunks first brought sump to 41 fF. Fix: the dummies form a ring tied to
 vss and the summing nodes leave through pads in widened gaps beside it, which gave sump 29 fF,
 summ 23 fF and 2.4 fF between them. The 7 um complementary reset switches that mdac_core gained later
-added their own drops and tracks (36.8 fF and 30.4 fF in the table).
+added their own drops and tracks (36.3 fF and 29.4 fF in the table).
 
 ### Build steps that passed on failure
 
