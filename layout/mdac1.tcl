@@ -23,7 +23,7 @@ set mim_density 1.5
 # unit capacitors of each Cs and Cf
 set units_per_cap 4
 
-# device sizes: kind, total width, length (um), fingers
+# device sizes: kind, total width, length (um), fingers of at most 1.75 um
 proc size {name kind w l {fingers 1}} {
     set ::size($name) [list $kind $w $l $fingers]
 }
