@@ -9,7 +9,7 @@ CORNER ?= typical
 
 .PHONY: all logic test sim check pending clean plots
 
-all: logic
+all: logic layout
 
 # Build the logic image that the transistor benches co-simulate
 logic:
@@ -25,7 +25,7 @@ sim: logic
 	signoff sim signoff/varinga.toml sine --corner $(CORNER)
 
 # Run the tests, then sign-off on every configuration
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -38,7 +38,7 @@ xpr ain preset vcm vss sg13_lv_nmos w=0.15u l=0.13u
 xgnp gn_c enb vch vch sg13_lv_pmos w=0.3u l=0.13u
 xgnn gn_c enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xgpp gp_c en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xgpn gp_c en vcl vcl sg13_lv_nmos w=0.15u l=0.13u
+xgpn gp_c en vcl vss sg13_lv_nmos w=0.15u l=0.13u
 
 * split first stage, on whenever en is high
 * the drop across the two resistor halves opens the dead zone of the output pair

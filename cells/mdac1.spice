@@ -7,5 +7,4 @@
 xcore inp inm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss mdac_core
 + cs=100f cf=100f cinj=70f cse=30f wsw=1u wout=0.3u wcm=0.5u
 
-* summing-node wiring, estimated until drawn
 .ends

@@ -7,7 +7,7 @@
 xgnp gn_r enb vbh vbh sg13_lv_pmos w=0.3u l=0.13u
 xgnn gn_r enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xgpp gp_r en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xgpn gp_r en vbl vbl sg13_lv_nmos w=0.15u l=0.13u
+xgpn gp_r en vbl vss sg13_lv_nmos w=0.15u l=0.13u
 
 xa inp outp gn_r gp_r en enb vdd vss ringamp_chain w1n={w1n} w1p={w1p} l1={l1} w2n={w2n} w2p={w2p} l2={l2}
 + wrn={wrn} wrp={wrp} lr={lr} w3n={w3n} w3p={w3p} l3={l3} k1={k1}

@@ -177,7 +177,7 @@ nets zbn zgb zg vss
 nets r_gnp gnr phab vbh vbh
 nets r_gnn gnr phab vss
 nets r_gpp gpr pha vdd
-nets r_gpn gpr pha vbl vbl
+nets r_gpn gpr pha vbl
 
 # ringamp chains, a on sump and outp, b on summ and outm
 foreach {chain in out} {a sump outp b summ outm} {
@@ -219,7 +219,7 @@ nets c_pr ain enb vcm
 nets c_gnp gnc enb vch vch
 nets c_gnn gnc enb vss
 nets c_gpp gpc en vdd
-nets c_gpn gpc en vcl vcl
+nets c_gpn gpc en vcl
 nets c_e1p c_s1p enb vdd
 nets c_m1p c_gp ain c_s1p
 nets c_rpn c_gp gnc mid
