@@ -93,6 +93,18 @@ cold. Raising gmin to 1e-10 or adding 1e13 ohm shunts did not help; starting the
 rest with uic (every node at 0 V, supplies on) ran the first 30 ns of the trim deck in 52 s.
 That start is a true start-up from rest and is the fix planned for the benches.
 
+## Sleep figure of 35.9 uA against 1.22 uA
+
+Two runs of the sleep bench on the same cells printed 35.9 uA (the full run of 60016a1) and
+1.22 uA (the CI run of 8b03f5f). Both figures were the supply current alone. The sleep bench of
+2979ba4 and of 60016a1, run again outside CI (`signoff sim ... sleep --corner fast`), prints
+1.22 uA both times, so the 35.9 uA could not be reproduced from the committed files, and the log
+of that run is not kept. Its cause is not known. The figure was untrue either way, because the
+flash ladders carried about 43 uA from VREFP into VREFN in power-down (sleep bench at fast and
+70 C, commit 7865c39: 1.24 uA from the supply, 43.0 uA from VREFP, 43.0 uA into VREFN). The sleep
+figure now sums the currents that leave the supply, VREFP, VREFN and VCM, averaged from 1.0 to
+1.2 us, and a current that a reference sinks is not counted again.
+
 ## Common-mode loop of the cell oscillated
 
 The repeated cell with stage 1's CMFB output pair (1/3 um) oscillated in common mode at about
@@ -330,9 +342,12 @@ channels, and the trunks of the two sides mirror each other. The sizes stand at 
 script as the subcircuit parameters of cells/mdac1.spice, so a resized device is one line, and a
 new device needs a `size` line, a `nets` line and a place in a row's blocks.
 
-The resistor-gate drivers xgpn of the ringamp and of the CMFB ringamp have their bodies at vbl
-and vcl in the schematic, so each is drawn in its own p-well on nBuLay, ringed by n-well tied
-to vdd. Their PMOS partners xgnp sit in n-wells of their own, tied to vbh and vch.
+The resistor-gate drivers xgpn of the ringamp and of the CMFB ringamp first had their bodies
+at vbl and vcl, so each was drawn in its own p-well on nBuLay, ringed by n-well tied to vdd,
+about 7 x 8 um each. Their bodies now sit on vss like every other NMOS of the cell (the drivers
+pass vbl and vcl, at most about 0.3 V above vss, with their gates at vdd, so the body effect costs
+nothing), which removed both islands and 203 um2 (5,305 um2, `signoff run signoff/mdac1.toml`,
+commit 8d718fb). Their PMOS partners xgnp sit in n-wells of their own, tied to vbh and vch.
 
 | Figure | Value | Run |
 |---|---|---|
