@@ -101,7 +101,7 @@ Two runs of the sleep bench on the same cells printed 35.9 uA (the full run of 6
 1.22 uA both times, so the 35.9 uA could not be reproduced from the committed files, and the log
 of that run is not kept. Its cause is not known. The figure was untrue either way, because the
 flash ladders carried about 43 uA from VREFP into VREFN in power-down (sleep bench at fast and
-70 C, commit 7865c39: 1.24 uA from the supply, 43.0 uA from VREFP, 43.0 uA into VREFN). The sleep
+70 C on the cells of 7865c39: 1.24 uA from the supply, 43.0 uA from VREFP, 43.0 uA into VREFN). The sleep
 figure now sums the currents that leave the supply, VREFP, VREFN and VCM, averaged from 1.0 to
 1.2 us, and a current that a reference sinks is not counted again.
 
