@@ -1,6 +1,6 @@
 * Common-mode ring amplifier
 .subckt cmfb_ringamp outp outm sump summ vcm phs pha en enb preset vch vcl vdd vss
-+ cse=30f cinj=70f w1n=0.5u w1p=1.5u l1=0.4u lr=0.2u w3n=0.5u w3p=1.5u l3=0.13u wsw=0.5u
++ cse=30f cinj=70f chold=300f w1n=0.5u w1p=1.5u l1=0.4u lr=0.2u w3n=0.15u w3p=0.45u l3=1u wsw=0.5u
 
 * local phase complements
 xpsb phsb phs vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -28,6 +28,17 @@ xcim ctl summ cap_cmim w={sqrt(cinj/1.5f)*1u} l={sqrt(cinj/1.5f)*1u}
 xrcn ctl phs vcm vss sg13_lv_nmos w={wsw} l=0.13u
 xrcp ctl phsb vcm vdd sg13_lv_pmos w={wsw} l=0.13u
 
+* held control level
+* The output pair charges hold, which keeps its level through the sampling phase and is joined
+* to the injection plates while amplifying, so each phase starts near the level that the last
+* one needed. Driving ctl straight, the pair had to inject the whole correction every phase and
+* the loop rang. The wide switch keeps ctl stiff while the main chains ring at their start,
+* and preset parks hold at VCM while en is low.
+xch hold vss cap_cmim w={sqrt(chold/1.5f)*1u} l={sqrt(chold/1.5f)*1u}
+xhn ctl pha hold vss sg13_lv_nmos w=3u l=0.13u
+xhp ctl phab hold vdd sg13_lv_pmos w=6u l=0.13u
+xhr hold preset vcm vss sg13_lv_nmos w=0.15u l=0.13u
+
 * auto-zero of the first stage at its own mid node, minimum size for its charge
 * preset holds ain at VCM while en is low, so the caps wake from a known charge
 xazn ain phs mid vss sg13_lv_nmos w=0.15u l=0.13u
@@ -46,17 +57,18 @@ xgpn gp_c en vcl vss sg13_lv_nmos w=0.15u l=0.13u
 xe1p s1p enb vdd vdd sg13_lv_pmos w={2*w1p} l=0.13u
 xm1p gp ain s1p vdd sg13_lv_pmos w={w1p} l={l1}
 xrpn gp gn_c mid vss sg13_lv_nmos w=0.3u l={lr}
-xrpp gp gp_c mid vdd sg13_lv_pmos w=0.9u l={lr}
+xrpp gp gp_c mid vdd sg13_lv_pmos w=1.8u l={lr}
 xrnn mid gn_c gn vss sg13_lv_nmos w=0.3u l={lr}
-xrnp mid gp_c gn vdd sg13_lv_pmos w=0.9u l={lr}
+xrnp mid gp_c gn vdd sg13_lv_pmos w=1.8u l={lr}
 xm1n gn ain s1n vss sg13_lv_nmos w={w1n} l={l1}
 xe1n s1n en vss vss sg13_lv_nmos w={2*w1n} l=0.13u
 xkp gp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xkn gn enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output pair, gated to the amplify phase
+* long and narrow, so hold moves slower than the main loop settles at every corner
 xe3p s3p phab vdd vdd sg13_lv_pmos w={2*w3p} l=0.13u
-xm3p ctl gp s3p vdd sg13_lv_pmos w={w3p} l={l3}
-xm3n ctl gn s3n vss sg13_lv_nmos w={w3n} l={l3}
+xm3p hold gp s3p vdd sg13_lv_pmos w={w3p} l={l3}
+xm3n hold gn s3n vss sg13_lv_nmos w={w3n} l={l3}
 xe3n s3n pha vss vss sg13_lv_nmos w={2*w3n} l=0.13u
 .ends

@@ -12,7 +12,7 @@ xinn inm phsb bsm vdd sg13_lv_pmos w=1u l=0.13u
 
 * half the stage-1 capacitors, since the input-referred noise is divided by 2
 xcore bsp bsm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss mdac_core
-+ cs=50f cf=50f cinj=35f cse=15f wsw=0.5u wout=0.15u wcm=0.25u
++ cs=50f cf=50f cinj=35f cse=15f chold=300f wsw=0.5u wout=0.15u wcm=0.15u
 
 * summing-node wiring, estimated
 cwsp sump vss 3f

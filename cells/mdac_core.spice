@@ -1,6 +1,6 @@
 * Flip-around MDAC core
 .subckt mdac_core bsp bsm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss
-+ cs=100f cf=100f cinj=70f cse=30f wsw=1u wout=0.3u wcm=0.5u
++ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.5u
 
 .include cells/ringamp.spice
 .include cells/cmfb_ringamp.spice
@@ -81,5 +81,5 @@ xdmy bsm zgb vcm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 * the CMFB refreshes on the early phase, which ends only about 0.15 ns after the next stage
 * starts to sample, so part of that stage's kick on the outputs is still stored
 xra sump summ outp outm pha phab vbh vbl vdd vss ringamp w3n={wout} w3p={3*wout}
-xcm outp outm sump summ vcm phse pha en enb enb vch vcl vdd vss cmfb_ringamp cse={cse} cinj={cinj} w3n={wcm} w3p={3*wcm}
+xcm outp outm sump summ vcm phse pha en enb enb vch vcl vdd vss cmfb_ringamp cse={cse} cinj={cinj} chold={chold} w3n={wcm} w3p={3*wcm}
 .ends

@@ -1,26 +1,19 @@
 * Main-path ring amplifier
 .subckt ringamp inp inm outp outm en enb vbh vbl vdd vss
-+ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.3u wrp=0.9u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
++ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.3u wrp=0.9u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=1.5
 
-* resistor gate drivers, shared by both chains
-* off when parked, so the chains go high-impedance
-xgnp gn_r enb vbh vbh sg13_lv_pmos w=0.3u l=0.13u
-xgnn gn_r enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xgpp gp_r en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xgpn gp_r en vbl vss sg13_lv_nmos w=0.15u l=0.13u
-
-xa inp outp gn_r gp_r en enb vdd vss ringamp_chain w1n={w1n} w1p={w1p} l1={l1} w2n={w2n} w2p={w2p} l2={l2}
+xa inp outp vbh vbl en enb vdd vss ringamp_chain w1n={w1n} w1p={w1p} l1={l1} w2n={w2n} w2p={w2p} l2={l2}
 + wrn={wrn} wrp={wrp} lr={lr} w3n={w3n} w3p={w3p} l3={l3} k1={k1}
-xb inm outm gn_r gp_r en enb vdd vss ringamp_chain w1n={w1n} w1p={w1p} l1={l1} w2n={w2n} w2p={w2p} l2={l2}
+xb inm outm vbh vbl en enb vdd vss ringamp_chain w1n={w1n} w1p={w1p} l1={l1} w2n={w2n} w2p={w2p} l2={l2}
 + wrn={wrn} wrp={wrp} lr={lr} w3n={w3n} w3p={w3p} l3={l3} k1={k1}
 .ends
 
-.subckt ringamp_chain in out gn_r gp_r en enb vdd vss
-+ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.3u wrp=0.9u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=4
+.subckt ringamp_chain in out vbh vbl en enb vdd vss
++ w1n=1u w1p=3u l1=0.13u w2n=1u w2p=3u l2=0.13u wrn=0.3u wrp=0.9u lr=0.4u w3n=0.3u w3p=0.9u l3=0.3u k1=1.5
 
 * first inverter, gated
-* the diode-connected load holds its gain near k1, so the input-referred dead zone stays wider
-* than the output moves in one loop delay, and sets v1 at the second stage's trip point
+* The diode-connected load holds its gain near k1 and sets v1 at the second stage's trip point.
+* With k1 at 2 or more the chain rang at 200 MHz for the whole amplify phase at slow_cold.
 xe1p s1p enb vdd vdd sg13_lv_pmos w={2*w1p} l=0.13u
 xm1p v1 in s1p vdd sg13_lv_pmos w={w1p} l={l1}
 xm1n v1 in s1n vss sg13_lv_nmos w={w1n} l={l1}
@@ -32,9 +25,17 @@ xk1 v1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 * second stage split by the CMOS resistor
 * ringamp_bias sets its gates so the settled output pair carries a fixed fraction of this
 * stage's current; the PMOS device is three times wider because its source sits near vdd
+* The resistor gates sit on vbh and vbl all the time, and a transmission gate at the gn end of
+* each half opens it while parked. Gate drivers swung them rail to rail every phase and pulled
+* vbl 40 mV off at slow_cold. An NMOS switch alone cut gn off near 0.55 V at slow_cold, which
+* starved the output NMOS. ringamp_bias holds a quarter-size copy of each gate in its replica.
 xm2p gp v1 vdd vdd sg13_lv_pmos w={w2p} l={l2}
-xrn gp gn_r gn vss sg13_lv_nmos w={wrn} l={lr}
-xrp gp gp_r gn vdd sg13_lv_pmos w={wrp} l={lr}
+xrn gp vbh xn vss sg13_lv_nmos w={wrn} l={lr}
+xsn xn en gn vss sg13_lv_nmos w=0.6u l=0.13u
+xsnp xn enb gn vdd sg13_lv_pmos w=0.6u l=0.13u
+xrp gp vbl xp vdd sg13_lv_pmos w={wrp} l={lr}
+xsp xp en gn vss sg13_lv_nmos w=0.6u l=0.13u
+xspp xp enb gn vdd sg13_lv_pmos w=0.6u l=0.13u
 xm2n gn v1 vss vss sg13_lv_nmos w={w2n} l={l2}
 
 * output stage, weak so it slews about 0.1 V/ns, and its park devices

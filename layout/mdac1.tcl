@@ -5,13 +5,14 @@ set cs 100.0
 set cf 100.0
 set cinj 70.0
 set cse 30.0
+set chold 300.0
 set wsw 1.0
 set wout 0.3
-set wcm 0.5
-set ringamp {w1n 1.0 w1p 3.0 l1 0.13 w2n 1.0 w2p 3.0 l2 0.13 wrn 0.3 wrp 0.9 lr 0.4 l3 0.3 k1 4}
+set wcm 0.15
+set ringamp {w1n 1.0 w1p 3.0 l1 0.13 w2n 1.0 w2p 3.0 l2 0.13 wrn 0.3 wrp 0.9 lr 0.4 l3 0.3 k1 1.5}
 dict set ringamp w3n $wout
 dict set ringamp w3p [expr {3 * $wout}]
-set cmfb {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 0.13 wsw 0.5}
+set cmfb {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 1 wsw 0.5}
 dict set cmfb w3n $wcm
 dict set cmfb w3p [expr {3 * $wcm}]
 proc ra {key} {dict get $::ringamp $key}
@@ -31,10 +32,14 @@ size a_e1p p [expr {2 * [ra w1p]}] 0.13 4
 size a_m1p p [ra w1p] [ra l1] 2
 size a_m1n n [ra w1n] [ra l1]
 size a_e1n n [expr {2 * [ra w1n]}] 0.13 2
-size a_d1p p [expr {[ra w1p] / [ra k1]}] [ra l1]
+size a_d1p p [expr {[ra w1p] / [ra k1]}] [ra l1] 2
 size a_d1n n [expr {[ra w1n] / [ra k1]}] [ra l1]
 size a_k1 n 0.15 0.13
 size a_m2p p [ra w2p] [ra l2] 2
+size a_sn n 0.6 0.13
+size a_snp p 0.6 0.13
+size a_sp n 0.6 0.13
+size a_spp p 0.6 0.13
 size a_rn n [ra wrn] [ra lr]
 size a_rp p [ra wrp] [ra lr]
 size a_m2n n [ra w2n] [ra l2]
@@ -45,10 +50,6 @@ size a_k3n n 0.15 0.13
 foreach name [array names size a_*] {
     set size(b_[string range $name 2 end]) $size($name)
 }
-size r_gnp p 0.3 0.13
-size r_gnn n 0.15 0.13
-size r_gpp p 0.3 0.13
-size r_gpn n 0.15 0.13
 size c_psb p 0.3 0.13
 size c_nsb n 0.15 0.13
 size c_pab p 0.3 0.13
@@ -58,6 +59,9 @@ foreach name {c_opp c_omp c_vpp c_vmp c_rcp} {size $name p [cm wsw] 0.13}
 size c_azn n 0.15 0.13
 size c_azp p 0.15 0.13
 size c_pr n 0.15 0.13
+size c_hn n 3.0 0.13 2
+size c_hp p 6.0 0.13 4
+size c_hr n 0.15 0.13
 size c_gnp p 0.3 0.13
 size c_gnn n 0.15 0.13
 size c_gpp p 0.3 0.13
@@ -65,9 +69,9 @@ size c_gpn n 0.15 0.13
 size c_e1p p [expr {2 * [cm w1p]}] 0.13 2
 size c_m1p p [cm w1p] [cm l1]
 size c_rpn n 0.3 [cm lr]
-size c_rpp p 0.9 [cm lr]
+size c_rpp p 1.8 [cm lr] 2
 size c_rnn n 0.3 [cm lr]
-size c_rnp p 0.9 [cm lr]
+size c_rnp p 1.8 [cm lr] 2
 size c_m1n n [cm w1n] [cm l1]
 size c_e1n n [expr {2 * [cm w1n]}] 0.13
 size c_kp p 0.3 0.13
@@ -173,12 +177,6 @@ nets zn3 zg phab vss
 nets zbp zgb zg vdd
 nets zbn zgb zg vss
 
-# ringamp resistor gate drivers
-nets r_gnp gnr phab vbh vbh
-nets r_gnn gnr phab vss
-nets r_gpp gpr pha vdd
-nets r_gpn gpr pha vbl
-
 # ringamp chains, a on sump and outp, b on summ and outm
 foreach {chain in out} {a sump outp b summ outm} {
     nets ${chain}_e1p ${chain}_s1p phab vdd
@@ -189,8 +187,12 @@ foreach {chain in out} {a sump outp b summ outm} {
     nets ${chain}_d1n ${chain}_v1 ${chain}_v1 ${chain}_s1n
     nets ${chain}_k1 ${chain}_v1 phab vss
     nets ${chain}_m2p ${chain}_gp ${chain}_v1 vdd
-    nets ${chain}_rn ${chain}_gp gnr ${chain}_gn
-    nets ${chain}_rp ${chain}_gp gpr ${chain}_gn
+    nets ${chain}_rn ${chain}_gp vbh ${chain}_xn
+    nets ${chain}_sn ${chain}_xn pha ${chain}_gn
+    nets ${chain}_snp ${chain}_xn phab ${chain}_gn
+    nets ${chain}_rp ${chain}_gp vbl ${chain}_xp
+    nets ${chain}_sp ${chain}_xp pha ${chain}_gn
+    nets ${chain}_spp ${chain}_xp phab ${chain}_gn
     nets ${chain}_m2n ${chain}_gn ${chain}_v1 vss
     nets ${chain}_m3p $out ${chain}_gp vdd
     nets ${chain}_m3n $out ${chain}_gn vss
@@ -216,6 +218,9 @@ nets c_rcp ctl c_phsb vcm
 nets c_azn ain phse mid
 nets c_azp ain c_phsb mid
 nets c_pr ain enb vcm
+nets c_hn ctl pha hold
+nets c_hp ctl c_phab hold
+nets c_hr hold enb vcm
 nets c_gnp gnc enb vch vch
 nets c_gnn gnc enb vss
 nets c_gpp gpc en vdd
@@ -231,8 +236,8 @@ nets c_e1n c_s1n en vss
 nets c_kp c_gp en vdd
 nets c_kn c_gn enb vss
 nets c_e3p c_s3p c_phab vdd
-nets c_m3p ctl c_gp c_s3p
-nets c_m3n ctl c_gn c_s3n
+nets c_m3p hold c_gp c_s3p
+nets c_m3n hold c_gn c_s3n
 nets c_e3n c_s3n pha vss
 
 # capacitors: top plate, bottom plate, value
@@ -241,21 +246,22 @@ set mims {
     c_csp {platep ain cse}
     c_csm {platem ain cse}
     c_cim {ctl summ cinj}
+    c_chd {hold vss chold}
 }
 
 # rows in pairs from the top, N and P of one pair lined up block by block; each row gives its
 # kind, its blocks on the axis from left to right, and each side's blocks from the axis outward
 set rows {
-    {n {{c_vpn c_opn} {c_azn c_pr} {c_nsb} {c_rcn} {c_omn c_vmn}}
+    {n {{c_vpn c_opn} {c_azn c_pr} {c_nsb} {c_rcn c_hn c_hr} {c_omn c_vmn}}
        {{xorp} {xfap} {xtsp} {xdpn xdpz} {xxp}} {{xorm} {xfam} {xtsm} {xdmn xdmz} {xxm}}}
-    {p {{c_vpp c_opp} {c_azp} {c_psb} {c_rcp} {c_omp c_vmp}}
+    {p {{c_vpp c_opp} {c_azp} {c_psb} {c_rcp c_hp} {c_omp c_vmp}}
        {{xorq} {xfaq} {xtsq} {xdpp xdpy} {xxq}} {{xorn} {xfan} {xtsn} {xdmp xdmy} {xxn}}}
     {p {{c_e1p c_m1p} {c_rpp c_rnp} {c_kp} {c_m3p c_e3p} {c_pab} {c_gpp}}
-       {{a_m3p a_k3p} {a_rp a_m2p} {a_d1p a_m1p a_e1p}} {{b_m3p b_k3p} {b_rp b_m2p} {b_d1p b_m1p b_e1p}}}
+       {{a_m3p a_k3p} {a_rp a_snp a_spp a_m2p} {a_d1p a_m1p a_e1p}} {{b_m3p b_k3p} {b_rp b_snp b_spp b_m2p} {b_d1p b_m1p b_e1p}}}
     {n {{c_e1n c_m1n} {c_rpn c_rnn} {c_kn} {c_m3n c_e3n} {c_nab} {c_gnn}}
-       {{a_m3n a_k3n} {a_rn a_m2n} {a_k1 a_d1n a_m1n a_e1n}} {{b_m3n b_k3n} {b_rn b_m2n} {b_k1 b_d1n b_m1n b_e1n}}}
-    {p {{zp1 zp2 zp3 zbp} {isp} {iep} {iap} {r_gpp}} {{nhp1 nhp2} {ahp} {r_gnp}} {{nlp1 nlp2} {alp} {c_gnp}}}
-    {n {{zn1 zn2 zn3 zbn} {isn} {ien} {ian} {r_gnn}} {{nhn1 nhn2} {ahn} {r_gpn}} {{nln1 nln2} {aln} {c_gpn}}}
+       {{a_m3n a_k3n} {a_rn a_sn a_sp a_m2n} {a_k1 a_d1n a_m1n a_e1n}} {{b_m3n b_k3n} {b_rn b_sn b_sp b_m2n} {b_k1 b_d1n b_m1n b_e1n}}}
+    {p {{zp1 zp2 zp3 zbp} {isp} {iep} {iap}} {{nhp1 nhp2} {ahp}} {{nlp1 nlp2} {alp} {c_gnp}}}
+    {n {{zn1 zn2 zn3 zbn} {isn} {ien} {ian}} {{nhn1 nhn2} {ahn}} {{nln1 nln2} {aln} {c_gpn}}}
 }
 
 # ports and probed inner nets, labelled on metal
