@@ -61,17 +61,45 @@ cbk2m ac2m xcell.summ 1
 rdc1a xdut.xcore.xcm.ain xdut.xcore.xcm.mid 1g
 rdc2a xcell.xcore.xcm.ain xcell.xcore.xcm.mid 1g
 
+* output shorts, switched to 1 F only while the summing-node capacitance is measured
+cshort1p o1p 0 1e-18
+cshort1m o1m 0 1e-18
+cshort2p o6p 0 1e-18
+cshort2m o6m 0 1e-18
+
+* reference MIM capacitors drawn as one Cf of each cell, for the corner's MIM density
+vref1 cref1 0 dc 0 ac 1
+xref1 cref1 0 cap_cmim w={sqrt(100/1.5)*1u} l={sqrt(100/1.5)*1u}
+vref2 cref2 0 dc 0 ac 1
+xref2 cref2 0 cap_cmim w={sqrt(50/1.5)*1u} l={sqrt(50/1.5)*1u}
+
 .control
 set wr_singlescale
 set wr_vecnames
+let k = 0
 
-* feedback factors of the networks in mdac1 and mdac (Cs, Cf, Cinj, and a summing-node
-* parasitic estimated as 3 fF of wiring plus the first inverter's gates)
-let beta1 = 100/(100 + 100 + 70 + 8)
-let beta2 = 50/(50 + 50 + 35 + 6)
+* Estimate each feedback factor as Cf over the summing node's capacitance, measured at 10 MHz
+* and mid-swing with both outputs shorted. It takes in Cs, Cinj, the switches, the wiring and
+* the input gates with the first stage's Miller gain at 10 MHz; Cf is a reference MIM of equal size.
+alter cshort1p = 1
+alter cshort1m = 1
+alter cshort2p = 1
+alter cshort2m = 1
+ac lin 1 10meg 10meg
+let omega = 2*pi*10e6
+let sum_cap1_ff = 1e15*imag(-i(vac1p)/v(xdut.sump))/omega
+let sum_cap2_ff = 1e15*imag(-i(vac2p)/v(xcell.sump))/omega
+let beta1 = 1e15*imag(-i(vref1)/v(cref1))/omega/sum_cap1_ff
+let beta2 = 1e15*imag(-i(vref2)/v(cref2))/omega/sum_cap2_ff
+print sum_cap1_ff sum_cap2_ff beta1 beta2
+set beta1 = "$&beta1"
+set beta2 = "$&beta2"
+alter cshort1p = 1e-18
+alter cshort1m = 1e-18
+alter cshort2p = 1e-18
+alter cshort2m = 1e-18
 
 * mid-swing, then each side 0.3 V up and down
-let k = 0
 foreach offset 0 0.3 -0.3
   alterparam shift = $offset
   reset
@@ -80,8 +108,8 @@ foreach offset 0 0.3 -0.3
   print v(o1p) v(o1m) v(o6p) v(o6m) v(vbh) v(vbl) v(vch) v(vcl)
   echo "$&v(o1p) $&v(o1m) $&v(o6p) $&v(o6m)" > swing_$index
   ac dec 40 1e4 1e10
-  let t1 = -beta1*(v(o1p)-v(o1m))
-  let t2 = -beta2*(v(o6p)-v(o6m))
+  let t1 = -$beta1*(v(o1p)-v(o1m))
+  let t2 = -$beta2*(v(o6p)-v(o6m))
   let t1re = real(t1)
   let t1im = imag(t1)
   let t2re = real(t2)
