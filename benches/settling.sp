@@ -11,7 +11,7 @@ Stage-1 settling from the parked ringamp
 .param residue={2*vin - (vin > 0.15 ? 0.6 : (vin < -0.15 ? -0.6 : 0))}
 .param vprev={residue > 0 ? -0.59 : 0.59}
 
-* two samples, then the clock stops low so the second amplify phase runs on for 1.3 us
+* two samples, then the clock stops low so the second amplify phase runs on for 1.5 us
 * the extra rsrc_ck keeps the bench clock of the fixture on a dummy node
 vsrc_ck ck_src 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0)
 rsrc_ck ck_src ck 50
@@ -43,7 +43,7 @@ let k = 0
 foreach input -0.59 -0.16 -0.14 0.14 0.16 0.59
   alterparam vin = $input
   reset
-  tran 0.2n 1400n 0 2n
+  tran 0.2n 1600n 0 2n
   meas tran phia when v(p1a)=0.6 rise=2
   let vdiff = v(vinp) - v(vinm)
   meas tran first find vdiff at=40n

@@ -5,14 +5,14 @@ xinp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xinn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * main chains at a quarter of the stage-1 second stage
-xmain en enb vbh vbl vdd vss ringamp_bias_leg wsp=0.75u wsn=0.25u ls=0.13u wrn=0.15u wrp=0.45u lr=0.8u
-+ w3n=0.3u w3p=0.9u l3=0.3u n3=6 share=0.75
+xmain en enb vbh vbl vdd vss ringamp_bias_leg wsp=0.75u wsn=0.25u ls=0.13u wrn=0.15u wrp=0.9u lr=0.8u
++ w3n=0.3u w3p=0.9u l3=0.3u n3=3 share=0.75
 
 * common-mode ringamps at a tenth of the CMFB first stage in W/L
 * The long trip-point copy and replica resistor keep this leg near 5 uA at typical. The PMOS
 * stack carries 15 %, which holds vcl 0.1 V above vss at slow_cold with the long output devices.
 xcm en enb vch vcl vdd vss ringamp_bias_cmleg wsp=0.75u wsn=0.25u ls=2u wrn=0.3u wrp=1.8u lr=2u
-+ w3n=0.15u w3p=0.45u l3=1u n3=12 share=0.85
++ w3n=0.15u w3p=0.45u l3=1u n3=6 share=0.85
 .ends
 
 .subckt ringamp_bias_leg en enb vh vl vdd vss

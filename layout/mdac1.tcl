@@ -9,7 +9,7 @@ set chold 300.0
 set wsw 1.0
 set wout 0.3
 set wcm 0.15
-set ringamp {w1n 1.0 w1p 3.0 l1 0.13 w2n 1.0 w2p 3.0 l2 0.13 wrn 0.3 wrp 0.9 lr 0.4 l3 0.3 k1 1.5}
+set ringamp {w1n 1.35 w1p 3.0 l1 0.13 w2n 1.0 w2p 3.0 l2 0.13 wrn 0.3 wrp 1.8 lr 0.4 l3 0.3 k1 1.5}
 dict set ringamp w3n $wout
 dict set ringamp w3p [expr {3 * $wout}]
 set cmfb {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 1 wsw 0.5}
@@ -41,7 +41,7 @@ size a_snp p 0.6 0.13
 size a_sp n 0.6 0.13
 size a_spp p 0.6 0.13
 size a_rn n [ra wrn] [ra lr]
-size a_rp p [ra wrp] [ra lr]
+size a_rp p [ra wrp] [ra lr] 2
 size a_m2n n [ra w2n] [ra l2]
 size a_m3p p [ra w3p] [ra l3]
 size a_m3n n [ra w3n] [ra l3]
