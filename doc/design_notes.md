@@ -396,3 +396,178 @@ Magic exits with status 0 after an error in its script, so a broken layout scrip
 left an old GDS and a passing `make layout`. layout/build.tcl sources the script inside a catch
 and exits with 1, and the make target removes the GDS first. The target is a double-colon rule,
 since a plain `layout` target is always up to date next to the layout/ folder.
+
+## Stage 1 over the corners
+
+This round changed four things in stage 1, each against a failure that a short deck showed.
+The main ringamp's first stage has a gain of 1.5 instead of 4, its NMOS is 1.35 um so that the
+trip point sits on vdd/2, and its CMOS resistor is opened by a transmission gate at the gn end
+of each half instead of by swinging the resistor gates. The CMFB ringamp charges a held level
+(hold, 300 fF) that is joined to the injection plates in each amplify phase, through a long and
+narrow output pair. The common-mode leg of ringamp_bias was rebuilt for that output pair at a
+third of its former current, and the cmfb and settling benches guess clockgen's parked phases
+for the operating point. The figures of the final runs are in the table at the end of this section.
+
+Figures from the short deck or the settling deck are runs of decks outside signoff (stage 1 with
+stage 2 as load and clockgen, 230 ns or 700 ns, on the schematics), which are not kept; the
+others name their bench.
+
+### Operating point at slow_cold
+
+Operating-point decks at slow_cold, with en low, found the cause in clockgen:
+
+| Deck | Result |
+|---|---|
+| mdac1 alone, parked | converges directly |
+| stage 1 and stage 2, parked phase levels from 50 ohm sources | converges by dynamic gmin stepping |
+| clockgen alone | dynamic and true gmin stepping fail, source stepping converges |
+| clockgen with the DFF replaced by two inverters | gmin stepping still fails |
+| clockgen with the second input of t1 and t2 tied to vdd | converges by dynamic gmin stepping |
+| the cmfb bench's circuit with that clockgen | converges in 5.6 s |
+| the cmfb bench's circuit with `.nodeset` on p1a, p1ab, p2a, p2ab | converges in 6.2 s |
+
+The loop from p1ab_late into t1 (and p2ab_late into t2) defeats gmin stepping, although with en
+low each nand in it has a controlling input. Source stepping fails at slow_cold for every block
+of stage 1, even ringamp_bias alone, so once gmin stepping fails the whole deck has no way
+through. clockgen is not changed here. The cmfb and settling benches now set a `.nodeset` on the
+parked levels of the bench's own phase nets (ΦA low, its complement high), which is still a
+true operating point and needs no uic. The whole-converter benches need the same line or a fix in
+clockgen.
+
+### Main ringamp rang at slow_cold
+
+With the operating point found, the short deck at slow_cold showed the main chains ringing for
+the whole amplify phase at about 200 to 400 MHz, with the residue near mid-swing, while the loop
+bench gave 67 deg there. The loop bench sees the settled point, where the output pair is in weak
+inversion; the ringing is a large-signal mode in which the pair switches fully on each way.
+
+| Attempt (short deck, slow_cold, residue near 0) | Differential output, last 2 ns of the 4th amplify phase |
+|---|---|
+| first-stage gain k1 = 4, as on main | 114 mV peak to peak |
+| k1 = 4, output pair halved (wout 0.15 um) | 548 mV |
+| k1 = 2 | 96 mV (the first phase settles to 0.15 mV) |
+| k1 = 2, bias gates from stiff sources | 19 mV, 79 mV in the phase before |
+| k1 = 2, n3 = 12 | 42 mV |
+| k1 = 1.5 | 0.4 mV |
+
+After the resistor switches below were added, k1 = 2 settled the records of the settling deck
+at slow_cold (0.2 and 1.6 mV) but rang again near mid-swing (90 mV peak to peak), while k1 = 1.5
+stayed at 2.3 mV. k1 = 1.5 is used. The lower gain cost loop gain, which the wider resistor and
+the higher output-pair density below bring back.
+
+### Resistor gates kicked the bias lines
+
+The gate drivers of the main ringamps swung the resistor gates between the rails and vbh or vbl
+at every amplify phase. The charge came out of the bias lines, and at slow_cold, where the
+replica carries about 0.5 uA, it pulled vbh from 0.825 V to 0.807 V and vbl from 0.165 V to
+0.183 V on the bias bench (two ringamps), and vbl to 0.21 V in the stage deck; the converter has
+six. Now the gates sit on vbh and vbl, and a switch at the gn end of each resistor half opens
+it while parked. On the bias bench at slow_cold the loaded gates then equal the unloaded ones
+within 2 mV, and the ripple fell from 16 and 29 mV to 10 and 19 mV.
+
+| Switch | Result |
+|---|---|
+| transmission gate at gp, none in the replica | extracted crossing 4.7 MHz at typical; settling bench 20 mV at typical |
+| NMOS at gn, quarter copy in the replica | 17 MHz at typical; but at slow the switch cut gn off near 0.55 V and the residue was 130 to 180 mV short at 22 ns (settling deck, schematic) |
+| transmission gate at gn, quarter copy in the replica | 2.6 and 1.8 mV at slow, 8.2 and 3.8 mV at slow_cold (two records, schematic) |
+
+The switch adds about a tenth to the resistor, which the replica must see: without the copy the
+regulated drop grew and the output pair carried a fraction of its current. With the copies, the
+PMOS resistor widened to 1.8 um (0.9 um in the replica) and three output copies in each replica
+stack (n3 = 3), the settling bench at typical read 0.12 to 0.27 mV on the extracted cell, where
+n3 = 6 with the 0.9 um resistor read up to 3.9 mV. That run's post step failed, though: the slopes of its 200 ns
+windows (666, 253, 119, 60 and 32 V/s) never agreed within the 1.3 us long phase, so the long
+phase now runs for 1.5 us. The wider resistor keeps vbl 0.12 V above
+vss at fast with the higher density.
+
+### CMFB with a held level
+
+The CMFB of main failed for one sign of the input offset. The short deck at typical showed that
+it rang, rather than saturated: with the input common mode 100 mV low, ctl swung between 0.25
+and 0.66 V with a period of about 20 ns, because the output pair drove ctl straight and the
+main chains answer a step of ctl only after they have settled. The range is not the limit:
+ctl needs about 0.29 V from VCM for the offset, plus 0.14 V in one direction for the 35 mV by
+which the trip point of the first inverter sat above VCM at typical, which the 1.35 um NMOS now
+removes (within 3 mV of vdd/2 at typical, slow_cold and fast, by a DC sweep of the chain).
+
+| Attempt | stage 1, cell (mV) | Run |
+|---|---|---|
+| ctl driven straight (main) | 218, 192 typical | cmfb bench, main |
+| held level of 300 fF, output pair 1.5/0.5 um at 0.13 um | -8.9 and -6.2 typical, stage 1 only; rings at slow and slow_cold | short deck |
+| held level, output pair 0.45/0.15 um at 1 um, wide switch from hold to ctl | 3.8, 23.1 typical; 39.7, 13.1 slow_cold | cmfb bench, schematic, state before 36c648a |
+| the same with the ringamp of 36c648a | 37.8 typical (+100 mV only), 59.9 and 10.9 slow | cmfb bench, extracted, 36c648a |
+| held level of 900 fF | 40.0, 7.3 typical | cmfb bench, extracted |
+| common-mode leg with n3 = 6 | 27.7, 8.0 typical | cmfb bench, extracted |
+| and the trip point on vdd/2 | 28.8, 5.5 typical; 71.6, 29.7 slow_cold | cmfb bench, extracted |
+| and the sense plates held on VCM until the amplify phase | 31.9, 5.8 typical; 72.3, 29.3 slow_cold | cmfb bench, extracted |
+
+The last attempt was not kept. In every extracted run the error is steady from the 4th to the
+5th amplify phase and belongs to the +100 mV offset, where hold settles near 0.83 V. At the end
+of the phase ain sits 2 mV above its auto-zero level while the output common mode is 28 mV high,
+so the sense path of the drawn cell carries an offset of about 25 mV referred to the output. The
+schematic does not have it:
+
+| Run at typical, +100 mV offset | Stage 1 (mV) |
+|---|---|
+| short deck (stage 1, stage 2, clockgen), schematic | 0.64 |
+| the same without stage 2's sub-ADC | 0.43 |
+| the short deck's circuit with the extracted mdac1 | 28.5 |
+| cmfb bench, schematic (both offsets, with the cell) | 6.3, cell 6.3 |
+| cmfb bench, extracted | 28.8, cell 5.5 |
+
+The extracted netlist couples ain to nets that switch after the auto-zero opens: 1.41 fF to ctl,
+1.39 fF to the DAC's zero gate zg, 0.72 fF to phab and 0.56 fF to bfp, against about 70 fF on
+ain. A 1.2 V step of phab alone moves ain by about 12 mV. The fix belongs in layout/mdac1.tcl: take
+ain's tracks away from these nets or shield them with vss. It is not done yet, so
+cmfb_stability stays missed, with 28.8 mV at typical as its best extracted figure. Stage 2's
+sub-ADC also kicks stage 1's outputs by about 0.14 V (extracted) to 0.23 V (schematic) of
+common mode at 200.3 ns, 0.1 ns before ΦSE falls, so the CMFB refresh and the summing-node reset
+open while the outputs recover; removing that sub-ADC moved the schematic error only from 0.64 to
+0.43 mV.
+
+### Bias power and wake
+
+The common-mode leg now copies the long CMFB output devices (0.15/0.45 um at 1 um) with a trip
+copy and replica resistor of 2 um length, six output copies and 15 % of its current in the PMOS
+stack, so it draws about 5 uA at typical instead of 15 uA. Its PMOS resistor halves are 1.8 um
+wide, in the CMFB as in the replica, to hold vcl 0.1 V above vss at slow_cold. The gate
+capacitors are 48 fF instead of 96 fF, since the switches removed most of the ripple.
+
+### Feedback factor of the loop bench
+
+The loop bench now measures the summing node's capacitance at 10 MHz with both outputs shorted
+by 1 F, at mid-swing, and takes beta as Cf over it, with Cf from a reference MIM capacitor of
+the same size at the same corner. The estimate holds Cs, Cinj, the switches, the wiring and the
+input gates with the first stage's Miller gain at 10 MHz. On the extracted cell it reads 328,
+352, 335 and 302 fF (beta 0.309, 0.316, 0.332 and 0.303) at typical, slow, slow_cold and fast,
+against 278 fF (beta 0.36) assumed before.
+
+### Figures of this round
+
+Runs of `signoff sim` on commit 592b19b, with mdac1 extracted from build/layout/mdac1.gds and the
+other blocks on their schematics. CPU is ngspice's analysis time of the run.
+
+| Figure | typical | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| cmfb: stage 1 (mV) | 28.8 | 31.8 | 71.6 | 60.0 | 25 |
+| cmfb: cell (mV) | 5.5 | 7.9 | 29.7 | 18.4 | 25 |
+| settling: worst record (mV) | 0.17 | 6.97 | 41.4 | 0.46 | 1.0 |
+| loop: stage 1, worst of three points (deg) | 70.6 | 74.3 | 75.2 | 75.1 | 45 |
+| loop: stage 1 crossing at mid-swing (MHz) | 51 | 14 | 6.7 | 88 | |
+| loop: cell, worst (deg) | 73.7 | 78.5 | 79.0 | 76.0 | 45 |
+| bias: power (uW) | 25.0 | 6.3 | 3.5 | 70.3 | about 26 at typical |
+| bias: smallest gate distance from a rail (V) | 0.129 | 0.169 | 0.114 | 0.120 | 0.1 |
+| bias: vbh, vch off at the first amplify phase (mV) | 0.01, 1.5 | 1.5, 12.7 | 10.0, 8.4 | 0.01, 0.06 | |
+| bias: vbl ripple (mV peak to peak) | 93 | 67 | 68 | 127 | |
+| startup: last gate more than 10 mV off, after the ramp (ns) | 100 | 258 | 284 | 33 | |
+| CPU of cmfb, settling, loop, bias, startup (s) | 179, 70, 14, 14, 2 | 201, 61, 14, 13, 2 | 226, 99, 16, 17, 2 | 189, 77, 12, 18, 1 | |
+
+The drawn cell passes `signoff run signoff/mdac1.toml` (DRC clean, LVS matched, loop row met at
+every corner, layout fault caught) with an area of 7,029 um2. The settling error at slow and
+slow_cold is a slow tail: at slow the residue is still 2 to 7 mV short at 22 ns and creeps to its
+final level over some 100 ns, with the loop crossing at 14 MHz, and at slow_cold (6.7 MHz) the
+worst record is 41 mV short. A higher output-pair density brings the crossing up but moves vbl
+toward vss at fast and brought back the ringing at slow_cold with k1 = 2. The vbl ripple grew
+from 32 mV to 93 mV at typical with the wider PMOS resistor and the smaller gate capacitor; it
+comes from the resistor channels that form when the switches close, and the settling figures at
+typical and fast include it.
