@@ -571,3 +571,14 @@ toward vss at fast and brought back the ringing at slow_cold with k1 = 2. The vb
 from 32 mV to 93 mV at typical with the wider PMOS resistor and the smaller gate capacitor; it
 comes from the resistor channels that form when the switches close, and the settling figures at
 typical and fast include it.
+
+### Planted output-pair fault and the drawn cell
+
+Since the converter's configuration gives mdac1 its layout, the fault run of wide_output_pair
+simulates the cell extracted from build/layout/mdac1.gds, which a patch of cells/mdac1.spice alone
+does not change: in the fault run of `signoff run signoff/varinga.toml --only faults` the loop bench
+read the same margins as without the fault (75.1 deg at fast, 74.3 deg at slow). The patch now sets
+wout to 3 um in the layout script as well. With the layout rebuilt from the patched script, the loop
+bench reads 31.0 deg at typical and 36.2 deg at fast (runs of `signoff sim` in a patched copy), so
+the fault is caught once its entry rebuilds the layout (`build = "make layout"`), which
+signoff/varinga.toml does not do yet.
