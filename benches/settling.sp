@@ -11,7 +11,7 @@ Stage-1 settling from the parked ringamp
 .param residue={2*vin - (vin > 0.15 ? 0.6 : (vin < -0.15 ? -0.6 : 0))}
 .param vprev={residue > 0 ? -0.59 : 0.59}
 
-* two samples, then the clock stops low so the second amplify phase runs on for 1.3 us
+* two samples, then the clock stops low so the second amplify phase runs on for 1.5 us
 * the extra rsrc_ck keeps the bench clock of the fixture on a dummy node
 vsrc_ck ck_src 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0)
 rsrc_ck ck_src ck 50
@@ -32,6 +32,10 @@ xs2 o1p o1m o2p o2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 d2h d2l vbh vbl 
 xdp o2p vcm cap_cmim w=8.16u l=8.16u
 xdm o2m vcm cap_cmim w=8.16u l=8.16u
 
+* Guess the parked phases for the operating point. clockgen holds them there while en is low,
+* but its loop from p1ab_late into t1 makes gmin stepping fail at slow_cold without a guess.
+.nodeset v(p1a)=0 v(p1ab)={vdd} v(p2a)=0 v(p2ab)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -39,7 +43,7 @@ let k = 0
 foreach input -0.59 -0.16 -0.14 0.14 0.16 0.59
   alterparam vin = $input
   reset
-  tran 0.2n 1400n 0 2n
+  tran 0.2n 1600n 0 2n
   meas tran phia when v(p1a)=0.6 rise=2
   let vdiff = v(vinp) - v(vinm)
   meas tran first find vdiff at=40n
