@@ -28,7 +28,7 @@ cinm inm 0 100f
 xzero inp inm cm cm clk zp zm vdd 0 strongarm kref=0.25
 
 * comparator at +Vref/4 as used in the sub-ADC
-.param kquarter=0.18
+.param kquarter=0.25
 xquarter inp inm refp refm clk qp qm vdd 0 strongarm kref={kquarter}
 
 * sub-ADC latch inputs as load

@@ -109,12 +109,11 @@ xchigh4 high4 vss cap_cmim w=11.5u l=11.5u
 xclow15 low15 vss cap_cmim w=11.5u l=11.5u
 
 * comparators, threshold refp - refm
-* The single-finger reference pair carries about 15 % more current than the four-finger signal
-* pair at the same width, and kickback and the window switches take some of that back. kref is
-* 0.88 rather than 1 for that reason, set by simulation at the four corners.
-xupper inp inm high12 low7 phq uhigh ulow vdd vss strongarm kref=0.88
-xmiddle inp inm high8 low11 phq mhigh mlow vdd vss strongarm kref=0.88
-xlower inp inm high4 low15 phq lhigh llow vdd vss strongarm kref=0.88
+* kref is the plain width ratio, since the reference pair matches the signal pair and sees a
+* difference of the same size as the threshold.
+xupper inp inm high12 low7 phq uhigh ulow vdd vss strongarm kref=1
+xmiddle inp inm high8 low11 phq mhigh mlow vdd vss strongarm kref=1
+xlower inp inm high4 low15 phq lhigh llow vdd vss strongarm kref=1
 
 * set-reset hold, the set devices overpower the keepers
 xusn f2b uhigh vss vss sg13_lv_nmos w=1u l=0.13u

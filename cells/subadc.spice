@@ -3,10 +3,8 @@
 .subckt subadc inp inm vrefp vrefn phq pha force fcode dh dl vdd vss
 
 * comparators at +Vref/4 and -Vref/4
-* The reference pair works at large signal (gates at vrefp and vrefn) and weighs about 1.4 times
-* its width ratio, so kref is 0.18 rather than 0.25 for a 0.15 V threshold.
-xabove inp inm vrefp vrefn phq high highb vdd vss strongarm kref=0.18
-xbelow inp inm vrefn vrefp phq low lowb vdd vss strongarm kref=0.18
+xabove inp inm vrefp vrefn phq high highb vdd vss strongarm kref=0.25
+xbelow inp inm vrefn vrefp phq low lowb vdd vss strongarm kref=0.25
 
 * latch enable, open while phq is high and pha is low
 xqbn phqb phq vss vss sg13_lv_nmos w=0.3u l=0.13u
