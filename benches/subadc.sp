@@ -19,8 +19,9 @@ rphq phq phqs 100
 rpha pha phas 100
 
 * one input level a strobe, changed while the comparators reset, into the sampling capacitors of the stage
-vlevel level 0 pwl(0 0 80n 0 80.1n 0.16 130n 0.16 130.1n 0.14 180n 0.14 180.1n -0.14
-+ 230n -0.14 230.1n -0.16 280n -0.16 280.1n 0.3 330n 0.3 330.1n -0.3 380n -0.3 380.1n 0.3
+* The first four levels sit at the edges of the 30 mV budget around each threshold.
+vlevel level 0 pwl(0 0 80n 0 80.1n 0.18 130n 0.18 130.1n 0.12 180n 0.12 180.1n -0.12
++ 230n -0.12 230.1n -0.18 280n -0.18 280.1n 0.3 330n 0.3 330.1n -0.3 380n -0.3 380.1n 0.3
 + 430n 0.3 430.1n 0 480n 0 480.1n -0.3)
 etp inps cm level 0 0.5
 etm inms cm level 0 -0.5
@@ -50,7 +51,7 @@ save phq pha dh dl vdd i(vsup) level
 tran 10p 560n
 let half = v(vdd)[0] / 2
 let cycle = 0
-foreach label p160 p140 m140 m160 p300 m300_force1 p300_force0 zero m300
+foreach label p180 p120 m120 m180 p300 m300_force1 p300_force0 zero m300
   let sample_time = 124e-9 + 50e-9 * cycle
   meas tran dh_level find v(dh) at=$&sample_time
   meas tran dl_level find v(dl) at=$&sample_time
