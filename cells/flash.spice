@@ -1,12 +1,13 @@
 * 2-bit flash with dither
 
-.subckt flash inp inm vrefp vrefn phq dither0 dither1 f2 f1 f0 vdd vss
+.subckt flash inp inm vrefp vrefn phq dither0 dither1 f2 f1 f0 en vdd vss
 
 * refp ladder, 37.5 mV a segment
 * Each ladder has three spare segments. The dither code slides the 16-segment window that sits
 * across the references, so the taps move by 37.5 mV a step and no switch sits between a tap
 * and a comparator gate. Segments of about 1.9 kohm settle the loaded taps well inside 20 ns.
-* Both ladders are tied to the references alone and never draw from vdd.
+* Both ladders are tied to the references alone and never draw from vdd. While en is low every
+* window switch is open and each ladder rests at vrefn through its clamp, so no current flows.
 xhigh1 high1 high0 vss rppd w=0.5u l=3.45u
 xhigh2 high2 high1 vss rppd w=0.5u l=3.45u
 xhigh3 high3 high2 vss rppd w=0.5u l=3.45u
@@ -48,36 +49,51 @@ xlow17 low17 low16 vss rppd w=0.5u l=3.45u
 xlow18 low18 low17 vss rppd w=0.5u l=3.45u
 xlow19 low19 low18 vss rppd w=0.5u l=3.45u
 
-* dither decode, select n is high for code n
-* Minimum gates, since they drive only switch gates. The NOR pull-ups are stacked, so wider.
+* dither decode, select n is high for code n and en high
+* Minimum gates, since they drive only switch gates. The NOR pull-ups are stacked three high,
+* so wider.
+xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd0n dither0b dither0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd0p dither0b dither0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd1n dither1b dither1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd1p dither1b dither1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xs0na select0 dither0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xs0nb select0 dither1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs0pa select0mid dither0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xs0pb select0 dither1 select0mid vdd sg13_lv_pmos w=1u l=0.13u
+xs0nc select0 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs0pa select0top dither0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xs0pb select0mid dither1 select0top vdd sg13_lv_pmos w=1.5u l=0.13u
+xs0pc select0 enb select0mid vdd sg13_lv_pmos w=1.5u l=0.13u
 xs0in select0b select0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs0ip select0b select0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xs1na select1 dither0b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xs1nb select1 dither1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs1pa select1mid dither0b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xs1pb select1 dither1 select1mid vdd sg13_lv_pmos w=1u l=0.13u
+xs1nc select1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs1pa select1top dither0b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xs1pb select1mid dither1 select1top vdd sg13_lv_pmos w=1.5u l=0.13u
+xs1pc select1 enb select1mid vdd sg13_lv_pmos w=1.5u l=0.13u
 xs1in select1b select1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs1ip select1b select1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xs2na select2 dither0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xs2nb select2 dither1b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs2pa select2mid dither0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xs2pb select2 dither1b select2mid vdd sg13_lv_pmos w=1u l=0.13u
+xs2nc select2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs2pa select2top dither0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xs2pb select2mid dither1b select2top vdd sg13_lv_pmos w=1.5u l=0.13u
+xs2pc select2 enb select2mid vdd sg13_lv_pmos w=1.5u l=0.13u
 xs2in select2b select2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs2ip select2b select2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xs3na select3 dither0b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xs3nb select3 dither1b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs3pa select3mid dither0b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xs3pb select3 dither1b select3mid vdd sg13_lv_pmos w=1u l=0.13u
+xs3nc select3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs3pa select3top dither0b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xs3pb select3mid dither1b select3top vdd sg13_lv_pmos w=1.5u l=0.13u
+xs3pc select3 enb select3mid vdd sg13_lv_pmos w=1.5u l=0.13u
 xs3in select3b select3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs3ip select3b select3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* ladder clamps, on while en is low
+xclamphigh high0 enb vrefn vss sg13_lv_nmos w=0.3u l=0.13u
+xclamplow low0 enb vrefn vss sg13_lv_nmos w=0.3u l=0.13u
 
 * window switches, wide because their drop scales every threshold
 xhighn0 high0 select0 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
@@ -99,8 +115,8 @@ xlowp3 low16 select3b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=8
 
 * reference gate decoupling
 * Kickback at the strobe pulls the reference gates down while the inputs stay put, which shrinks
-* every threshold by about 4 %. 200 fF keeps that loss small and still lets the ladders settle
-* a dither step within the 20 ns that the logic allows.
+* every threshold. 200 fF keeps that loss small and still lets the ladders settle a dither step
+* within the 20 ns that the logic allows.
 xchigh12 high12 vss cap_cmim w=11.5u l=11.5u
 xclow7 low7 vss cap_cmim w=11.5u l=11.5u
 xchigh8 high8 vss cap_cmim w=11.5u l=11.5u

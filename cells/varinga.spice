@@ -20,5 +20,5 @@ xdp o6p vcm cap_cmim w=8.16u l=8.16u
 xdm o6m vcm cap_cmim w=8.16u l=8.16u
 
 * flash strobed as the odd stages sample
-xfl o6p o6m vrefp vrefn p1q dither0 dither1 f2 f1 f0 vdd vss flash
+xfl o6p o6m vrefp vrefn p1q dither0 dither1 f2 f1 f0 en vdd vss flash
 .ends
