@@ -1,6 +1,6 @@
 Clock generator testbench
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply
 vsup vdd 0 {vdd}
@@ -35,21 +35,27 @@ cp2q p2q 0 30f
 set noaskquit
 option noinit
 save clk en p1s p1sb p1se p1seb p1q p1a p1ab p2s p2sb p2se p2seb p2q p2a p2ab vdd i(vsup)
-tran 5p 560n
+tran 10p 560n
 let half = v(vdd)[0] / 2
 let low_level = 0.1 * v(vdd)[0]
 let high_level = 0.9 * v(vdd)[0]
 
 * worst figures over every boundary, odd family first
+* Every measure starts from a sentinel of -1 s, so a measure that finds no edge is counted.
 let amplify_min = 1
 let amplify_max = 0
+let width_min = 1
 let overlap_min = 1
 let nonoverlap_min = 1
+let sample_gap_min = 1
+let full_gap_min = 1
+let overlaps = 0
 let strobe_max = 0
 let decide_min = 1
 let decide_max = 0
 let se_to_s_min = 1
 let se_to_s_max = 0
+let missing = 0
 foreach family 1 2
   if $family eq 1
     set own = 1
@@ -62,6 +68,9 @@ foreach family 1 2
   end
   foreach start $starts
     let later = $start + 20n
+    foreach name se_fall s_fall q_rise a_rise a_fall other_a_fall other_s_rise other_se_rise other_se_fall s_rise se_rise se_low other_s_start other_se_start
+      let $name = -1
+    end
     meas tran se_fall when v(p{$own}se)=$&half fall=1 td=$start
     meas tran s_fall when v(p{$own}s)=$&half fall=1 td=$start
     meas tran q_rise when v(p{$own}q)=$&half rise=1 td=$start
@@ -73,9 +82,36 @@ foreach family 1 2
     meas tran a_fall when v(p{$own}a)=$&half fall=1 td=$&later
     meas tran s_rise when v(p{$own}s)=$&half rise=1 td=$&later
     meas tran se_rise when v(p{$own}se)=$&half rise=1 td=$&later
+    meas tran se_low when v(p{$own}se)=$&low_level fall=1 td=$start
+    meas tran other_s_start when v(p{$other}s)=$&low_level rise=1 td=$start
+    meas tran other_se_start when v(p{$other}se)=$&low_level rise=1 td=$start
+    foreach name se_fall s_fall q_rise a_rise a_fall other_a_fall other_s_rise other_se_rise other_se_fall s_rise se_rise se_low other_s_start other_se_start
+      if $name lt 0
+        echo "no edge for $name of family $own after $start"
+        let missing = missing + 1
+      end
+    end
+
+    * the other family samples only after this family's early phase has fallen
+    let gap = other_s_rise - se_fall
+    let gap = gap lt other_se_rise - se_fall ? gap : other_se_rise - se_fall
+    let sample_gap_min = sample_gap_min lt gap ? sample_gap_min : gap
+    if gap le 0
+      let gap_ps = gap * 1e12
+      echo "family $other samples $&gap_ps ps after the early phase of family $own falls, at the edge after $start"
+      let overlaps = overlaps + 1
+    end
+
+    * the same from 10 % of the fall to 10 % of the rise
+    let gap = other_s_start - se_low
+    let gap = gap lt other_se_start - se_low ? gap : other_se_start - se_low
+    let full_gap_min = full_gap_min lt gap ? full_gap_min : gap
+
     let amplify = other_se_fall - a_rise
     let amplify_min = amplify_min lt amplify ? amplify_min : amplify
     let amplify_max = amplify_max gt amplify ? amplify_max : amplify
+    let width = a_fall - a_rise
+    let width_min = width_min lt width ? width_min : width
     let overlap = other_a_fall - se_fall
     let overlap_min = overlap_min lt overlap ? overlap_min : overlap
     let gap = a_rise - s_fall
@@ -98,8 +134,20 @@ foreach family 1 2
     let se_to_s_max = se_to_s_max gt se_to_s ? se_to_s_max : se_to_s
   end
 end
+
+* a missing edge voids every timing figure
+if missing gt 0
+  let sample_gap_min = -1e-9
+  let full_gap_min = -1e-9
+  let amplify_min = 0
+  let width_min = 0
+  let decide_min = 0
+end
+let sample_gap_min_ns = sample_gap_min * 1e9
+let full_gap_min_ns = full_gap_min * 1e9
 let amplify_min_ns = amplify_min * 1e9
 let amplify_max_ns = amplify_max * 1e9
+let phase_a_width_min_ns = width_min * 1e9
 let se_to_other_a_min_ns = overlap_min * 1e9
 let a_to_s_min_ns = nonoverlap_min * 1e9
 let q_to_se_max_ns = strobe_max * 1e9
@@ -107,8 +155,13 @@ let q_to_a_min_ns = decide_min * 1e9
 let q_to_a_max_ns = decide_max * 1e9
 let se_to_s_min_ns = se_to_s_min * 1e9
 let se_to_s_max_ns = se_to_s_max * 1e9
+echo "se_fall_to_other_sample_min_ns = $&sample_gap_min_ns"
+echo "se_low_to_other_start_min_ns = $&full_gap_min_ns"
+echo "family_overlaps = $&overlaps"
+echo "missing_edges = $&missing"
 echo "amplify_min_ns = $&amplify_min_ns"
 echo "amplify_max_ns = $&amplify_max_ns"
+echo "phase_a_width_min_ns = $&phase_a_width_min_ns"
 echo "se_fall_to_other_a_fall_min_ns = $&se_to_other_a_min_ns"
 echo "a_to_s_nonoverlap_min_ns = $&a_to_s_min_ns"
 echo "q_rise_to_se_fall_max_ns = $&q_to_se_max_ns"
@@ -118,9 +171,15 @@ echo "se_to_s_min_ns = $&se_to_s_min_ns"
 echo "se_to_s_max_ns = $&se_to_s_max_ns"
 
 * edges of the heaviest outputs
+let p1se_fall = -1
+let p1a_rise = -1
+let p1sb_rise = -1
 meas tran p1se_fall trig v(p1se) val=$&high_level fall=2 targ v(p1se) val=$&low_level fall=2
 meas tran p1a_rise trig v(p1a) val=$&low_level rise=2 targ v(p1a) val=$&high_level rise=2
 meas tran p1sb_rise trig v(p1sb) val=$&low_level rise=2 targ v(p1sb) val=$&high_level rise=2
+if p1se_fall lt 0 or p1a_rise lt 0 or p1sb_rise lt 0
+  echo "an edge of p1se, p1a or p1sb was not found"
+end
 let p1se_fall_ps = p1se_fall * 1e12
 let p1a_rise_ps = p1a_rise * 1e12
 let p1sb_rise_ps = p1sb_rise * 1e12

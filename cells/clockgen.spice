@@ -10,8 +10,11 @@ xsync enq enqb clk vdd en vdd vss sg13g2_dfrbp_1
 xckn ckn clk en vdd vss sg13g2_nand2_2
 xck ck ckn vdd vss sg13g2_inv_2
 
-* odd family samples while clk is high
-xt1 t1 ck p1ab_late vdd vss sg13g2_nand2_1
+* odd family samples while clk is high, once p2se has fallen
+* The gate senses the loaded p2se net itself. It is bypassed while p1se is already high, so the
+* odd family does not glitch at the wake edge, where both families leave their parked high level.
+xg1 g1 p2se p1seb vdd vss sg13g2_nand2_1
+xt1 t1 ck p1ab_late g1 vdd vss sg13g2_nand3_1
 xse1 se1 enq t1 vdd vss sg13g2_nand2_2
 xse1n se1n se1 vdd vss sg13g2_inv_4
 xp1se p1se se1n vdd vss sg13g2_inv_8
@@ -39,8 +42,9 @@ xp1a p1a a1p vdd vss sg13g2_inv_8
 xp1ab p1ab a1nn vdd vss sg13g2_inv_8
 xp1abl p1ab_late p1ab vdd vss sg13g2_dlygate4sd2_1
 
-* even family samples while clk is low
-xt2 t2 ckn p2ab_late vdd vss sg13g2_nand2_1
+* even family samples while clk is low, once p1se has fallen
+xg2 g2 p1se p2seb vdd vss sg13g2_nand2_1
+xt2 t2 ckn p2ab_late g2 vdd vss sg13g2_nand3_1
 xse2 se2 enq t2 vdd vss sg13g2_nand2_2
 xse2n se2n se2 vdd vss sg13g2_inv_4
 xp2se p2se se2n vdd vss sg13g2_inv_8
