@@ -189,3 +189,159 @@ expression of node voltages, which ngspice's meas does not take ("no such vector
 measures void the whole run, so the sine run of the clean-clone CI gave no figure at all, even
 for power. Fix for the next run: compute the common modes with `let` vectors first, as the
 residue deck does.
+
+## Comparator kickback moved the sub-ADC thresholds
+
+In the converter the stage-2 strobe pulled stage 1's outputs down by 0.18 V of common mode and
+28 % of the difference, and stage 2's upper threshold sat near 0.25 V. Stage 1's ringamp settles
+in weak inversion and cannot hold its outputs against the gate charge of the first cut's signal
+pairs (4 um / 0.25 um in four fingers, two comparators on each output). The sub-ADC had been
+sized on a bench with stiff inputs, which shows no such kick. The same first-cut comparator in
+the new subadc_stage bench at typical still decided 0 at 186 mV (run of the deck outside
+signoff, stopped after four steps).
+
+The signal pair is now 1 um / 0.25 um in one finger, and the reference pair has the same length
+and finger layout with its width scaled, so kref is the width ratio: 0.25 in the sub-ADC (gates
+at VREFP and VREFN) and 1 in the flash. The subadc_stage bench feeds stage 2's sub-ADC from the
+real stage 1 with stage 2 as its load, searches both thresholds by bisection on the input, and
+reads each one as stage 1's differential output 0.2 ns before stage 2's strobe, so the figures
+are at the stage-2 input.
+
+| Corner | Upper threshold | Lower threshold | Kick, common mode | Kick, difference | Run |
+|---|---|---|---|---|---|
+| typical | 163.85 mV | -153.72 mV | 85.8 mV | 3.3 % | subadc_stage, commit 3402d9f |
+| fast | 146.47 mV | -137.76 mV | 95.3 mV | -0.7 % (grew) | subadc_stage, commit 3402d9f |
+| slow | not measured | not measured | | | stage 1 does not amplify |
+| slow_cold | not measured | not measured | | | no operating point |
+
+At slow the stage-1 residue was 4 to 107 mV in magnitude for inputs of 70 to 140 mV and did not
+follow the input, and its output common mode read 0.17 and 0.43 V at the two strobes of the
+last step, so the search saw no decision change and
+printed threshold_errors = 5 (subadc_stage, commit 3402d9f; the residue bench gives 179 mV of
+linearity error there, with the loops ringing). At slow_cold the operating point at t = 0 does
+not converge with the ringamps parked, as in the other stage benches, and the run is void. Both
+figures wait for the stage-1 rework.
+
+The threshold does not follow the plain ratio exactly. On the strongarm bench (stiff inputs
+through 1 kohm) the quarter threshold is 154.95 mV at typical, 159.02 mV at slow, 173.78 mV at
+slow_cold and 155.58 mV at fast. The reference pair works at large signal: its refm gate at
+VCM - 0.3 V is below the threshold voltage, so the pair acts one-sided, and its weight grows
+against the signal pair's transconductance as VCM approaches the threshold voltage (0.54 V at
+slow_cold). In the converter the mean magnitude of the two thresholds is 158.8 mV at typical
+(3.8 mV above the strongarm bench) and 142.1 mV at fast (13.5 mV below it), since the signal
+gates drop by about 90 mV during the decision while the reference gates stay put, and stage 1's
+output also moves differentially. The two effects were not separated. Both thresholds also
+move the same way by about +5 mV (the centre of the two is +5.1 mV at typical and +4.4 mV at
+fast). Its cause is not found yet; an unequal output load of 6 fF against 0 fF moves a
+comparator's threshold by only -1.7 mV (run of a deck outside signoff).
+
+The offset budget limits how small the pair can be. Attempts, each at typical, with the kick from
+one conversion at 70 mV in the stage bench and the offset sigma from copies of one comparator at
+zero threshold with mismatch (runs of decks outside signoff):
+
+| Signal pair | Tail | Latch NMOS length | Kick, common mode | Kick, difference | Offset sigma |
+|---|---|---|---|---|---|
+| 1 um / 0.25 um | 3 um | 0.13 um | 87 mV | 3.2 % | 14.7 mV (40 copies) |
+| 1 um / 0.25 um | 1.5 um | 0.13 um | 85 mV | 3.0 % | not run |
+| 1.5 um / 0.25 um | 3 um | 0.13 um | 113 mV | 9.0 % | 11.6 mV (30 copies) |
+| 1.5 um / 0.25 um | 1.5 um | 0.13 um | 111 mV | 8.0 % | 12.7 mV (30 copies) |
+| 1.5 um / 0.25 um | 3 um | 0.2 um | not run | | 11.0 mV (30 copies) |
+| 1 um / 0.3 um | 3 um | 0.13 um | 92 mV | 4.8 % | 14.4 mV (30 copies) |
+| 1 um / 0.3 um | 3 um | 0.2 um | 90 mV | 4.6 % | 12.4 mV (30 copies) |
+| 1 um / 0.35 um | 3 um | 0.2 um | 97 mV | 9.1 % | not run |
+| 1 um / 0.25 um | 3 um | 0.2 um | 86 mV | 2.8 % | 13.1 mV (30 copies) |
+
+The last line was taken. With the first line's sizes, mismatch in one group of devices at a
+time gave 12.5 mV from the signal pair, 6.1 mV from the reference pair, 4.6 mV from the latch and
+0.9 mV from the rest (25 copies each), so the longer latch NMOS pair buys offset without kick.
+A wider or longer signal pair lowers the offset but more than doubles the differential kick.
+The strongarm bench's own mismatch runs at typical (commit 6c98bec, 20 samples each) give:
+
+| Draw | Zero offset sigma | Quarter threshold sigma |
+|---|---|---|
+| seed 1 | 17.5 mV | 14.1 mV |
+| seed 2 | 10.3 mV | 16.6 mV |
+| both, 40 samples | 14.4 mV | 15.4 mV |
+
+With 20 samples a sigma is known to about 16 %, so the offset sits at the 15 mV budget rather
+than clearly under it, and the quarter threshold (the sub-ADC's own case) is the worse one.
+
+The reference pair is the reason. At a quarter threshold its refp device carries the strongly
+biased side alone and is only 0.25 um / 0.25 um, so its mismatch counts far more than at zero
+threshold. Thirty copies at the quarter threshold, sharing decoupled references (runs of a deck
+outside signoff, typical), gave 17.1 mV with the chosen sizes and 15.5 mV with a 1.25 um signal
+pair, whose kick in the stage bench was 99 mV of common mode and 4.8 % of the difference. The
+offset budget is therefore missed by the sub-ADC comparator, with 15.4 mV from the 40 bench
+samples as its best figure. Meeting it with a width-ratio reference pair needs a signal pair of
+about 1.5 um, with about three times the differential kick, or reference gates at a difference
+of the size of the threshold (kref = 1), which needs reference taps in the sub-ADC.
+
+## Flash ladders drew current while parked
+
+With en low the flash ladders drew about 39 uA from VREFP and VREFN, because the dither decode
+kept one window switch at each end of each ladder closed. The flash now has an en port. While en
+is low every select line is held low, so every window switch is open, and a 0.3 um NMOS ties one
+end of each ladder to vrefn, so the taps rest at vrefn and no current flows. The flash bench
+starts with en low and averages each source's current over 10 to 50 ns (flash bench, commit
+db8f55a; a negative figure is current flowing back into the source).
+
+| Corner | VREFP | VREFN | vdd | Ladder current, enabled | Wrong decisions |
+|---|---|---|---|---|---|
+| typical | -0.013 nA | -0.066 nA | 1.22 nA | 38.9 uA | 0 |
+| slow | -0.048 nA | -0.172 nA | 0.74 nA | 35.3 uA | 0 |
+| slow_cold | -0.002 nA | -0.012 nA | 0.08 nA | 35.5 uA | 0 |
+| fast | -0.047 nA | -0.210 nA | 4.14 nA | 43.0 uA | 0 |
+
+The operating point converges at every corner with en low, slow_cold included. With kref = 1
+the bench makes no wrong decision 20 mV either side of all 12 thresholds at any corner, so at
+every dither code n each threshold lies within 20 mV of its place, n/4 of a step lower. With the
+two dither bits swapped at the flash's pins it counts 12 wrong decisions (run of the deck
+outside signoff, typical).
+
+## Clock families overlapped
+
+Each family's sampling phases now wait for the other family's early phase to fall. The gate that
+starts ΦSE (and through it ΦS) takes a third input that senses the other family's loaded ΦSE net.
+That input is bypassed while the own ΦSE is already high, because at the wake edge both families
+leave their parked high level and the odd family would otherwise glitch low for a few gate
+delays. Before the change the order depended only on the ΦA delay chain.
+
+The clockgen bench, with its own loads of 150 to 200 fF on each phase, showed no overlap in the
+first cut either: the smallest gap from one family's ΦSE fall to the other's ΦS or ΦSE rise was
+0.90 ns at typical and 1.39 ns at slow, both at half supply (runs of the deck outside signoff).
+The 0.15 ns overlap of the review, seen in the converter, was not reproduced on this bench.
+The bench now prints that gap at half supply and from 10 % of the fall to 10 % of the rise,
+counts every boundary where it is not positive, and counts every edge that a measure did not
+find, since a failed measure in ngspice keeps its old value.
+
+The figures after the change (clockgen bench, commit 46b837a; every row but the last is the
+smallest over 14 boundaries):
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| ΦSE fall to the other family's ΦS or ΦSE rise, half supply | 0.94 ns | 1.45 ns | 1.41 ns | 0.65 ns |
+| the same, 10 % of the fall to 10 % of the rise | 0.82 ns | 1.26 ns | 1.23 ns | 0.56 ns |
+| ΦA width | 24.16 ns | 23.66 ns | 23.67 ns | 24.43 ns |
+| ΦA rise to the other family's ΦSE fall | 23.71 ns | 22.97 ns | 23.02 ns | 24.11 ns |
+| ΦQ rise to ΦA rise | 1.07 ns | 1.65 ns | 1.60 ns | 0.74 ns |
+| parked level error with en low | 0.04 mV | 0.05 mV | 0.05 mV | 0.03 mV |
+
+ΦA and the strobe window are within 0.1 ns of the first cut (ΦA width 24.20 ns at typical and
+23.73 ns at slow before), since the gate acts only on the rising edge of the sampling phases.
+The window from ΦQ rise to ΦA rise was already shorter than 2 ns. The comparators and the
+decision latch use 0.45 ns of it at typical and 0.78 ns at slow_cold, from the strobe to dh
+(subadc bench).
+
+## Bench mechanics met on the sub-ADC and clock benches
+
+- A print step of 0.1 ns made each bisection step of subadc_stage take about 3 minutes; with
+  0.5 ns a step takes under 2 minutes (wall time at typical). The operating point alone takes about 20 s at typical, because dynamic and
+  true gmin stepping fail and source stepping completes it.
+- The first version of subadc_stage took a decision pin resting at -3 uV for a failed measure,
+  because its sentinel test was "below 0". The sentinel is -1 V and the test is below -0.5 V.
+- Decks copied from a signoff run folder keep the `.param vdd=1.2` that signoff appends, so a
+  corner header placed above it is overridden. One exploratory slow_cold run went at 1.2 V
+  before the line was removed.
+- benches/cpu.tcl reads the last resource report of a run, and `reset` restarts ngspice's
+  analysis counters, so for subadc_stage (eight transients) it prints the CPU time of the last
+  step only (93.6 s at typical, against about 14 minutes of wall time for the run).
