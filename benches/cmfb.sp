@@ -36,10 +36,6 @@ xcnext c2p c2m c3p c3m vrefp vrefn vcm p1s p1se p1a p1q en enb 0 0 dc3h dc3l vbh
 xcdp c3p vcm cap_cmim w=8.16u l=8.16u
 xcdm c3m vcm cap_cmim w=8.16u l=8.16u
 
-* Guess the parked phases for the operating point. clockgen holds them there while en is low,
-* but its loop from p1ab_late into t1 makes gmin stepping fail at slow_cold without a guess.
-.nodeset v(p1a)=0 v(p1ab)={vdd} v(p2a)=0 v(p2ab)={vdd}
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,9 @@
 * Whole converter with its logic
 
+* A relative tolerance of 1e-3 halves the time points of these long runs. On the wake bench at
+* typical it left every code and sampling instant as at 1e-4 (348 s of CPU against 639 s).
+.options reltol=1e-3
+
 .include cells/subadc.spice
 .include cells/flash.spice
 .include cells/stage1.spice

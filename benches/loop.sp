@@ -35,7 +35,7 @@ rin5_p o5p vcm 1k
 rin5_m o5m vcm 1k
 xd6p o6p vcm cap_cmim w=8.16u l=8.16u
 xd6m o6m vcm cap_cmim w=8.16u l=8.16u
-xfl o6p o6m vrefp vrefn off off off f2 f1 f0 vdd 0 flash
+xfl o6p o6m vrefp vrefn off off off f2 f1 f0 on vdd 0 flash
 
 * loop broken at the summing nodes: DC through 1 Gohm from the outputs, AC forced differentially
 * the shift sources hold each output that far from its settled point, for the ends of the swing

@@ -32,10 +32,6 @@ xs2 o1p o1m o2p o2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 d2h d2l vbh vbl 
 xdp o2p vcm cap_cmim w=8.16u l=8.16u
 xdm o2m vcm cap_cmim w=8.16u l=8.16u
 
-* Guess the parked phases for the operating point. clockgen holds them there while en is low,
-* but its loop from p1ab_late into t1 makes gmin stepping fail at slow_cold without a guess.
-.nodeset v(p1a)=0 v(p1ab)={vdd} v(p2a)=0 v(p2ab)={vdd}
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,6 @@
 Stage-2 sub-ADC thresholds behind stage 1
 .include benches/fixture.inc
+.include benches/bias.inc
 .include cells/subadc.spice
 .include cells/stage1.spice
 .include cells/stage.spice
@@ -22,10 +23,10 @@ rsrc_m inm_src vinm 50
 xclk clk en p1s p1sb p1se p1seb p1q p1a p1ab p2s p2sb p2se p2seb p2q p2a p2ab vdd 0 clockgen
 xinv enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xinn enb en 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xdut vinp vinm o1p o1m vrefp vrefn vcm p1s p1sb p1se p1a p1q en enb 0 0 d1h d1l vbh vbl vdd 0 stage1
+xdut vinp vinm o1p o1m vrefp vrefn vcm p1s p1sb p1se p1a p1q en enb 0 0 d1h d1l vbh vbl vch vcl vdd 0 stage1
 
 * stage 2 as the load, with a next-stage dummy on its own outputs
-xs2 o1p o1m o2p o2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 d2h d2l vbh vbl vdd 0 stage
+xs2 o1p o1m o2p o2m vrefp vrefn vcm p2s p2se p2a p2q en enb 0 0 d2h d2l vbh vbl vch vcl vdd 0 stage
 xdp o2p vcm cap_cmim w=8.16u l=8.16u
 xdm o2m vcm cap_cmim w=8.16u l=8.16u
 
