@@ -73,8 +73,10 @@ xp2ab p2ab a2nn vdd vss sg13g2_inv_8
 xp2abl p2ab_late p2ab vdd vss sg13g2_dlygate4sd2_1
 
 * parked levels, a guess for the operating point
-* With en low the phases are fixed, but the loops through p1ab_late and p2ab_late make gmin
-* stepping fail at slow_cold unless the solver starts near them.
-.nodeset v(p1a)=0 v(p1ab)={vdd} v(p2a)=0 v(p2ab)={vdd}
+* With en low every phase is fixed, but the synchroniser's latches and the loops through g1, g2,
+* p1ab_late and p2ab_late make gmin stepping fail at slow_cold unless the solver starts near the
+* parked state.
+.nodeset v(enq)=0 v(enqb)={vdd} v(se1)={vdd} v(se2)={vdd} v(p1seb)=0 v(p2seb)=0
++ v(g1)={vdd} v(g2)={vdd} v(t1)={vdd} v(t2)={vdd} v(p1a)=0 v(p1ab)={vdd} v(p2a)=0 v(p2ab)={vdd}
 
 .ends clockgen
