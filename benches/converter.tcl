@@ -183,14 +183,14 @@ proc control_timing {path} {
 }
 
 # Report the code error of a record of sampling instants and inputs
-proc report_codes {edges} {
+proc report_codes {edges prefix} {
     global folder
     set table [::wrdata::load [file join $folder $edges]]
     set times [::wrdata::column $table time]
     set inputs [::wrdata::column $table vin]
     set codes [codes_at [read_codes [file join $folder dout.txt]] $times]
     set result [::codefit::fit $inputs $codes]
-    foreach name {error residual gain offset} figure {code_error_lsb code_residual_lsb fit_gain fit_offset} {
+    foreach name {error residual gain offset} figure [list ${prefix}_error_lsb ${prefix}_residual_lsb fit_gain fit_offset] {
         ::wrdata::report $figure [dict get $result $name]
     }
     ::wrdata::report samples [llength $codes]
@@ -200,7 +200,7 @@ proc report_codes {edges} {
 proc sine {} {
     global folder
     lassign [read_trim [file join $folder trim.txt]] done w1 w2
-    set times [report_codes edges.txt]
+    set times [report_codes edges.txt code]
     if {$done > [lindex $times 0]} {
         error "the test mode finished at [format %.1f [expr {$done * 1e9}]] ns, after the first sample"
     }
@@ -250,7 +250,7 @@ proc trim {} {
     control_timing [file join $folder timing.txt]
 
     # Ramp after the test mode
-    set times [report_codes edges.txt]
+    set times [report_codes edges.txt ramp]
     if {$done > [lindex $times 0]} {
         error "the test mode finished after the first ramp sample"
     }

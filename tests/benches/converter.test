@@ -370,7 +370,7 @@ test trim-1 {the bench weights, with the error set by W1} -body {
     set output [printed trim]
     list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]] \
         [figure $output w1_test] [figure $output w2_test] \
-        [format %.4f [figure $output weight_error_lsb]] [figure $output code_error_lsb]
+        [format %.4f [figure $output weight_error_lsb]] [figure $output ramp_error_lsb]
 } -result {16.0000 8.0000 16.25 8.1 0.2500 0}
 
 test trim-2 {the weight error set by W2} -body {
@@ -408,7 +408,7 @@ test trim-5 {the ramp after the test mode is judged} -body {
     probe $stages
     timing
     ramp 1000 {40 -2}
-    figure [printed trim] code_error_lsb
+    figure [printed trim] ramp_error_lsb
 } -result 2
 
 test trim-6 {a setting probed fewer than 4 times fails} -body {

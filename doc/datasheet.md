@@ -2,10 +2,11 @@
 
 Varinga is an 8-bit, 20 MS/s pipelined ADC for IHP SG13G2 at 1.2 V. Six 1.5-bit flip-around
 MDAC stages and a 2-bit flash convert a differential input of +-0.6 V. Every amplifier is a
-self-biased ring amplifier that is parked outside its amplify phase, so the converter draws
-only leakage when en is low and converts from the second clock after en rises. This datasheet
-describes the schematic first cut; figures come from the benches named beside them, on the
-schematics with junction areas and estimated wire loads, and no layout has been drawn yet.
+self-biased ring amplifier whose CMOS bias resistor is regulated by a replica (ringamp_bias) and
+parked outside its amplify phase, so the converter draws only leakage when en is low and
+converts from the second clock after en rises. The stage-1 MDAC is drawn in Magic and simulated
+extracted (capacitance only); every other block is simulated as its schematic with junction
+areas and estimated wire loads.
 
 ## Pins
 
@@ -13,13 +14,12 @@ schematics with junction areas and estimated wire loads, and no layout has been 
 |---|---|---|
 | vinp, vinm | input | differential input, common mode vdd/2, full scale +-0.6 V differential |
 | vrefp, vrefn, vcm | input | references from the board: vdd/2 + 0.3 V, vdd/2 - 0.3 V, vdd/2 |
-| vbh, vbl | input | gate bias of the ringamps' CMOS resistors, nominally vdd and 0 at every corner |
 | clk | input | 20 MHz, 50 % duty; stage 1 samples while clk is high and holds at its fall |
-| en | input | high to convert; low parks every phase and amplifier |
+| en | input | high to convert; low parks every phase, amplifier, comparator, ladder and the bias |
 | d1h ... d6l, f0 ... f2 | output | stage decisions and flash thermometer, to the logic |
 | force1, fcode1, force2, fcode2 | input | test-mode forcing of the decisions of stages 1 and 2, from the logic |
 | dither0, dither1 | input | flash dither code n, which lowers every flash threshold by n/4 of a step |
-| vdd, vss | supply | 1.08 to 1.32 V |
+| vdd, vss | supply | 1.08 to 1.32 V, 0 to 70 C |
 
 The logic (varinga_logic) runs on clk with an asynchronous active-low reset that is released
 synchronously.
@@ -33,13 +33,21 @@ synchronously.
 
 ## Operation
 
-The odd stages and the flash strobe use the p1 phases, the even stages the p2 phases. A stage
-tracks its input on Cs and Cf together, opens its summing-node switch first on the early phase
-(se), and its two comparators decide at +-Vref/4 as se falls. After about 1.5 ns the amplify
-phase (a) flips Cf across the ringamp and drives the bottom plate of Cs to VREFP, VCM or VREFN,
-giving a residue of 2 vin - d Vref. The decision latch closes when a rises, so a late comparator
-never moves the DAC during the amplify phase. The amplify phase lasts at least 22 ns at the slow
-corner.
+The odd stages and the flash strobe use the p1 phases, the even stages the p2 phases, and each
+family samples only after the other family's early sampling phase has fallen. A stage tracks
+its input on Cs and Cf together, opens its summing-node switches first on the early phase (se),
+and its two comparators decide at +-Vref/4 as se falls. About 1.5 ns later the amplify phase (a)
+flips Cf across the ringamps and drives the bottom plate of Cs to VREFP, VCM or VREFN, giving a
+residue of 2 vin - d Vref. The decision latch closes when a rises, so a late comparator never
+moves the DAC during the amplify phase. The amplify phase lasts at least 23.6 ns at every
+corner (clockgen bench). The summing nodes, the outputs and the DAC's VCM level are reset
+through complementary switches, so nothing of the previous sample is carried into the next.
+
+The output common mode of each stage is held by a dead-zone ringamp that charges a held level
+and injects it into both summing nodes in every amplify phase. ringamp_bias sets the gates of
+every CMOS bias resistor from two replica legs, one for the main ringamps (vbh, vbl) and one
+for the common-mode ringamps (vch, vcl), so that the output pairs settle in weak inversion at
+every corner.
 
 The logic adds d_k W_k over the six stages with two fractional bits, drives the flash dither
 with the fractional part of that sum, and takes dout as its integer part plus the flash code.
@@ -53,17 +61,19 @@ sample and checks that stage 1 decided 0, then converts four settings at each of
 dither positions: d1 forced to 0, d1 forced to +1, d1 = 0 with d2 forced to 0, d1 = 0 with
 d2 forced to +1, and the first setting again. W2 is the difference of the back-end codes of the
 third and fourth settings, and W1 that of the first and second with the new W2. If the repeat
-of the first setting differs by more than 2 counts over its four samples, or a flash or
-back-end code sits at the end of its range, the old weights stay and trim_error is asserted.
-trim_done rises 28 clocks after test_mode.
+of the first setting (d2 W2 plus its back-end code) differs by more than 2 counts over its four
+samples, or a flash or back-end code sits at the end of its range, the old weights stay and
+trim_error is asserted. trim_done rises 28 clocks after test_mode. The force and dither pins
+change 1 ns after the clock edge, outside the amplify phase that uses them.
 
 ## Power-down
 
 With en low the clock generator parks the sampling phases high and the amplify and strobe
 phases low. The ringamps' CMOS resistors and first inverters are switched off and their output
-gates are pulled to the rails, the common-mode ringamps' offset capacitors are preset to VCM,
-and the comparators rest in reset. The supply then draws 1.22 uA at fast and 70 C (sleep bench).
-Note that the flash's reference ladders still draw about 40 uA from VREFP and VREFN.
+gates are pulled to the rails, vbh rests at vdd and vbl at vss with the replicas' own current
+cut, the flash ladders are opened, and the comparators rest in reset. Every node then sits at
+a rail or a reference. After en rises the bias settles before stage 1's first amplify phase,
+and the sample taken at 100 ns is already right (wake_first_sample).
 
 ## Results
 
