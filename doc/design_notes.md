@@ -1,8 +1,8 @@
 # Design notes
 
-Each design failure met while building the converter, with its cause and its fix. Runs named
-"exploratory" were hand-run decks outside the project and are not kept; every other figure names
-its bench and corner.
+Each design failure met while building the converter, with its cause and its fix. Figures from
+runs of decks outside signoff say so, and those decks are not kept; every other figure names its
+bench and corner.
 
 ## Main-path ringamp oscillated in every first sizing
 
@@ -752,3 +752,63 @@ decision latch use 0.45 ns of it at typical and 0.78 ns at slow_cold, from the s
 - benches/cpu.tcl reads the last resource report of a run, and `reset` restarts ngspice's
   analysis counters, so for subadc_stage (eight transients) it prints the CPU time of the last
   step only (93.6 s at typical, against about 14 minutes of wall time for the run).
+
+## Test mode rejects its run at the slow corners
+
+At slow and slow_cold the trim bench ends with trim_error (trim bench, slow and slow_cold, commit
+dd11f6a), so trim_weights and ramp_codes have no figure there. A copy of the trim deck that also
+writes every stage output and decision (run of a deck outside signoff, slow, 1.6 us) shows why.
+The input is steady during the test mode, yet stage 4 decides -1 and 0 on alternate samples with
+stage 3's output at -0.26 to -0.27 V, and stage 6 decides 0 with its input at -0.23 to -0.25 V,
+about 0.1 V beyond the -0.15 V threshold. Both are even-family comparators fed by a cell. In
+setting B (d1 forced to +1) stage 6 then hands the flash -0.47 to -0.50 V, the flash gives code 0,
+and the logic counts that as over range. The decision latch of stage 4 follows its comparator
+from the strobe (p2q rises at 75.2 ns after the sample) and shows the wrong decision 1.3 ns
+later, before stage 3's output resets, so the comparator itself decides wrong while its input
+sits far past the threshold.
+
+Normal conversion absorbs these decisions, because the residue stays inside the next stage's
+range (the ramp at slow with the design weights steps by 12 to 19 LSB for 16 LSB of input). The
+cause inside the comparator was not found in this round. A strongarm bench at slow places the
+quarter threshold at 159 mV with stiff inputs, so the wrong decisions belong to the comparator
+working behind a cell output at slow (its kick and the weak output pair there) and to its state
+from the previous decision. The subadc_stage bench, which would show it, was last run at slow
+before stage 1 amplified there. trim_weights and ramp_codes stay pending at slow and slow_cold.
+
+## Simulator stops at reltol 1e-3
+
+Two whole-converter runs stopped with "timestep too small" at reltol 1e-3 and trapezoidal
+integration: wake at slow with +0.53 V (at 50.8 ns, as stage 1 first samples) and trim at fast
+(at 425 ns), both with commit dd11f6a. The same wake run completed with reltol 1e-4 (first code
+240, error 0 LSB, 1,030 s of CPU) and with gear integration at reltol 1e-3 (error 0 LSB, 798 s),
+and the trim run at fast completed with gear (weight error 0.42 LSB, ramp error 1 LSB, 2,184 s);
+these were runs of copies of the decks outside signoff. The wake and trim decks now set
+`method=gear`. The sine deck keeps trapezoidal integration, since its run at typical completes
+and it is the longest run of CI.
+
+## Sine record late by 0.65 ns
+
+The sine bench at typical missed sine_codes by one LSB: 3 LSB, with active power 0.69 mW (sine
+bench, typical, commit dd11f6a; the test mode wrote W1 = 64.00 and W2 = 32.00). The errors were
+largest at the zero crossings, +-2.5 LSB with the sign of the slope, and under 1 LSB at the
+peaks. Taking the source 0.6 to 0.8 ns before each measured fall of stage 1's ΦSE brought the
+error to 1 LSB, and so did a memory of 2 % of the previous sample; the record alone cannot tell
+the two apart. The residue bench separates them, because its levels jump by half the range
+and it reads 0.87 mV at typical, so stage 1 keeps far less than 0.1 % of the previous sample.
+
+A stage-1 deck (stage 1 with stage 2 as load and clockgen, the same sine, 25 samples, runs of a
+deck outside signoff at typical) fits the residue against the source at a shifted instant:
+
+| Stage 1 | Best shift | Residue error at that shift | at no shift |
+|---|---|---|---|
+| extracted, as drawn | -0.65 ns | 2.94 mV | 21.7 mV |
+| schematic | -0.45 ns | 2.34 mV | 15.0 mV |
+| schematic, Cf switch 8 um and 16 um | -0.30 ns | 0.50 mV | 9.3 mV |
+| schematic, Cf switch 16 um and 32 um | -0.30 ns | 0.84 mV | 9.9 mV |
+| schematic, Cf switch 8 um and 16 um, summing-node switches 14 um | -0.20 ns | 0.28 mV | 6.1 mV |
+
+The transmission gate that lets Cf track the input beside Cs was 1 um and 2 um and is not
+bootstrapped, so near mid-supply it left Cf behind Cs, and its resistance also moved with the
+signal (2.3 mV of residue error after the best shift). The summing-node switches carry the
+tracking current of both capacitors, so they add their own delay. Both were widened, in the
+cell too through wsw, and drawn.
