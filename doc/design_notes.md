@@ -532,9 +532,8 @@ schematic does not have it:
 
 The extracted netlist couples ain to nets that switch after the auto-zero opens: 1.41 fF to ctl,
 1.39 fF to the DAC's zero gate zg, 0.72 fF to phab and 0.56 fF to bfp, against about 70 fF on
-ain. A 1.2 V step of phab alone moves ain by about 12 mV. The fix belongs in layout/mdac1.tcl: take
-ain's tracks away from these nets or shield them with vss. It is not done yet, so
-cmfb_stability stays missed, with 28.8 mV at typical as its best extracted figure. Stage 2's
+ain. A 1.2 V step of phab alone moves ain by about 12 mV. The shielded routing of ain that removes
+this coupling is described in "Shielded sense node" below. Stage 2's
 sub-ADC also kicks stage 1's outputs by about 0.14 V (extracted) to 0.23 V (schematic) of
 common mode at 200.3 ns, 0.1 ns before ΦSE falls, so the CMFB refresh and the summing-node reset
 open while the outputs recover; removing that sub-ADC moved the schematic error only from 0.64 to
@@ -578,7 +577,8 @@ other blocks on their schematics. CPU is ngspice's analysis time of the run.
 | CPU of cmfb, settling, loop, bias, startup (s) | 179, 70, 14, 14, 2 | 201, 61, 14, 13, 2 | 226, 99, 16, 17, 2 | 189, 77, 12, 18, 1 | |
 
 The drawn cell passes `signoff run signoff/mdac1.toml` (DRC clean, LVS matched, loop row met at
-every corner, layout fault caught) with an area of 7,029 um2. The settling error at slow and
+every corner, layout fault caught) with an area of 7,029 um2, which the shielded sense node below
+raises to 7,470 um2. The settling error at slow and
 slow_cold is a slow tail: at slow the residue is still 2 to 7 mV short at 22 ns and creeps to its
 final level over some 100 ns, with the loop crossing at 14 MHz, and at slow_cold (6.7 MHz) the
 worst record is 41 mV short. A higher output-pair density brings the crossing up but moves vbl
@@ -586,6 +586,115 @@ toward vss at fast and brought back the ringing at slow_cold with k1 = 2. The vb
 from 32 mV to 93 mV at typical with the wider PMOS resistor and the smaller gate capacitor; it
 comes from the resistor channels that form when the switches close, and the settling figures at
 typical and fast include it.
+
+### Shielded sense node
+
+In the drawn cell, ain's track under the CMFB capacitors ran beside ctl's for about 7 um, the
+trunk of the DAC's zero gate zg ran 1.4 um from ain's trunk for some 30 um, and the trunks of bfp
+and inp passed under the bottom plate of a sense capacitor. layout/mdac1.tcl now routes each net
+of its `shielded` list (only ain) apart from the others:
+
+- The net takes the outermost slots of every channel that it uses, between two vss tracks, so
+  no other drop crosses it.
+- Its trunk has a vss trunk two pitches away on each side, with the pitch between left empty, and
+  no other trunk may cross its tracks.
+- No trunk runs under the bottom plates of its capacitors.
+- The shields are tied to the vss trunk in the nearest channel that it passes.
+
+With the vss trunks one pitch from ain, ain carried 28.4 fF to vss. The empty pitch brings that
+to 16.8 fF, which matters because wiring on ain divides the common mode that the sense caps
+bring to the first stage. The five channels of ain gained three tracks each, which raised the
+cell's area from 7,029 to 7,470 um2 (`signoff run signoff/mdac1.toml`, DRC clean, LVS matched).
+
+| Coupling from ain (extracted) | Before (fF) | Shielded (fF) |
+|---|---|---|
+| ctl | 1.41 | 0.18 |
+| zg | 1.39 | 0.05 |
+| phab | 0.72 | 0.12 |
+| bfp | 0.56 | 0.004 |
+| pha | 0.51 | 0.11 |
+| inp | 0.36 | 0.17 |
+| phs | 0.24 | 0.02 |
+| all switching nets above | 5.18 | 0.65 |
+| vss | 5.2 | 16.8 |
+| all wiring | 22.2 | 24.2 |
+
+The shielding brought typical and slow within the limit, but fast and slow_cold still missed.
+Runs of a short deck outside signoff (stage 1 with stage 2 as load and clockgen, +100 mV input
+offset, 230 ns, with the extracted shielded cell) showed different causes at the two corners.
+
+At fast, ain sits 12 mV above its auto-zero level at the end of the amplify phase and hold still
+creeps up by about 1 mV/ns. Each amplify phase begins with hold losing about 90 mV to ctl, which
+was reset to VCM, and the output pair refills that charge mostly in the first 10 ns. The rest is
+delivered in the pair's dead zone, where its current is small. A pair twice as wide halves the
+error that this tail leaves.
+
+At slow_cold, the output pair slews through the whole phase, with hold rising at about 9 mV/ns
+up to the end and the first stage's mid node near vss. As the main chains start, the output
+common mode swings to -0.2 V and then +0.22 V, which first drives hold 0.08 V the wrong way. A
+wider pair reaches the level but then overshoots, because the first stage of the CMFB comes off
+the rail some nanoseconds after ain has crossed its trip point, and the output common mode
+follows ctl only as fast as the main loop settles (crossing at 6.7 MHz). With hold held by a
+source in a diagnostic deck, the two chains still ring through the whole amplify phase
+(0.2 V differential). The remaining error at slow_cold therefore points to the main chains'
+speed, which the settling row shows too (41 mV), rather than to the CMFB.
+
+| Attempt | Figure (mV) | Run |
+|---|---|---|
+| vss trunks one pitch from ain | 11.2 typical | cmfb bench, extracted, trial build |
+| vss trunks two pitches from ain (kept) | 10.7 typical, 23.7 slow, 59.2 slow_cold, 28.5 fast | cmfb bench, extracted, 6d1cf46 |
+| output pair twice as wide (0.3/0.9 um) | 16.8 fast, -30.1 slow_cold, -16.8 typical (+100 mV only) | short deck, extracted netlist edited |
+| output pair 1.5 times as wide | 36.4 slow_cold (+100 mV only) | short deck, extracted netlist edited |
+| output pair twice as wide, hold 600 fF | 47.4 slow_cold (+100 mV only) | short deck, extracted netlist edited |
+| output pair at half the length (0.5 um) instead | -10.1 and 19.0 typical (+100 and -100 mV), 20.3 fast, 43.6 slow_cold (+100 mV) | short deck, extracted netlist edited, not drawn |
+| output pair twice as wide, drawn (wcm 0.3 um), reverted | 23.2 typical, 18.4 slow, 42.0 slow_cold, 18.3 fast; no operating point in the loop bench at slow_cold; settling 1.05 at typical | cmfb, loop and settling benches, extracted, ccd4dbb |
+
+The same short deck on the shielded cell reads 55.3 mV at slow_cold and 28.0 mV at fast before
+the pair was widened. The wider pair loads the first stage of the CMFB twice as much, so it comes
+back from the rail later, and at typical hold now overshoots for both signs of the offset. The
+error ends about 17 mV below VCM for +100 mV and 22 mV above it for -100 mV, with ain left inside
+the dead zone for the rest of the phase. There, the dead zone at ain (about 8 mV), divided by the
+sense gain of about 0.45, sets the accuracy of the loop. A shorter pair loads the first stage
+less and overshoots less at typical, but it left more error at fast and slow_cold, so the
+wider pair was drawn (ccd4dbb). It met the limit at typical, slow and fast, with 1.8 mV to spare
+at typical. With it, though, the loop bench of `signoff run signoff/mdac1.toml` found no
+operating point at slow_cold (gmin and source stepping failed, and the transient operating point
+left the outputs at the rail), and the settling bench read 1.05 mV at typical. The pair is back
+at 0.15/0.45 um, so cmfb_stability stays missed at slow_cold and fast. The mismatch samples of
+the row were not run.
+
+| Figure (cmfb bench, extracted) | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| stage 1, dd11f6a (mV) | 28.8 | 56.2 | 66.9 | 60.2 |
+| stage 1, shielded, 6d1cf46 (mV) | 10.7 | 23.7 | 59.2 | 28.5 |
+| stage 1, shielded, pair doubled, ccd4dbb, reverted (mV) | 23.2 | 18.4 | 42.0 | 18.3 |
+| cell, dd11f6a (mV) | 6.0 | 7.4 | 46.3 | 18.6 |
+| cell, 6d1cf46 (mV) | 6.5 | 7.0 | 46.5 | 14.7 |
+
+The shielding also moved other trunks of the cell (bfp and inp now pass beside the sense
+capacitors, and vss moved to the other side), and the other benches moved with it:
+
+| Figure at typical (extracted) | dd11f6a | 6d1cf46 | Limit |
+|---|---|---|---|
+| settling: worst record (mV) | 0.15 | 0.51 | 1.0 |
+| residue: linearity (mV) | 0.87 | 0.77 | 1.5 |
+| residue: slope | 1.994 | 1.974 | |
+| loop: stage 1, worst of three points (deg) | not run | 70.9 | 45 |
+| loop: stage 1 crossing at mid-swing (MHz) | not run | 50 | |
+
+The settling figures are runs of `signoff sim` (settling bench), the residue figure a run of the
+residue bench, and the loop figures come from `signoff run signoff/mdac1.toml` on 602972d, which
+has the same cell as 6d1cf46. That run passed: DRC clean, LVS matched, the loop row met at every
+corner (74.4 deg at slow, 75.2 deg at slow_cold, 75.4 deg at fast) and shorted_cf_plates caught,
+with an area of 7,470 um2.
+
+The settling error at typical grew from 0.15 to 0.51 mV and the residue's slope fell by 1 %,
+both within their limits. The extracted netlists point to the keepout under the sense
+capacitors, which moved the trunk of bfp (and its mirror bfm) about 8 um outward. bfp now carries 47.0 fF of wiring instead
+of 36.8 fF, and its coupling to sump, which adds to Cf, rose from 1.9 to 3.4 fF (3.3 fF for bfm
+to summ). The two sides are better matched than before (bfp and bfm 47.0 and 49.4 fF, against
+36.8 and 49.4 fF), but the extra wiring loads the outputs in the amplify phase. Bringing bfp
+and inp back under the plates with a vss shield between them and ain has not been tried.
 
 ### Planted output-pair fault and the drawn cell
 
