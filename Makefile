@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= typical
 
-.PHONY: all logic test sim check pending clean plots
+.PHONY: all logic test sim check pending clean plots crossed
 
 all: logic layout
 
@@ -31,6 +31,10 @@ check: test layout
 	  signoff run $$config || exit 1; \
 	done
 	@$(MAKE) --no-print-directory pending
+
+# Run the block benches once at the crossed corners, outside CI (options in CROSSED)
+crossed: logic layout
+	tclsh benches/crossed.tcl $(CROSSED)
 
 pending:
 	@echo "== signoff/pending"
