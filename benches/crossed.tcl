@@ -79,7 +79,10 @@ proc collect {channel bench corner out} {
     set status ok
     if {[catch {close $channel}]} {
         set status failed
-        lappend failed "$bench $corner"
+        if {[regexp -line {^row \S+, missed} $::text($channel)]} {
+            set status missed
+        }
+        lappend failed "$bench $corner ($status)"
     }
     set seconds [expr {[clock seconds] - $::begin($channel)}]
     file mkdir $out
@@ -95,7 +98,9 @@ proc collect {channel bench corner out} {
         }
     }
     flush stdout
-    lappend summary [list $bench $corner $status $seconds]
+    set cpu -
+    regexp {cpu_s=([0-9.]+)} $::text($channel) -> cpu
+    lappend summary [list $bench $corner $status $seconds $cpu]
     unset ::text($channel) ::begin($channel)
     incr running -1
     start_next
@@ -115,8 +120,8 @@ if {$running} {
 # Report every run
 puts "== crossed corners, [llength $summary] runs"
 foreach entry $summary {
-    lassign $entry bench corner status seconds
-    puts [format "%-10s %-16s %-7s %6d s" $bench $corner $status $seconds]
+    lassign $entry bench corner status seconds cpu
+    puts [format "%-10s %-16s %-7s %6d s wall, cpu_s %s" $bench $corner $status $seconds $cpu]
 }
 if {[llength $failed]} {
     puts "FAILED: [join $failed {, }]"
