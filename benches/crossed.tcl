@@ -93,7 +93,7 @@ proc collect {channel bench corner out} {
     # Print the figures and the verdict of each row
     puts "== $bench at $corner: $status after $seconds s (log in $out/sim.log)"
     foreach line [split $::text($channel) \n] {
-        if {[regexp {^(\S+ \S+: |row |Error|error)} $line]} {
+        if {[regexp {^(\S+ \S+( \S+=\S+)*: |row |Error|error)} $line]} {
             puts "   $line"
         }
     }
