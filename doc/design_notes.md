@@ -752,3 +752,140 @@ decision latch use 0.45 ns of it at typical and 0.78 ns at slow_cold, from the s
 - benches/cpu.tcl reads the last resource report of a run, and `reset` restarts ngspice's
   analysis counters, so for subadc_stage (eight transients) it prints the CPU time of the last
   step only (93.6 s at typical, against about 14 minutes of wall time for the run).
+
+## Crossed corners
+
+The four locked corners tie the supply and the temperature to the process: slow at 1.08 V, fast
+at 1.32 V, and the passives (res, cap, hbt) at the transistors' side. The specification allows
+any supply from 1.08 to 1.32 V and any temperature from 0 to 70 C, so five crossings were run
+once at every block bench, outside CI. They are defined in signoff/crossed/varinga_crossed.toml,
+which includes signoff/varinga.toml and adds only its own corners, so the benches, cells and
+the drawn mdac1 are the same as in sign-off. CI runs only signoff/*.toml and never reads it.
+
+| Corner | Process | vdd (V) | Temperature (C) | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 | 0 | wcs |
+| ff_hot_low | ff | 1.08 | 70 | bcs |
+| ss_passives_bcs | ss | 1.08 | 0 | bcs |
+| ff_passives_wcs | ff | 1.32 | 0 | wcs |
+| tt_passives_wcs | tt | 1.2 | 27 | wcs |
+
+You rerun them with `make crossed`, which calls benches/crossed.tcl. It runs every bench at every
+crossed corner with `signoff sim ... --samples 0 -j 1`, two runs at a time, into
+build/crossed/BENCH_CORNER, prints each run's figures and rows as it ends, and exits non-zero when
+a run fails or misses a row. `CROSSED='-benches "loop bias" -corners ff_hot_low'` narrows it.
+
+### Figures
+
+Runs of `make crossed` on the circuits of commit dd11f6a (runner of commit 3bbcd0a), with mdac1
+extracted from build/layout/mdac1.gds and the other blocks on their schematics. The sleep row
+sets its own temperature, so the sleep bench ran at 70 C at every corner. A figure in bold misses
+its row or budget.
+
+| Figure | ss_cold_high | ff_hot_low | ss_passives_bcs | ff_passives_wcs | tt_passives_wcs | Limit |
+|---|---|---|---|---|---|---|
+| residue: linearity (mV) | 1.23 | 0.48 | **155.9** | 0.63 | 0.77 | 1.5 |
+| settling: worst record (mV) | 0.26 | 0.42 | **38.3** | 0.31 | 0.17 | 1.0 |
+| loop: stage 1, worst of three points (deg) | 72.3 | 74.7 | **no operating point** | 76.6 | 71.3 | 45 |
+| loop: stage 1 crossing at mid-swing (MHz) | 35 | 55 | | 82 | 50 | |
+| loop: cell, worst (deg) | 77.0 | 75.2 | **no operating point** | 76.7 | 73.8 | 45 |
+| cmfb: stage 1 (mV) | 17.0 | **60.1** | **76.9** | **51.1** | **26.4** | 25 |
+| cmfb: cell (mV) | 6.4 | **26.4** | **55.8** | 18.7 | 5.6 | 25 |
+| bias: smallest gate distance from a rail (V) | 0.163 | 0.102 | 0.114 | 0.120 | 0.129 | 0.1 |
+| bias: power (uW) | 21.6 | 28.9 | 3.5 | 70.3 | 25.0 | |
+| bias: vbl ripple (mV peak to peak) | 87 | 93 | 73 | 118 | 90 | |
+| startup: last gate more than 10 mV off, after the ramp (ns) | 125 | 77 | 257 | 40 | 106 | |
+| flash: wrong decisions | 0 | 0 | **2** | 0 | 0 | 0 |
+| flash: reference error before a strobe (mV) | 6.2 | 6.7 | 10.5 | 4.3 | 5.9 | |
+| flash: ladder current, enabled (uA) | 35.7 | 42.7 | 42.6 | 35.9 | 35.7 | |
+| strongarm: decision at 2 mV, quarter and zero comparator (ns) | 0.40, 0.41 | 0.32, 0.36 | 0.77, 0.99 | 0.24, 0.22 | 0.38, 0.38 | 1.5 |
+| strongarm: quarter threshold, stiff inputs (mV) | 139.9 | 167.7 | 173.8 | 155.6 | 155.0 | 150 ± 30 |
+| subadc: codes of the nine strobes | all right | all right | all right | all right | all right | |
+| subadc: strobe to dh (ns) | 0.46 | 0.44 | 0.78 | 0.30 | 0.45 | |
+| clockgen: ΦA rise to the other family's ΦSE fall (ns) | 23.75 | 23.68 | 23.02 | 24.11 | 23.71 | 22.0 |
+| clockgen: ΦSE fall to the other family's ΦS or ΦSE rise (ns) | 0.90 | 0.96 | 1.41 | 0.65 | 0.94 | above 0 |
+| clockgen: ΦQ rise to ΦA rise (ns) | 1.03 | 1.09 | 1.60 | 0.74 | 1.07 | |
+| clockgen: overlaps, missing edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| bootstrap: on-resistance, 0.3 to 0.9 V (ohm) | 193 | 283 | 334 | 178 | 228 | 400 |
+| bootstrap: tracking error at 9.8 MHz (mV) | 0.04 | 0.06 | 0.10 | 0.03 | 0.05 | 1.17 |
+| bootstrap: gate stress above vdd (V) | 0.046 | 0.030 | 0.042 | 0.036 | 0.038 | 0.1 |
+| sleep: current at 70 C (uA) | 0.37 | 1.06 | 0.30 | 1.27 | 0.46 | 5 |
+
+The ss_passives_bcs corner has the locked slow_cold corner's transistors, supply and temperature,
+and the locked fast corner's passives. Where a figure depends on the transistors alone, it equals
+the locked corner of the same transistors: the quarter threshold reads 173.78 mV there and at
+slow_cold, 155.58 mV at ff_passives_wcs and at fast, and 154.95 mV at tt_passives_wcs and at
+typical (the figures of the section on comparator kickback). Only the flash uses resistors (rppd),
+so the passives reach the other blocks through the MIM capacitors.
+
+### What misses
+
+- **Stage 1 at ss_passives_bcs.** The residue misses its row by a factor of 100 and the settling
+  record is 38 mV short, against 41.4 mV at slow_cold (Figures of this round). The loop of stage 1
+  crosses at 6.8 MHz at slow_cold (loop bench, slow_cold, commit dd11f6a), so stage 1 does not
+  settle within the 22 ns amplify phase with slow transistors at 1.08 V and 0 C, and the passives
+  do not change that. The same transistors at 1.32 V (ss_cold_high) cross at 35 MHz and settle to
+  0.26 mV, so the low supply is what starves the output pair. The residue at slow_cold was not
+  run on this commit.
+- **Loop bench at ss_passives_bcs.** The operating point does not converge: dynamic and true gmin
+  stepping and source stepping fail, and the transient operating point stops on a time step too
+  small after 710 s, so no figure was made. Each failed step reports a singular matrix at an
+  internal node of a flash ladder resistor (xfl.xlow5), the flash that loads the cell's stage 6.
+  At slow_cold the same deck converges by dynamic gmin stepping and reads 74.9 and 78.5 deg (loop
+  bench, slow_cold, commit dd11f6a), so the lower bcs ladder resistance is the likely cause.
+- **CMFB of stage 1.** It misses at four of the five corners. This is the offset of the drawn
+  cell's sense path, which already misses at every locked corner (28.8 mV at typical to 71.6 mV
+  at slow_cold): ff_hot_low reads as fast (60.0 mV), tt_passives_wcs as typical, and
+  ss_passives_bcs a little worse than slow_cold. ss_cold_high meets it, because the higher
+  supply likely gives the slow transistors headroom.
+- **CMFB of the cell.** It misses at ff_hot_low (26.4 mV, fast 18.4 mV) and at ss_passives_bcs
+  (55.8 mV, slow_cold 29.7 mV). Both corners pair low supply with bcs capacitors, so the
+  injection and hold capacitors are at their smallest against the devices' own capacitance,
+  which is the likely cause.
+- **Flash at ss_passives_bcs.** Two wrong decisions, both at the lowest threshold with dither
+  code 3 (-525 mV), with the input 20 mV above it, at the strobe of 250 ns. The reference
+  difference before a strobe is 10.5 mV off there, against 4.3 to 6.7 mV at the other crossed
+  corners and 8.8 mV at slow_cold, where no decision is wrong (flash bench, slow_cold, commit
+  dd11f6a). The bcs ladder carries 20 % more current (42.6 against 35.5 uA) through window
+  switches that are weakest at ss, 1.08 V and 0 C, so they likely take more of the drop, and at
+  this input one signal gate sits 0.25 V below VCM, where the slow transistors barely conduct.
+
+The bias gates stay inside the rails at every crossed corner, but at ff_hot_low vbl is 0.102 V
+above vss, 2 mV from the budget, the least margin of any corner run so far (0.114 V at
+slow_cold). Every other block meets its budget, and the extremes move little from the locked
+corners: the longest decision is at ss_passives_bcs, 0.99 ns against 1.5 ns, and the shortest
+amplify window is 23.02 ns there, as at slow_cold.
+
+### Wake
+
+The whole-converter wake bench ran at the two corners that cross supply and temperature, one
+`signoff sim ... wake --at vin_diff=V` run each (commit dd11f6a). Its row asks that the first
+sample after enable lies within 1 LSB of the settled code.
+
+| Corner | vin_diff (V) | First code | Settled code | First-sample error (LSB) | CPU (s) |
+|---|---|---|---|---|---|
+| ff_hot_low | 0.53 | 240 | 240 | 0 | 263 |
+
+### Runs
+
+The 60 runs of `make crossed` took 110 minutes, two at a time, from 06:14 to 08:04 UTC on
+21 December 2026. Each ngspice run held one core, so its elapsed time is its CPU time.
+
+| Bench | CPU a run (s) | Note |
+|---|---|---|
+| residue | 658 to 936 | |
+| cmfb | 341 to 562 | |
+| settling | 367 to 478 | cpu_s counts the last record only (59 to 83 s) |
+| clockgen | 201 to 311 | wall time of the run |
+| sleep | 159 to 191 | |
+| strongarm | 134 to 152 | wall time of the run |
+| flash | 85 to 103 | |
+| subadc | 81 to 101 | wall time of the run |
+| bootstrap | 34 to 48 | wall time of the run |
+| loop | 31 to 49 | 708 at ss_passives_bcs, where the operating point failed |
+| bias | 12 to 18 | |
+| startup | 2 | |
+
+Together they used about 3.6 hours of CPU. The comparison runs at slow_cold (flash 89 s, loop
+58 s) were made with `signoff sim signoff/varinga.toml` outside the script. The whole-converter
+sine and trim benches were not run at the crossed corners.
