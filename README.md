@@ -90,6 +90,7 @@ off, and SIGNOFF OPEN means that what failed is on the pending list. The Debian 
 | `make test` | runs the Tcl measurement tests and the logic's own Icarus testbench |
 | `make sim` | runs the whole converter on the sine bench at one corner (`CORNER=typical`) |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make crossed` | runs every block bench once at the five crossed corners of signoff/crossed/, outside CI, into build/crossed |
 | `signoff sim signoff/varinga.toml BENCH --corner typical` | one bench at one corner while designing |
 
 A whole `make check` takes about an hour and a half on 8 cores, most of it in the sine bench,
