@@ -799,9 +799,9 @@ its row or budget.
 | flash: reference error before a strobe (mV) | 6.2 | 6.7 | 10.5 | 4.3 | 5.9 | |
 | flash: ladder current, enabled (uA) | 35.7 | 42.7 | 42.6 | 35.9 | 35.7 | |
 | strongarm: decision at 2 mV, quarter and zero comparator (ns) | 0.40, 0.41 | 0.32, 0.36 | 0.77, 0.99 | 0.24, 0.22 | 0.38, 0.38 | 1.5 |
-| strongarm: quarter threshold, stiff inputs (mV) | 139.9 | 167.7 | 173.8 | 155.6 | 155.0 | 150 ± 30 |
+| strongarm: quarter threshold, stiff inputs (mV) | 139.9 | 167.7 | 173.8 | 155.6 | 155.0 | 150 ± 30 in the converter |
 | subadc: codes of the nine strobes | all right | all right | all right | all right | all right | |
-| subadc: strobe to dh (ns) | 0.46 | 0.44 | 0.78 | 0.30 | 0.45 | |
+| subadc: strobe to dh (ns) | 0.46 | 0.44 | 0.78 | 0.30 | 0.45 | 2.0 with the DAC drive |
 | clockgen: ΦA rise to the other family's ΦSE fall (ns) | 23.75 | 23.68 | 23.02 | 24.11 | 23.71 | 22.0 |
 | clockgen: ΦSE fall to the other family's ΦS or ΦSE rise (ns) | 0.90 | 0.96 | 1.41 | 0.65 | 0.94 | above 0 |
 | clockgen: ΦQ rise to ΦA rise (ns) | 1.03 | 1.09 | 1.60 | 0.74 | 1.07 | |
@@ -865,6 +865,8 @@ sample after enable lies within 1 LSB of the settled code.
 | Corner | vin_diff (V) | First code | Settled code | First-sample error (LSB) | CPU (s) |
 |---|---|---|---|---|---|
 | ff_hot_low | 0.53 | 240 | 240 | 0 | 263 |
+| ff_hot_low | -0.53 | 15 | 15 | 0 | 245 |
+| ss_cold_high | 0.53 | 240 | 240 | 0 | 306 |
 
 ### Runs
 
