@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set config signoff/crossed/varinga_crossed.toml
-set benches {residue cmfb settling subadc flash strongarm bootstrap clockgen bias startup loop sleep}
+set benches {residue cmfb settling clockgen sleep strongarm flash subadc bootstrap loop bias startup}
 set corners {ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs tt_passives_wcs}
 set jobs 2
 set outdir build/crossed
