@@ -859,14 +859,15 @@ amplify window is 23.02 ns there, as at slow_cold.
 ### Wake
 
 The whole-converter wake bench ran at the two corners that cross supply and temperature, one
-`signoff sim ... wake --at vin_diff=V` run each (commit dd11f6a). Its row asks that the first
-sample after enable lies within 1 LSB of the settled code.
+`signoff sim ... wake --at vin_diff=V` run for each input (commit dd11f6a). Its row asks that the
+first sample after enable lies within 1 LSB of the settled code, and it is met at both corners.
 
 | Corner | vin_diff (V) | First code | Settled code | First-sample error (LSB) | CPU (s) |
 |---|---|---|---|---|---|
 | ff_hot_low | 0.53 | 240 | 240 | 0 | 263 |
 | ff_hot_low | -0.53 | 15 | 15 | 0 | 245 |
 | ss_cold_high | 0.53 | 240 | 240 | 0 | 306 |
+| ss_cold_high | -0.53 | 14 | 14 | 0 | 260 |
 
 ### Runs
 
