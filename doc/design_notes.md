@@ -825,8 +825,9 @@ so the passives reach the other blocks through the MIM capacitors.
   crosses at 6.8 MHz at slow_cold (loop bench, slow_cold, commit dd11f6a), so stage 1 does not
   settle within the 22 ns amplify phase with slow transistors at 1.08 V and 0 C, and the passives
   do not change that. The same transistors at 1.32 V (ss_cold_high) cross at 35 MHz and settle to
-  0.26 mV, so the low supply is what starves the output pair. The residue at slow_cold was not
-  run on this commit.
+  0.26 mV, so the low supply is what starves the output pair. The locked slow_cold corner misses
+  the residue row as well, with 138.4 mV (residue bench, slow_cold, commit dd11f6a), so this is
+  not a failure of the crossing.
 - **Loop bench at ss_passives_bcs.** The operating point does not converge: dynamic and true gmin
   stepping and source stepping fail, and the transient operating point stops on a time step too
   small after 710 s, so no figure was made. Each failed step reports a singular matrix at an
@@ -835,13 +836,16 @@ so the passives reach the other blocks through the MIM capacitors.
   bench, slow_cold, commit dd11f6a), so the lower bcs ladder resistance is the likely cause.
 - **CMFB of stage 1.** It misses at four of the five corners. This is the offset of the drawn
   cell's sense path, which already misses at every locked corner (28.8 mV at typical to 71.6 mV
-  at slow_cold): ff_hot_low reads as fast (60.0 mV), tt_passives_wcs as typical, and
+  at slow_cold on commit 592b19b, 66.9 mV at slow_cold on dd11f6a): ff_hot_low reads as fast (60.0 mV), tt_passives_wcs as typical, and
   ss_passives_bcs a little worse than slow_cold. ss_cold_high meets it, because the higher
   supply likely gives the slow transistors headroom.
-- **CMFB of the cell.** It misses at ff_hot_low (26.4 mV, fast 18.4 mV) and at ss_passives_bcs
-  (55.8 mV, slow_cold 29.7 mV). Both corners pair low supply with bcs capacitors, so the
-  injection and hold capacitors are at their smallest against the devices' own capacitance,
-  which is the likely cause.
+- **CMFB of the cell.** It misses at ff_hot_low (26.4 mV, fast 18.4 mV on commit 592b19b) and at
+  ss_passives_bcs (55.8 mV). On this commit the locked slow_cold corner misses it too, with
+  46.3 mV for the cell and 66.9 mV for stage 1 (cmfb bench, slow_cold, commit dd11f6a), against
+  29.7 and 71.6 mV on commit 592b19b, so the cell's figure grew with the comparator and sub-ADC
+  rework. Both crossed corners that miss run at 1.08 V with bcs capacitors, which likely leaves
+  the injection and hold capacitors smallest against the devices' own capacitance. The low
+  supply is the part that slow_cold shares.
 - **Flash at ss_passives_bcs.** Two wrong decisions, both at the lowest threshold with dither
   code 3 (-525 mV), with the input 20 mV above it, at the strobe of 250 ns. The reference
   difference before a strobe is 10.5 mV off there, against 4.3 to 6.7 mV at the other crossed
@@ -889,6 +893,6 @@ The 60 runs of `make crossed` took 110 minutes, two at a time, from 06:14 to 08:
 | bias | 12 to 18 | |
 | startup | 2 | |
 
-Together they used about 3.6 hours of CPU. The comparison runs at slow_cold (flash 89 s, loop
-58 s) were made with `signoff sim signoff/varinga.toml` outside the script. The whole-converter
-sine and trim benches were not run at the crossed corners.
+Together they used about 3.6 hours of CPU. The comparison runs at slow_cold (flash 89 s, loop 58 s,
+residue 696 s, cmfb 400 s) and the four wake runs (1,074 s) were made with `signoff sim` outside
+the script. The whole-converter sine and trim benches were not run at the crossed corners.
