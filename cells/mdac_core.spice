@@ -20,21 +20,18 @@ xcsm summ bsm cap_cmim w={sqrt(cs/1.5f)*1u} l={sqrt(cs/1.5f)*1u}
 xcfm summ bfm cap_cmim w={sqrt(cf/1.5f)*1u} l={sqrt(cf/1.5f)*1u}
 
 * summing nodes to VCM, opened first by the early phase
-* Complementary, since a lone NMOS at VCM is nearly off at slow_cold. The tracking current of
-* Cs and Cf flows through them, so their resistance delays the sampled input: 14 um each in
-* stage 1 keeps that delay near 0.2 ns, where 7 um gave 0.3 ns with the wide Cf switch below.
-xxp sump phse vcm vss sg13_lv_nmos w={14*wsw} l=0.13u
-xxq sump phseb vcm vdd sg13_lv_pmos w={14*wsw} l=0.13u
-xxm summ phse vcm vss sg13_lv_nmos w={14*wsw} l=0.13u
-xxn summ phseb vcm vdd sg13_lv_pmos w={14*wsw} l=0.13u
+* Complementary, since a lone NMOS at VCM is nearly off at slow_cold. 7 um each in stage 1 clears
+* the previous sample's kick on about 290 fF to well under 0.2 mV within the sampling phase.
+xxp sump phse vcm vss sg13_lv_nmos w={7*wsw} l=0.13u
+xxq sump phseb vcm vdd sg13_lv_pmos w={7*wsw} l=0.13u
+xxm summ phse vcm vss sg13_lv_nmos w={7*wsw} l=0.13u
+xxn summ phseb vcm vdd sg13_lv_pmos w={7*wsw} l=0.13u
 
 * Cf tracks with Cs in sampling
-* Not bootstrapped, so it must be wide: at 1 um and 2 um, near mid-supply, it left Cf about
-* 0.5 ns behind Cs and bent the sampled sine by 2 mV.
-xtsp bsp phs bfp vss sg13_lv_nmos w={8*wsw} l=0.13u
-xtsq bsp phsb bfp vdd sg13_lv_pmos w={16*wsw} l=0.13u
-xtsm bsm phs bfm vss sg13_lv_nmos w={8*wsw} l=0.13u
-xtsn bsm phsb bfm vdd sg13_lv_pmos w={16*wsw} l=0.13u
+xtsp bsp phs bfp vss sg13_lv_nmos w={wsw} l=0.13u
+xtsq bsp phsb bfp vdd sg13_lv_pmos w={2*wsw} l=0.13u
+xtsm bsm phs bfm vss sg13_lv_nmos w={wsw} l=0.13u
+xtsn bsm phsb bfm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 
 * Cf flipped across the amplifier
 xfap bfp pha outp vss sg13_lv_nmos w={wsw} l=0.13u

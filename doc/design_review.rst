@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three readers who had no part in it, each
-hunting one kind of fault: ordinary operation; limits, errors and mode changes; the budgets.
+The plan was reviewed before any design work by readers who had no part in it, each hunting
+one kind of fault: ordinary operation; limits, errors and mode changes; the budgets.
 They worked by reading and hand calculation and ran no simulation. A second reading of the plan
 and the specification added three cases (R2-1 to R2-3), again without simulation. The first cut
 was then reviewed by reading every netlist and bench and by short simulations of stage 1 and of
@@ -78,7 +78,8 @@ signoff/pending lists it.
      - medium
      - The sine bench measures every fall of stage 1's early sampling phase and takes the
        source's value at that instant.
-     - sine bench; codefit.tcl test with a sine sampled 0.4 ns late.
+     - sine bench (sine_codes, pending: stage 1 samples 0.65 ns before the measured edge);
+       codefit.tcl test with a sine sampled 0.4 ns late.
    * - 9
      - 400 ohm is incompatible with a 0.25 LSB tracking error.
      - low
@@ -124,8 +125,8 @@ signoff/pending lists it.
        within 0.001 mV at typical and 0.012 mV at slow_cold (runs of the deck outside
        signoff), and the residue within 0.5 mV of +-0.3 V at typical.
      - residue bench, whose 33 levels are taken 16 places apart so each sample jumps half the
-       range; settling bench after the worst previous sample; trim bench (ramp_codes); sine
-       bench (sine_codes).
+       range; settling bench after the worst previous sample; trim bench (ramp_codes, pending
+       at the slow corners); sine bench (sine_codes, pending).
    * - 12
      - The sub-ADC strobe kicks the previous stage's outputs (0.18 V of common mode, 28 % of
        the difference), which moves stage 2's upper threshold to about 0.25 V and stage 3's to
@@ -133,7 +134,8 @@ signoff/pending lists it.
      - high
      - One-finger signal pair of about 1 um / 0.25 um, reference pair drawn with the same
        fingers so that kref is a width ratio, thresholds set with a real stage output as source.
-     - subadc bench fed by stage 1, printing the thresholds at every corner; trim_weights.
+     - subadc_stage bench fed by stage 1, printing the thresholds at every corner (slow and
+       slow_cold not measured yet, listed); trim_weights (pending at the slow corners).
    * - 13
      - The ringamp bias does not track process. With the resistor gates at the rails the
        output pair carries 277 nA at slow_cold and 48 nA at fast: 10 deg of phase margin at
@@ -141,7 +143,7 @@ signoff/pending lists it.
      - high
      - ringamp_bias, a replica dead-zone regulation of the resistor gates.
      - loop bench (loop_stability, loop_stability_stage) at every corner and at both ends of
-       the swing; settling bench.
+       the swing, met; settling bench (residue_settling, pending at slow and slow_cold).
    * - 14
      - The VCM reset switches are off at slow_cold: 0.54 V of gate drive against a threshold of
        0.58 V, 327 kohm for the summing-node switch, 92 ns against a 24 ns sampling phase.
@@ -162,7 +164,7 @@ signoff/pending lists it.
      - Sense capacitors onto the first-stage gate with the auto-zero there, switched outer
        plates, minimum refresh switches, its own regulated resistor gates (finding 23).
      - cmfb bench (cmfb_stability, cmfb_stability_stage) at every corner, the cell driving a
-       real next stage.
+       real next stage (both pending).
    * - 17
      - Power-down is not a rest state: the flash ladders draw 39 uA from the references with en
        low, gated inverter sources float, and the operating point does not converge at

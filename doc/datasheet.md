@@ -40,7 +40,7 @@ and its two comparators decide at +-Vref/4 as se falls. About 1.5 ns later the a
 flips Cf across the ringamps and drives the bottom plate of Cs to VREFP, VCM or VREFN, giving a
 residue of 2 vin - d Vref. The decision latch closes when a rises, so a late comparator never
 moves the DAC during the amplify phase. The amplify phase lasts at least 23.6 ns at every
-corner (clockgen bench). The summing nodes, the outputs and the DAC's VCM level are reset
+locked corner (clockgen bench, commit 46b837a). The summing nodes, the outputs and the DAC's VCM level are reset
 through complementary switches, so nothing of the previous sample is carried into the next.
 
 The output common mode of each stage is held by a dead-zone ringamp that charges a held level
@@ -77,35 +77,64 @@ and the sample taken at 100 ns is already right (wake_first_sample).
 
 ## Results
 
-| Row | Limit | Figure | Bench and corner |
-|---|---|---|---|
-| sine_codes | at most 2 LSB | not measured: the deck's common-mode measures fail, and the test mode ends with trim_error | sine, typical |
-| active_power | at most 2 mW | not measured (same run); the deck printed 0.55 mW | sine, typical |
-| trim_weights, ramp_codes | 1 LSB, 2 LSB | not measured: trim_error at typical and fast; no operating point at slow_cold | trim, every corner |
-| wake_first_sample | at most 1 LSB | 2 LSB typical, 0 fast, 1 slow (settled codes spread 24 LSB) | wake, vin_diff +-0.53 V |
-| residue_linearity | at most 1.5 mV | 6.4 mV typical, 179 mV slow, 1.61 mV fast | residue |
-| residue_settling | at most 1.0 mV | 1.75 mV typical | settling |
-| loop_stability | at least 45 deg | 75.7 typical, 52.6 slow, 10.1 slow_cold, 84.0 fast | loop |
-| loop_stability_stage | at least 45 deg | 76.3 typical, 61.5 slow, 29.9 slow_cold, 82.9 fast | loop |
-| cmfb_stability | at most 25 mV | 59 mV typical, 350 mV slow (the loop rings), 96 mV fast | cmfb |
-| cmfb_stability_stage | at most 25 mV | 52 mV typical, 225 mV slow, 64 mV fast | cmfb |
-| sleep_current (stretch) | at most 5 uA | 1.22 uA at fast and 70 C | sleep |
-| model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | |
+The stage-1 MDAC is simulated extracted from its drawing (capacitance only), every other block
+from its schematic. signoff/pending lists each row that is not met.
 
-The figures come from the full run of commit 60016a1 and the clean-clone CI run of 8b03f5f,
-which use the same cells and benches.
+| Row | Limit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| sine_codes | at most 2 LSB | **3 LSB** | | | |
+| active_power | at most 2 mW | 0.69 mW | | | |
+| trim_weights | at most 1 LSB | 0.11 LSB | **no figure** (trim_error) | **no figure** (trim_error) | **no figure** (ngspice stop) |
+| ramp_codes | at most 2 LSB | 0 LSB | **no figure** (trim_error) | **no figure** (trim_error) | **no figure** (ngspice stop) |
+| trim_weights_mismatch, ramp_codes_mismatch | 1 LSB, 2 LSB | **no figure** (trim_error in all 3 samples) | | | |
+| wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 1 LSB, **no figure** (ngspice stop) | 0, 0 LSB | 1, 0 LSB |
+| residue_linearity | at most 1.5 mV | 0.87 mV | **11.1 mV** | **138 mV** | 0.90 mV |
+| residue_linearity_mismatch | at most 1.5 mV | **2.66 mV** (0.44 to 2.66 in 8 samples) | | | |
+| residue_settling | at most 1.0 mV | 0.15 mV | **11.7 mV** | **42.9 mV** | 0.49 mV |
+| loop_stability | at least 45 deg | 70.4 deg | 74.1 deg | 74.9 deg | 75.0 deg |
+| loop_stability_stage | at least 45 deg | 72.9 deg | 78.0 deg | 78.5 deg | 75.3 deg |
+| cmfb_stability | at most 25 mV | **28.8 mV** | **56.2 mV** | **66.9 mV** | **60.2 mV** |
+| cmfb_stability_stage | at most 25 mV | 6.0 mV | 7.4 mV | **46.3 mV** | 18.6 mV |
+| sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.31 uA |
+| mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,029 um2 | | | |
+| model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | | | |
+
+Figures in bold miss their row. Every figure comes from a `signoff sim` run of the circuits of
+commit dd11f6a at that corner (the trim figures at typical through the post step of commit
+90ac952, which prints the ramp under the row's name), except two from the CI run of dd11f6a
+(`.ci/run` on a clean clone): residue_linearity_mismatch and sleep_current. mdac1's rows come
+from `signoff run signoff/mdac1.toml`. "ngspice stop" is a run that ended with "timestep too
+small" at reltol 1e-3, and "trim_error" a test mode that rejected its own run; both are explained
+in the design notes, with the attempts on every missed row.
+
+| Budget of the architecture | Budget | Figure | Run |
+|---|---|---|---|
+| StrongARM offset sigma, quarter threshold | 15 mV | 15.4 mV | strongarm bench, typical, 40 mismatch samples, commit 6c98bec |
+| StrongARM offset sigma, zero threshold | 15 mV | 14.4 mV | strongarm bench, typical, 40 mismatch samples, commit 6c98bec |
+| sub-ADC thresholds behind stage 1 | +-150 mV | +163.9 and -153.7 mV typical, +146.5 and -137.8 mV fast | subadc_stage bench, commit 3402d9f |
+| bootstrap on-resistance, 0.3 to 0.9 V | 400 ohm | 178 to 334 ohm over the crossed corners | bootstrap bench through `make crossed`, commit dd11f6a |
+| amplify phase | 22 ns | 23.02 ns or more | clockgen bench, every locked and crossed corner, commit dd11f6a |
 
 ![Stage-1 residue against the input at typical](plots/residue.png)
 
-The stage-1 residue over 33 inputs at typical (residue bench in the full run of commit
-60016a1, stage 2 as the load). The three segments share a slope of 1.990; the ends of the
-range fall about 6 mV short of the fitted lines, which gives the 6.4 mV of the linearity row.
-The plot is drawn by doc/plots.tcl (`make plots` after a full run).
+The stage-1 residue over 33 inputs at typical, taken in an order in which every level jumps
+about half the range (residue bench, typical, commit dd11f6a, extracted stage 1, stage 2 as the
+load). The three segments share a slope of 1.994 and deviate from their lines by 0.87 mV at most.
+
+![Settling of the stage-1 residue at typical](plots/settling.png)
+
+The six settling records at typical, each taken after the sample whose residue lies farthest
+from it (settling bench, typical, commit dd11f6a). The worst record is within 0.15 mV of its
+final value over 20 to 22 ns.
 
 ![Codes of the sine record at typical](plots/sine.png)
 
-The 64 codes of the sine record at typical with the design weights, against the source's value
-at each sampling instant (sine bench in the CI run of 8b03f5f, whose test mode failed and whose
-run was voided by its common-mode measures; the codes and instants were read from its folder).
-The codes are compressed and lag the input, which is the memory between samples that
-signoff/pending lists as moving_input_memory.
+The 64 codes of the sine record at typical with the weights that the test mode wrote (64.00 and
+32.00), against the source at each measured fall of stage 1's ΦSE (sine bench, typical, commit
+dd11f6a). The largest error after the best-fit gain and offset is 3 LSB, at the zero crossings,
+because stage 1 samples about 0.65 ns before that edge.
+
+![Drawn stage-1 MDAC](plots/mdac1_layout.png)
+
+The stage-1 MDAC as drawn by layout/mdac1.tcl (7,029 um2). The plots are drawn by doc/plots.tcl
+(`make plots` on a run folder) and doc/plots/mdac1_layout.py.

@@ -577,8 +577,8 @@ other blocks on their schematics. CPU is ngspice's analysis time of the run.
 | CPU of cmfb, settling, loop, bias, startup (s) | 179, 70, 14, 14, 2 | 201, 61, 14, 13, 2 | 226, 99, 16, 17, 2 | 189, 77, 12, 18, 1 | |
 
 The drawn cell passes `signoff run signoff/mdac1.toml` (DRC clean, LVS matched, loop row met at
-every corner, layout fault caught) with an area of 7,029 um2, which the shielded sense node below
-raises to 7,470 um2. The settling error at slow and
+every corner, layout fault caught) with an area of 7,029 um2 (the shielded sense node below, not
+kept, raised it to 7,470 um2). The settling error at slow and
 slow_cold is a slow tail: at slow the residue is still 2 to 7 mV short at 22 ns and creeps to its
 final level over some 100 ns, with the loop crossing at 14 MHz, and at slow_cold (6.7 MHz) the
 worst record is 41 mV short. A higher output-pair density brings the crossing up but moves vbl
@@ -589,10 +589,15 @@ typical and fast include it.
 
 ### Shielded sense node
 
+This drawing was made and measured, but it is not in layout/mdac1.tcl. Together with the wider
+sampling switches of "Sine record late by 0.65 ns" it made the test mode reject its run at
+typical, and the round closed before the cause was separated, so both were taken back
+(commits 6d1cf46 to 792db07 and d485aff hold them).
+
 In the drawn cell, ain's track under the CMFB capacitors ran beside ctl's for about 7 um, the
 trunk of the DAC's zero gate zg ran 1.4 um from ain's trunk for some 30 um, and the trunks of bfp
-and inp passed under the bottom plate of a sense capacitor. layout/mdac1.tcl now routes each net
-of its `shielded` list (only ain) apart from the others:
+and inp passed under the bottom plate of a sense capacitor. The shielded drawing routed each net
+of a `shielded` list (only ain) apart from the others:
 
 - The net takes the outermost slots of every channel that it uses, between two vss tracks, so
   no other drop crosses it.
@@ -891,9 +896,10 @@ integration: wake at slow with +0.53 V (at 50.8 ns, as stage 1 first samples) an
 (at 425 ns), both with commit dd11f6a. The same wake run completed with reltol 1e-4 (first code
 240, error 0 LSB, 1,030 s of CPU) and with gear integration at reltol 1e-3 (error 0 LSB, 798 s),
 and the trim run at fast completed with gear (weight error 0.42 LSB, ramp error 1 LSB, 2,184 s);
-these were runs of copies of the decks outside signoff. The wake and trim decks now set
-`method=gear`. The sine deck keeps trapezoidal integration, since its run at typical completes
-and it is the longest run of CI.
+these were runs of copies of the decks outside signoff. Gear integration for the wake
+and trim decks is the fix, but it was measured only on these two runs and on two more with the
+wider sampling switches, so the decks keep trapezoidal integration in this round and the two
+stops stand in signoff/pending.
 
 ## Sine record late by 0.65 ns
 
@@ -919,8 +925,24 @@ deck outside signoff at typical) fits the residue against the source at a shifte
 The transmission gate that lets Cf track the input beside Cs was 1 um and 2 um and is not
 bootstrapped, so near mid-supply it left Cf behind Cs, and its resistance also moved with the
 signal (2.3 mV of residue error after the best shift). The summing-node switches carry the
-tracking current of both capacitors, so they add their own delay. Both were widened, in the
-cell too through wsw, and drawn.
+tracking current of both capacitors, so they add their own delay.
+
+Both were widened (Cf switch 8 um and 16 um, summing-node switches 14 um, in the cell too through
+wsw) and drawn, and merged with the shielded CMFB drawing (commit d485aff). On the drawn cell the
+delay fit of the sine record moved from -0.65 to about -0.4 ns, and the codes with the design
+weights came within 2 LSB (sine bench, typical, commit d485aff). The CMFB figures improved too
+(12.1 mV at typical and 22.6 mV at fast, cmfb bench, commit d485aff), and settling read 0.57 mV
+at typical. But the test mode of that commit ended with trim_error at typical in both the trim
+and the sine bench, where the first-cut drawing writes its weights, so sine_codes and
+active_power had no figure. The stage outputs of the trim run look as regular as before (stage 1
+at +0.247 V in setting A, stage 2 at -0.104 V), so the rejection comes from the back end or the
+flash. The cause was not separated in this round, and both changes were taken back, so the
+drawing is that of commit dd11f6a again.
+
+| Attempt on sine_codes | Figure at typical | Run |
+|---|---|---|
+| first cut of the drawing | 3 LSB, delay fit -0.65 ns | sine bench, commit dd11f6a |
+| wider Cf and summing-node switches with the shielded CMFB | no figure (trim_error); 2 LSB with the design weights | sine bench, commit d485aff |
 
 ## Crossed corners
 
