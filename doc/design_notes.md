@@ -936,8 +936,14 @@ at typical. But the test mode of that commit ended with trim_error at typical in
 and the sine bench, where the first-cut drawing writes its weights, so sine_codes and
 active_power had no figure. The stage outputs of the trim run look as regular as before (stage 1
 at +0.247 V in setting A, stage 2 at -0.104 V), so the rejection comes from the back end or the
-flash. The cause was not separated in this round, and both changes were taken back, so the
-drawing is that of commit dd11f6a again.
+flash. The trim deck with every stage probed (run of a deck outside signoff, typical, commit
+d485aff) shows where. In setting A stage 3 hands stage 4 -0.208 V, 58 mV past the -0.15 V
+threshold, yet stage 4 decides 0 at every sample; stage 6 then gets -0.228 V and also decides 0,
+so the flash sees -0.455 V and reads code 0, which the logic counts as over range. It is the
+failure of the section above (even-family comparators behind a cell deciding 0 well past their
+lower threshold), which the wider switches of the cell bring to typical. The two changes were
+taken back for this round, so the drawing and the cell are those of commit dd11f6a again, and
+the cell comparators' lower threshold is the first thing to mend before they return.
 
 | Attempt on sine_codes | Figure at typical | Run |
 |---|---|---|
