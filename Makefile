@@ -21,7 +21,7 @@ test: logic
 	$(MAKE) -C logic test
 
 # Run the whole converter at one corner
-sim: logic
+sim: logic layout
 	signoff sim signoff/varinga.toml sine --corner $(CORNER)
 
 # Run the tests, then sign-off on every configuration
