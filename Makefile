@@ -32,9 +32,12 @@ check: test layout
 	done
 	@$(MAKE) --no-print-directory pending
 
-# Run the block benches once at the crossed corners, outside CI (options in CROSSED)
+# Run the block benches once at the crossed corners, outside CI
+CROSSED_BENCHES ?= residue cmfb settling clockgen sleep strongarm flash subadc bootstrap loop bias startup
+CROSSED_CORNERS ?= ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs,tt_passives_wcs
 crossed: logic layout
-	tclsh benches/crossed.tcl $(CROSSED)
+	signoff sim signoff/crossed/varinga_crossed.toml $(CROSSED_BENCHES) \
+	  --corner $(CROSSED_CORNERS) --samples 0 -j 2 --out build/crossed
 
 pending:
 	@echo "== signoff/pending"

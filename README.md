@@ -24,7 +24,7 @@ Each stage is a pseudo-differential 1.5-bit flip-around MDAC (Cs = Cf = 100 fF a
 stage 1, 50 fF in stages 2 to 6) with one ringamp a side and a two-stage dead-zone ringamp for
 the common mode. The full scale is +-0.6 V differential (1 LSB = 4.6875 mV), with VCM = vdd/2
 and VREFP, VREFN = VCM +- 0.3 V from the board. The stage-1 MDAC is drawn in Magic
-(layout/mdac1.tcl, 7,029 um2) and every bench that names it simulates its extracted netlist
+(layout/mdac1.tcl, 7,029 um2 in `signoff run signoff/mdac1.toml` of the CI run of 313c467) and every bench that names it simulates its extracted netlist
 (capacitance only); the other blocks are simulated as schematics with junction areas and
 estimated wire loads. doc/datasheet.md describes the pins, timing and test mode.
 
@@ -63,14 +63,15 @@ in doc/design_notes.md, with the attempts on every missed row.
 
 The phase margin of the loop rows uses an estimated feedback factor. The loop bench measures
 the summing node's capacitance at 10 MHz with the outputs shorted and takes beta as Cf over it
-(0.31 at typical on the drawn cell), so it includes the switches, wiring and the first stage's
+(0.31 at typical on the drawn cell, loop bench, typical, commit dd11f6a), so it includes the switches, wiring and the first stage's
 Miller capacitance at that frequency but not its change over the swing.
 
 ## Measured CPU time
 
 Every bench prints `cpu_s`, the ngspice analysis time of one run, on this machine's cores with
 other runs beside it. The whole-converter decks run at reltol 1e-3 (a wake run at typical gave
-the same codes as at 1e-4 in 348 s of CPU against 639 s). Two of those runs stop with "timestep
+the same codes as at 1e-4 in 348 s of CPU against 639 s, runs made for commit 5f500f8, which set
+that tolerance). Two of those runs stop with "timestep
 too small", which gear integration cures (doc/design_notes.md, "Simulator stops at reltol 1e-3").
 
 | Bench | Runs in `make check` | Simulated | CPU a run (s) |
@@ -105,7 +106,7 @@ PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pen
 | `make crossed` | runs the block benches at the crossed corners, outside CI |
 | `signoff sim signoff/varinga.toml BENCH --corner typical` | one bench at one corner while designing |
 
-A whole `make check` takes about an hour on 8 cores, most of it in the sine bench, the longest
+A whole `make check` takes about an hour on 8 cores (61.5 minutes for `.ci/run` on a clean clone of commit 313c467), most of it in the sine bench, the longest
 single run.
 
 ## Files

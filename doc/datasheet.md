@@ -73,7 +73,9 @@ phases low. The ringamps' CMOS resistors and first inverters are switched off an
 gates are pulled to the rails, vbh rests at vdd and vbl at vss with the replicas' own current
 cut, the flash ladders are opened, and the comparators rest in reset. Every node then sits at
 a rail or a reference. After en rises the bias settles before stage 1's first amplify phase,
-and the sample taken at 100 ns is already right (wake_first_sample).
+and the sample taken at 100 ns lies within 1 LSB of the settled code in every wake run that
+completed (wake bench, every corner, commit dd11f6a; the run at slow with +0.53 V stopped in the
+simulator).
 
 ## Results
 

@@ -967,10 +967,12 @@ the drawn mdac1 are the same as in sign-off. CI runs only signoff/*.toml and nev
 | ff_passives_wcs | ff | 1.32 | 0 | wcs |
 | tt_passives_wcs | tt | 1.2 | 27 | wcs |
 
-You rerun them with `make crossed`, which calls benches/crossed.tcl. It runs every bench at every
-crossed corner with `signoff sim ... --samples 0 -j 1`, two runs at a time, into
-build/crossed/BENCH_CORNER, prints each run's figures and rows as it ends, and exits non-zero when
-a run fails or misses a row. `CROSSED='-benches "loop bias" -corners ff_hot_low'` narrows it.
+You rerun them with `make crossed`, one `signoff sim` of every bench at every crossed corner,
+two runs at a time, into build/crossed. It prints each run's figures and rows and exits non-zero
+when a run fails or misses a row. `CROSSED_BENCHES="loop bias" CROSSED_CORNERS=ff_hot_low`
+narrows it. The runs below were made by an earlier Tcl runner (commit 3bbcd0a) that queued the
+same `signoff sim` runs one bench and corner at a time; `signoff sim` takes several benches and
+corners itself, so the runner was dropped.
 
 ### Figures
 
