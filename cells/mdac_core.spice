@@ -1,6 +1,6 @@
 * Flip-around MDAC core
 .subckt mdac_core bsp bsm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss
-+ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.5u
++ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.5u ksum=7 ktrack=1
 
 .include cells/ringamp.spice
 .include cells/cmfb_ringamp.spice
@@ -20,18 +20,23 @@ xcsm summ bsm cap_cmim w={sqrt(cs/1.5f)*1u} l={sqrt(cs/1.5f)*1u}
 xcfm summ bfm cap_cmim w={sqrt(cf/1.5f)*1u} l={sqrt(cf/1.5f)*1u}
 
 * summing nodes to VCM, opened first by the early phase
-* Complementary, since a lone NMOS at VCM is nearly off at slow_cold. 7 um each in stage 1 clears
-* the previous sample's kick on about 290 fF to well under 0.2 mV within the sampling phase.
-xxp sump phse vcm vss sg13_lv_nmos w={7*wsw} l=0.13u
-xxq sump phseb vcm vdd sg13_lv_pmos w={7*wsw} l=0.13u
-xxm summ phse vcm vss sg13_lv_nmos w={7*wsw} l=0.13u
-xxn summ phseb vcm vdd sg13_lv_pmos w={7*wsw} l=0.13u
+* Complementary, since a lone NMOS at VCM is nearly off at slow_cold. ksum = 7 clears the
+* previous sample's kick to well under 0.2 mV within the sampling phase. The tracking current of
+* Cs and Cf flows through them as well, so their resistance delays the sampled input: stage 1,
+* which samples the moving input, takes ksum = 14 (about 0.1 ns less delay than 7).
+xxp sump phse vcm vss sg13_lv_nmos w={ksum*wsw} l=0.13u
+xxq sump phseb vcm vdd sg13_lv_pmos w={ksum*wsw} l=0.13u
+xxm summ phse vcm vss sg13_lv_nmos w={ksum*wsw} l=0.13u
+xxn summ phseb vcm vdd sg13_lv_pmos w={ksum*wsw} l=0.13u
 
 * Cf tracks with Cs in sampling
-xtsp bsp phs bfp vss sg13_lv_nmos w={wsw} l=0.13u
-xtsq bsp phsb bfp vdd sg13_lv_pmos w={2*wsw} l=0.13u
-xtsm bsm phs bfm vss sg13_lv_nmos w={wsw} l=0.13u
-xtsn bsm phsb bfm vdd sg13_lv_pmos w={2*wsw} l=0.13u
+* Not bootstrapped, so near mid-supply its resistance leaves Cf behind Cs. A held residue does not
+* care (ktrack = 1 in the cell), but in stage 1 the 1 um and 2 um gate delayed the sampled sine by
+* about 0.15 ns and bent it by 2 mV, so stage 1 takes ktrack = 8 (8 um and 16 um).
+xtsp bsp phs bfp vss sg13_lv_nmos w={ktrack*wsw} l=0.13u
+xtsq bsp phsb bfp vdd sg13_lv_pmos w={2*ktrack*wsw} l=0.13u
+xtsm bsm phs bfm vss sg13_lv_nmos w={ktrack*wsw} l=0.13u
+xtsn bsm phsb bfm vdd sg13_lv_pmos w={2*ktrack*wsw} l=0.13u
 
 * Cf flipped across the amplifier
 xfap bfp pha outp vss sg13_lv_nmos w={wsw} l=0.13u

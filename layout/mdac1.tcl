@@ -86,14 +86,14 @@ size iep p [expr {1.2 * $wsw}] 0.13
 size ien n [expr {0.6 * $wsw}] 0.13
 size iap p 0.6 0.13
 size ian n 0.3 0.13
-size xxp n [expr {7 * $wsw}] 0.13 4
-size xxq p [expr {7 * $wsw}] 0.13 4
-size xxm n [expr {7 * $wsw}] 0.13 4
-size xxn p [expr {7 * $wsw}] 0.13 4
-size xtsp n $wsw 0.13
-size xtsq p [expr {2 * $wsw}] 0.13 2
-size xtsm n $wsw 0.13
-size xtsn p [expr {2 * $wsw}] 0.13 2
+size xxp n [expr {14 * $wsw}] 0.13 8
+size xxq p [expr {14 * $wsw}] 0.13 8
+size xxm n [expr {14 * $wsw}] 0.13 8
+size xxn p [expr {14 * $wsw}] 0.13 8
+size xtsp n [expr {8 * $wsw}] 0.13 4
+size xtsq p [expr {16 * $wsw}] 0.13 8
+size xtsm n [expr {8 * $wsw}] 0.13 4
+size xtsn p [expr {16 * $wsw}] 0.13 8
 size xfap n $wsw 0.13
 size xfaq p [expr {2 * $wsw}] 0.13 2
 size xfam n $wsw 0.13
