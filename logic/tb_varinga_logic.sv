@@ -86,11 +86,13 @@ module tb_varinga_logic;
     always @(dither)
         dither_changed = $realtime;
 
-    // Decide as an ideal 1.5-bit stage
-    function automatic int sub_adc(input real x);
+    // Decide as a 1.5-bit stage, with each stage's lower threshold settable
+    real lower [1:6];
+
+    function automatic int sub_adc(input real x, input int k);
         if (x > VREF / 4)
             return 1;
-        else if (x < -VREF / 4)
+        else if (x < lower[k])
             return -1;
         else
             return 0;
@@ -113,7 +115,7 @@ module tb_varinga_logic;
             dh[k] = 1'bx;
             dl[k] = 1'bx;
             #1.5;
-            d = sub_adc(x);
+            d = sub_adc(x, k);
             if (k == 1 && force1) begin
                 d = fcode1 ? 1 : 0;
                 setting_a = !fcode1;
@@ -121,7 +123,7 @@ module tb_varinga_logic;
 
             // Raise the upper stage-2 threshold for the first samples of setting A only
             if (k == 2 && setting_a && !force2 && raised_threshold > 0) begin
-                d = sub_adc(x - 0.12);
+                d = sub_adc(x - 0.12, k);
                 raised_threshold--;
             end
             if (k == 2 && force2)
@@ -227,8 +229,10 @@ module tb_varinga_logic;
     logic [9:0] w1_kept, w2_kept;
 
     initial begin
-        for (int k = 1; k <= 6; k++)
+        for (int k = 1; k <= 6; k++) begin
             gain[k] = 2.0;
+            lower[k] = -VREF / 4;
+        end
 
         // Apply reset and check the reset values
         $display("reset");
@@ -294,6 +298,39 @@ module tb_varinga_logic;
               "repeat with another d2 accepted, weights 63.50 and 31.75");
         check(raised_threshold == 0, "four samples decided on the raised threshold");
         leave_trim;
+
+        // Accept back-end decisions that the redundancy covers
+        // At the +125 mV test input stages 3 and 5 hand -0.2 V to the next stage.
+        // With the lower thresholds of stages 4 and 6 at -0.25 V (as the even
+        // comparators behind a cell decided at slow) both decide 0, stage 6
+        // hands the flash -0.4 V, and the flash reads code 0 at dither positions
+        // 0 and 1. The residue is inside the flash's range, so the run stands.
+        lower[4] = -0.25;
+        lower[6] = -0.25;
+        $display("test mode, lower thresholds of stages 4 and 6 at -0.25 V");
+        run_trim(0.125, clocks);
+        check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
+              "late back-end decisions accepted, weights 63.50 and 31.75");
+        leave_trim;
+
+        $display("ramp, lower thresholds of stages 4 and 6 at -0.25 V");
+        run_ramp(300, 0.58, 0, gain[1] * gain[2] / 4.0);
+        check(code_errors == 0, "ramp still matches floor(128 + vin/LSB) at the trimmed scale");
+
+        // Reject a run whose stage-6 residue falls below the flash's range
+        // A stage-6 gain of 2.7 takes the same -0.2 V to -0.54 V, below the
+        // lowest threshold at dither position 3 (-0.525 V).
+        gain[6] = 2.7;
+        w1_kept = trim_w1;
+        w2_kept = trim_w2;
+        $display("test mode, stage-6 residue below the flash's range");
+        run_trim(0.125, clocks);
+        check(trim_error && !trim_done, "trim_error raised for a flash code 0 at dither position 3");
+        check(trim_w1 == w1_kept && trim_w2 == w2_kept, "old weights kept after the range error");
+        leave_trim;
+        gain[6] = 2.0;
+        lower[4] = -VREF / 4;
+        lower[6] = -VREF / 4;
 
         // Reject a run at a large input
         w1_kept = trim_w1;

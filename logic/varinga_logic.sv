@@ -282,11 +282,17 @@ module varinga_logic #(
         end
 
     // Accumulate back-end codes as each result arrives
-    // A dithered flash gives code 3 in normal use, so only code 3 at dither
-    // position 0 and code 0 at any position count as over range.
+    // Dither positions 0 to 3 lower the flash thresholds (-0.3, 0 and +0.3 V)
+    // by 0, 75, 150 and 225 mV, so the four codes of a setting resolve the
+    // stage-6 residue in 75 mV steps from -0.525 to +0.3 V, with one step more
+    // at each end. An end code elsewhere is an ordinary reading: code 0 at
+    // position 0 only says the residue is below -0.3 V. Only code 3 at position
+    // 0 (above +0.3 V) and code 0 at position 3 (below -0.525 V) can hide a
+    // residue past the flash's range, so only they count as over range.
     logic over_range;
 
-    assign over_range = flash == 2'd0 || (flash == 2'd3 && tag6.position == 2'd0)
+    assign over_range = (flash == 2'd0 && tag6.position == 2'd3)
+                     || (flash == 2'd3 && tag6.position == 2'd0)
                      || back_code <= BACK_END_MIN || back_code >= BACK_END_MAX;
 
     always_ff @(posedge clk or negedge rst_int_n)
