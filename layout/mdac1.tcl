@@ -268,6 +268,9 @@ set rows {
 set ports {inp inm outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss}
 set probes {sump sump summ summ ain xcore_xcm_ain mid xcore_xcm_mid}
 
+# nets that run between vss shields, on tracks and trunks of their own
+set shielded {ain}
+
 # wiring pitches (um)
 set track_pitch 0.46
 set trunk_pitch 0.46
@@ -474,6 +477,11 @@ foreach {name cell hx hy top_net bottom_net} $caprow {
     emit caps rect metal6 [expr {$center - [u 0.82]}] $pad_y [expr {$center + [u 0.82]}] 0
     stack caps $center $pad_y m6
     terminal caps $top_net $center $pad_y down m6
+
+    # keep other trunks from under the plate of a shielded net
+    if {$bottom_net in $shielded} {
+        lappend blocked(caps) [expr {$center - $hx}] [expr {$center + $hx}]
+    }
     incr x [expr {2 * $hx + [u 1.0]}]
     lappend low [expr {$pad_y - [u 0.82]}]
     lappend high $hy
@@ -716,6 +724,12 @@ proc free {x low high} {
             return 0
         }
     }
+    foreach zone $::keepout {
+        lassign $zone channel x1 x2
+        if {$low <= $channel && $channel <= $high && $x > $x1 - [u 0.4] && $x < $x2 + [u 0.4]} {
+            return 0
+        }
+    }
     foreach group {array caps} {
         if {$low < $::place($group) && $::place($group) < $high} {
             foreach {x1 x2} [expr {[info exists ::blocked($group)] ? $::blocked($group) : {}}] {
@@ -728,6 +742,7 @@ proc free {x low high} {
     return 1
 }
 set trunk_list {}
+set keepout {}
 set spans {}
 dict for {net channels} $reach {
     if {[dict size $channels] > 1} {
@@ -749,20 +764,25 @@ proc mirror {net} {
     return ""
 }
 
+# shielded nets go first, since their tracks keep the other trunks away
 foreach span [lsort -command {apply {{a b} {
-    expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}
+    set first [expr {([lindex $b 0] in $::shielded) - ([lindex $a 0] in $::shielded)}]
+    expr {$first ? $first : ([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}
 }}} $spans] {
     lassign $span net low high
     if {[info exists trunk($net)]} {
         continue
     }
     set other [mirror $net]
+    set guarded [expr {$net in $shielded}]
+    set pitch [u $trunk_pitch]
     set xs [lsort -integer [dict get $spread $net]]
     set middle [lindex $xs [expr {[llength $xs] / 2}]]
     set found ""
     for {set step 0} {$step < 400} {incr step} {
-        set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * [u $trunk_pitch]}]
-        if {[free $x $low $high] && ($other eq "" || ([free [expr {-$x}] $low $high] && abs(2 * $x) >= [u $trunk_pitch]))} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $pitch}]
+        if {[free $x $low $high] && ($other eq "" || ([free [expr {-$x}] $low $high] && abs(2 * $x) >= $pitch))
+            && (!$guarded || [lsearch [lmap k {-2 -1 1 2} {free [expr {$x + $k * $pitch}] $low $high}] 0] < 0)} {
             set found $x
             break
         }
@@ -772,6 +792,25 @@ foreach span [lsort -command {apply {{a b} {
     }
     lappend trunk_list [list $found $low $high]
     set trunk($net) [list $found $low $high]
+
+    # shield trunks two pitches off on both sides, and no other trunk over the net's tracks;
+    # the empty pitch between them keeps the net's capacitance to vss down
+    if {$guarded} {
+        set shield_trunk($net) [list [expr {$found - 2 * $pitch}] [expr {$found + 2 * $pitch}]]
+        foreach k {-2 -1 1 2} {
+            lappend trunk_list [list [expr {$found + $k * $pitch}] $low $high]
+        }
+        foreach channel [dict keys [dict get $reach $net]] {
+            set xs $shield_trunk($net)
+            foreach {other_net x} $attached([lindex $bands $channel]) {
+                if {$other_net eq $net} {
+                    lappend xs $x
+                }
+            }
+            lappend keepout [list $channel [expr {[tcl::mathfunc::min {*}$xs] - [u 0.25]}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + [u 0.25]}]]
+        }
+    }
     if {$other ne ""} {
         lappend trunk_list [list [expr {-$found}] $low $high]
         set trunk($other) [list [expr {-$found}] $low $high]
@@ -785,13 +824,18 @@ foreach channel [array names attached] {
         dict lappend extent $net $x
     }
     set intervals {}
+    set guarded {}
     dict for {net xs} $extent {
         if {[info exists trunk($net)]} {
             lappend xs [lindex $trunk($net) 0]
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - [u 0.25]}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + [u 0.25], $x1 + [u 0.8])}]
-        lappend intervals [list $net $x1 $x2]
+        if {$net in $shielded} {
+            lappend guarded [list $net $x1 $x2]
+        } else {
+            lappend intervals [list $net $x1 $x2]
+        }
     }
     set ends {}
     foreach interval [lsort -integer -index 1 $intervals] {
@@ -807,7 +851,42 @@ foreach channel [array names attached] {
         }
         set track($channel,$net) [list $slot $x1 $x2]
     }
+
+    # put each shielded net on the outermost slots, between two vss tracks tied to its shield
+    # trunks, so that no other drop crosses it
+    foreach interval $guarded {
+        lassign $interval net x1 x2
+        set slot [llength $ends]
+        set track($channel,$net) [list [expr {$slot + 1}] $x1 $x2]
+        set ties $shield_trunk($net)
+        set x1 [expr {min($x1, [tcl::mathfunc::min {*}$ties] - [u 0.25])}]
+        set x2 [expr {max($x2, [tcl::mathfunc::max {*}$ties] + [u 0.25])}]
+        set shield($channel,$net) [list [list $slot [expr {$slot + 2}]] $x1 $x2 $ties]
+        lappend ends $x2 $x2 $x2
+    }
     set tracks($channel) [llength $ends]
+}
+
+# tie each shield to the vss trunk in the channel nearest to it
+lassign $trunk(vss) vss_x vss_low vss_high
+foreach net $shielded {
+    set best ""
+    foreach key [array names shield *,$net] {
+        set channel [lindex [split $key ,] 0]
+        lassign $shield($key) slots x1 x2 ties
+        if {$vss_low < $place($channel) && $place($channel) < $vss_high} {
+            set distance [expr {max(0, $x1 - $vss_x, $vss_x - $x2)}]
+            if {$best eq "" || $distance < [lindex $best 1]} {
+                set best [list $key $distance]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "the shield of $net meets no vss trunk"
+    }
+    set key [lindex $best 0]
+    lassign $shield($key) slots x1 x2 ties
+    set shield($key) [list $slots [expr {min($x1, $vss_x - [u 0.25])}] [expr {max($x2, $vss_x + [u 0.25])}] [linsert $ties end $vss_x]]
 }
 
 # stack the bands from the top
@@ -825,9 +904,11 @@ foreach band $bands {
     }
 }
 
-# centre line of a net's track
+# centre line of a net's track, or of a slot
 proc track_y {channel net} {
-    set slot [lindex $::track($channel,$net) 0]
+    slot_y $channel [lindex $::track($channel,$net) 0]
+}
+proc slot_y {channel slot} {
     set offset [expr {[u 0.35] + int(($slot + 0.5) * [u $::track_pitch])}]
     if {[string match *_up $channel]} {
         return [expr {$::bottom_of($channel) + $offset}]
@@ -924,6 +1005,30 @@ foreach net [array names trunk] {
     box values [expr {$x - [u 0.1]}] $y1 [expr {$x + [u 0.1]}] $y2
     paint metal4
     set label_at($net) [list metal4 $x [expr {($y1 + $y2) / 2}]]
+}
+
+# draw the shields: vss tracks beside each shielded track and trunks beside the net's trunk
+foreach key [array names shield] {
+    lassign [split $key ,] channel net
+    lassign $shield($key) slots x1 x2 ties
+    foreach slot $slots {
+        set y [slot_y $channel $slot]
+        box values $x1 [expr {$y - [u 0.1]}] $x2 [expr {$y + [u 0.1]}]
+        paint metal3
+        foreach x $ties {
+            box values [expr {$x - [u 0.1]}] [expr {$y - [u 0.1]}] [expr {$x + [u 0.1]}] [expr {$y + [u 0.1]}]
+            sg13g2::via3_draw
+        }
+        lappend shield_y($net) $y
+    }
+}
+foreach net [array names shield_trunk] {
+    set y1 [tcl::mathfunc::min {*}$shield_y($net)]
+    set y2 [tcl::mathfunc::max {*}$shield_y($net)]
+    foreach x $shield_trunk($net) {
+        box values [expr {$x - [u 0.1]}] $y1 [expr {$x + [u 0.1]}] $y2
+        paint metal4
+    }
 }
 
 # label the ports and the probed inner nets
