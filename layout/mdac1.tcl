@@ -764,7 +764,7 @@ proc mirror {net} {
     return ""
 }
 
-# shielded nets go first, since their tracks keep the other trunks away
+# place shielded nets first, since their tracks keep the other trunks away
 foreach span [lsort -command {apply {{a b} {
     set first [expr {([lindex $b 0] in $::shielded) - ([lindex $a 0] in $::shielded)}]
     expr {$first ? $first : ([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}
@@ -793,8 +793,8 @@ foreach span [lsort -command {apply {{a b} {
     lappend trunk_list [list $found $low $high]
     set trunk($net) [list $found $low $high]
 
-    # shield trunks two pitches off on both sides, and no other trunk over the net's tracks;
-    # the empty pitch between them keeps the net's capacitance to vss down
+    # add vss trunks two pitches off on both sides and keep other trunks off the net's tracks;
+    # the empty pitch between keeps the net's capacitance to vss down
     if {$guarded} {
         set shield_trunk($net) [list [expr {$found - 2 * $pitch}] [expr {$found + 2 * $pitch}]]
         foreach k {-2 -1 1 2} {
