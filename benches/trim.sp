@@ -2,6 +2,10 @@ Test-mode weights against the stage DAC steps, then a ramp
 .include benches/fixture.inc
 .include benches/converter.inc
 
+* Gear integration, since trapezoidal runs at reltol 1e-3 stopped with "timestep too small"
+* (wake at slow, +0.53 V, and trim at fast); the sine bench keeps trap for its CPU time.
+.options method=gear
+
 * +125 mV for the test mode, then 16 levels over the full scale, one a sample;
 * a level changes 5 ns after a rising clock edge, so it is steady while stage 1 samples
 vsrc_en en_src 0 pwl(0 0 10n 0 10.1n {vdd})

@@ -2,6 +2,10 @@ Whole converter waking from power-down
 .include benches/fixture.inc
 .include benches/converter.inc
 
+* Gear integration, since trapezoidal runs at reltol 1e-3 stopped with "timestep too small"
+* (wake at slow, +0.53 V, and trim at fast); the sine bench keeps trap for its CPU time.
+.options method=gear
+
 .param vin_diff=0.53
 
 * every block starts from rest; en rises at 10 ns and the sample at 100 ns is judged
