@@ -1,6 +1,8 @@
 # CPU time of a bench run, from ngspice's resource report
 
-# Take the last report, which counts every analysis of the run
+# Add up the reports
+# ngspice's reset clears the analysis time, so a deck that resets between analyses prints a
+# report after each one, and every other deck prints one at its end.
 proc cpu_seconds {path} {
     if {![file exists $path]} {
         error "no run log at $path"
@@ -10,13 +12,16 @@ proc cpu_seconds {path} {
     close $channel
     set times [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
     if {![llength $times]} {
-        error "the run log has no resource report (the deck must end with 'rusage all')"
+        error "the run log has no resource report (the deck must print 'rusage all')"
     }
-    set seconds [lindex $times end]
-    if {![string is double -strict $seconds]} {
-        error "the last resource report gives '$seconds' seconds, not a number"
+    set total 0.0
+    foreach {line seconds} $times {
+        if {![string is double -strict $seconds]} {
+            error "a resource report gives '$seconds' seconds, not a number"
+        }
+        set total [expr {$total + $seconds}]
     }
-    return $seconds
+    return $total
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

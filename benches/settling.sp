@@ -48,8 +48,8 @@ foreach input -0.59 -0.16 -0.14 0.14 0.16 0.59
   set index = "$&k"
   echo "$&phia" > start_$index
   wrdata settle_$index v(o1p,o1m)
+  rusage all
   let k = k + 1
 end
-rusage all
 .endc
 .end

@@ -55,6 +55,7 @@ while step < 8
   alterparam lower = $&lower_level
   reset
   tran 0.5n 245n
+  rusage all
   let half = v(vdd)[0] / 2
   let residue = v(o1p) - v(o1m)
 
@@ -161,6 +162,5 @@ echo "kick_common_lower_mv = $&kick_common_lower_mv"
 echo "kick_difference_upper_pct = $&kick_difference_upper_pct"
 echo "kick_difference_lower_pct = $&kick_difference_lower_pct"
 echo "threshold_errors = $&threshold_errors"
-rusage all
 .endc
 .end

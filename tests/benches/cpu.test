@@ -37,17 +37,17 @@ test cpu-1 {one report gives its analysis time} -body {
     cpu_seconds [runlog [fresh] 12.345]
 } -result 12.345
 
-test cpu-2 {the last report wins when it is larger} -body {
+test cpu-2 {two reports add up} -body {
     cpu_seconds [runlog [fresh] 3.5 41.25]
-} -result 41.25
+} -result 44.75
 
-test cpu-3 {the last report wins when it is smaller} -body {
-    cpu_seconds [runlog [fresh] 41.25 3.5]
-} -result 3.5
+test cpu-3 {eight reports add up, in either order of size} -body {
+    cpu_seconds [runlog [fresh] 41.25 3.5 10 10 10 10 0.25 0.5]
+} -result 85.5
 
-test cpu-4 {an exponent is kept} -body {
+test cpu-4 {an exponent is read} -body {
     cpu_seconds [runlog [fresh] 1.5e+03]
-} -result 1.5e+03
+} -result 1500.0
 
 test cpu-5 {a log without a report fails} -body {
     cpu_seconds [makeFile "Circuit: * sine bench\nngspice-44 done" run.log [fresh]]
@@ -65,15 +65,15 @@ test cpu-8 {a time with two points fails} -body {
     cpu_seconds [makeFile "Total analysis time (seconds) = 1.2.3" run.log [fresh]]
 } -returnCodes error -match glob -result {*'1.2.3' seconds, not a number}
 
-test cli-1 {the command prints the time to a tenth of a second} -body {
+test cli-1 {the command prints the total to a tenth of a second} -body {
     cli [file dirname [runlog [fresh] 3.5 41.26]]
-} -result {0 {cpu_s = 41.3}}
+} -result {0 {cpu_s = 44.8}}
 
 test cli-2 {the command fails without a report} -body {
     set folder [fresh]
     makeFile "ngspice-44 done" run.log $folder
     cli $folder
-} -result {1 {cpu.tcl: the run log has no resource report (the deck must end with 'rusage all')}}
+} -result {1 {cpu.tcl: the run log has no resource report (the deck must print 'rusage all')}}
 
 test cli-3 {the command fails on a time with two points} -body {
     set folder [fresh]
