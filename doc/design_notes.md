@@ -869,25 +869,74 @@ decision latch use 0.45 ns of it at typical and 0.78 ns at slow_cold, from the s
 
 ## Test mode rejects its run at the slow corners
 
-At slow and slow_cold the trim bench ends with trim_error (trim bench, slow and slow_cold, commit
-dd11f6a), so trim_weights and ramp_codes have no figure there. A copy of the trim deck that also
-writes every stage output and decision (run of a deck outside signoff, slow, 1.6 us) shows why.
-The input is steady during the test mode, yet stage 4 decides -1 and 0 on alternate samples with
-stage 3's output at -0.26 to -0.27 V, and stage 6 decides 0 with its input at -0.23 to -0.25 V,
-about 0.1 V beyond the -0.15 V threshold. Both are even-family comparators fed by a cell. In
-setting B (d1 forced to +1) stage 6 then hands the flash -0.47 to -0.50 V, the flash gives code 0,
-and the logic counts that as over range. The decision latch of stage 4 follows its comparator
-from the strobe (p2q rises at 75.2 ns after the sample) and shows the wrong decision 1.3 ns
-later, before stage 3's output resets, so the comparator itself decides wrong while its input
-sits far past the threshold.
+At slow and slow_cold the trim bench ended with trim_error (trim bench, slow and slow_cold, commit
+dd11f6a), so trim_weights and ramp_codes had no figure there. A copy of the trim deck that also
+writes every stage output and decision (run of a deck outside signoff, slow, 1.6 us) showed that
+stage 4 decides -1 and 0 on alternate samples with stage 3's output steady at -0.26 to -0.27 V,
+and stage 6 decides 0 with its input at -0.23 to -0.25 V. Both are even-family comparators fed by
+a cell. In setting B stage 6 then hands the flash -0.47 to -0.50 V, the flash gives code 0 at the
+first dither positions, and the logic counted that as over range.
 
-Normal conversion absorbs these decisions, because the residue stays inside the next stage's
-range (the ramp at slow with the design weights steps by 12 to 19 LSB for 16 LSB of input). The
-cause inside the comparator was not found in this round. A strongarm bench at slow places the
-quarter threshold at 159 mV with stiff inputs, so the wrong decisions belong to the comparator
-working behind a cell output at slow (its kick and the weak output pair there) and to its state
-from the previous decision. The subadc_stage bench, which would show it, was last run at slow
-before stage 1 amplified there. trim_weights and ramp_codes stay pending at slow and slow_cold.
+### The comparator behind a cell
+
+A short deck holds the fault: stage 3 driven by a source at -0.43 V (so d3 = -1 and its residue
+is -0.26 V), with stage 4 and stage 5 as loads, clockgen and the bias cell (runs of the deck
+outside signoff, schematic, 520 ns). At slow stage 4's lower decision alternates between below and
+not below on successive samples, and at typical it is right at every sample.
+
+| At the strobe (slow) | Stage 3 output | Common mode |
+|---|---|---|
+| 0.2 ns before p2q rises | -260 mV | 544 to 555 mV |
+| as p2se falls and p2q rises | -213 mV | 470 mV |
+| as stage 3's amplify phase ends, 0.65 ns later | -287 mV | 461 mV |
+
+Stage 4's summing-node switches open and its comparators fire at the same instant, and the two
+kicks take 47 mV off the difference and 85 mV off the common mode. The comparator is still
+undecided 0.45 ns after the strobe, so it decides on the kicked input, and the end of stage 3's
+amplify phase kicks it again before it has settled. The threshold itself moves at slow, because
+the reference pair's gates sit at vrefn (0.24 V, below threshold there) and vrefp (0.84 V) while
+the signal pair sits near 0.45 to 0.55 V. The two pairs work in different regions, so the
+threshold set by kref follows the input common mode and the corner. A square-law estimate puts the
+lower threshold near -0.26 V at slow with the common mode at 0.54 V, and further out once the
+kick has pulled it down. The common mode before the strobe differs by about 10 mV with the
+previous decision of stage 4, which is what makes the decisions alternate.
+
+### Over-range rule of the test mode
+
+These decisions are within the stage's redundancy: with d4 = 0 stage 4 hands -0.52 V on, and
+stage 6's -0.47 to -0.50 V lies inside the flash's range. The dither positions 0 to 3 lower the
+flash thresholds (-0.3, 0 and +0.3 V) by 0, 75, 150 and 225 mV, so the four codes of a setting
+resolve the stage-6 residue in 75 mV steps from -0.525 to +0.3 V, with one step more at each
+end. Code 0 at position 0 only says the residue is below -0.3 V. The logic counted code 0 at any
+position as over range, which rejected good runs. It now counts code 0 only at position 3 (below
+-0.525 V) and code 3 only at position 0 (above +0.3 V), the two readings that can hide a residue
+past the flash's range. The logic's testbench has both cases: the lower thresholds of stages 4
+and 6 at -0.25 V give codes 0, 0, 1 and 1, the run is accepted with the right weights and a ramp
+converts without error, and a stage-6 residue of -0.54 V is still rejected. The first of these
+fails with the old rule.
+
+The wider stage-1 switches of "Sine record late by 0.65 ns" on their own brought the rejection to
+typical with the old rule (trim bench, typical, commit 68ab136: trim_error), which shows how
+little margin the +125 mV test input leaves to these comparators: stage 3 hands stage 4 -0.20 V,
+50 mV past its threshold.
+
+### Test mode at the slow corners with the new rule
+
+With the new rule the test mode completes at slow and at fast, and still rejects at slow_cold:
+
+| Corner | Weight error | Ramp error | Run |
+|---|---|---|---|
+| slow | 2.23 LSB (W1 60.50 written, 62.73 measured by the bench) | 3 LSB | trim bench, commit 332f60e |
+| slow_cold | no figure (trim_error) | no figure | trim bench, commit 332f60e |
+| fast | 0.53 LSB | 1 LSB | trim bench, commit c36fa05 (gear integration) |
+
+At slow_cold the rejection has another cause. Stage 1's residue at the +125 mV test input reads
+0.17 V in setting A, where 0.25 V is due, and it drifts from 0.226 V over the first four samples
+(the trim bench's probe record), so stage 1 neither settles nor forgets its previous sample
+within the amplify phase. That is the failure of residue_settling at slow_cold (42.9 mV), not a
+failure of the test mode. At slow the written W1 is 2.2 LSB under the bench's own measure of the
+DAC step, and the ramp misses by one LSB, for the same reason in a milder form (residue_settling
+11.7 mV at slow).
 
 ## Simulator stops at reltol 1e-3
 
@@ -896,10 +945,10 @@ integration: wake at slow with +0.53 V (at 50.8 ns, as stage 1 first samples) an
 (at 425 ns), both with commit dd11f6a. The same wake run completed with reltol 1e-4 (first code
 240, error 0 LSB, 1,030 s of CPU) and with gear integration at reltol 1e-3 (error 0 LSB, 798 s),
 and the trim run at fast completed with gear (weight error 0.42 LSB, ramp error 1 LSB, 2,184 s);
-these were runs of copies of the decks outside signoff. Gear integration for the wake
-and trim decks is the fix, but it was measured only on these two runs and on two more with the
-wider sampling switches, so the decks keep trapezoidal integration in this round and the two
-stops stand in signoff/pending.
+these were runs of copies of the decks outside signoff. The wake and trim decks now use gear
+integration (commit c36fa05), and the trim bench at fast completes with it (0.53 LSB, ramp 1 LSB,
+commit c36fa05). The sine bench keeps trapezoidal integration, which has not stopped there, for
+its CPU time.
 
 ## Sine record late by 0.65 ns
 
