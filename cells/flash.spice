@@ -96,22 +96,24 @@ xclamphigh high0 enb vrefn vss sg13_lv_nmos w=0.3u l=0.13u
 xclamplow low0 enb vrefn vss sg13_lv_nmos w=0.3u l=0.13u
 
 * window switches, wide because their drop scales every threshold
-xhighn0 high0 select0 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xhighp0 high16 select0b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xhighn1 high1 select1 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xhighp1 high17 select1b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xhighn2 high2 select2 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xhighp2 high18 select2b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xhighn3 high3 select3 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xhighp3 high19 select3b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xlown0 low3 select0 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xlowp0 low19 select0b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xlown1 low2 select1 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xlowp1 low18 select1b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xlown2 low1 select2 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xlowp2 low17 select2b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xlown3 low0 select3 vrefn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xlowp3 low16 select3b vrefp vdd sg13_lv_pmos w=16u l=0.13u ng=8
+* Their drop is largest at ss, 1.08 V and 0 C with bcs segments, where the two switches of a window
+* take about 1 % of its voltage and the lowest threshold at dither code 3 sits 5.3 mV off.
+xhighn0 high0 select0 vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8
+xhighp0 high16 select0b vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xhighn1 high1 select1 vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8
+xhighp1 high17 select1b vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xhighn2 high2 select2 vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8
+xhighp2 high18 select2b vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xhighn3 high3 select3 vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8
+xhighp3 high19 select3b vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xlown0 low3 select0 vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8
+xlowp0 low19 select0b vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xlown1 low2 select1 vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8
+xlowp1 low18 select1b vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xlown2 low1 select2 vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8
+xlowp2 low17 select2b vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xlown3 low0 select3 vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8
+xlowp3 low16 select3b vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=16
 
 * reference gate decoupling
 * Kickback at the strobe pulls the reference gates down while the inputs stay put, which shrinks
