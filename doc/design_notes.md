@@ -1032,7 +1032,8 @@ so the passives reach the other blocks through the MIM capacitors.
   small after 710 s, so no figure was made. Each failed step reports a singular matrix at an
   internal node of a flash ladder resistor (xfl.xlow5), the flash that loads the cell's stage 6.
   At slow_cold the same deck converges by dynamic gmin stepping and reads 74.9 and 78.5 deg (loop
-  bench, slow_cold, commit dd11f6a), so the lower bcs ladder resistance is the likely cause.
+  bench, slow_cold, commit dd11f6a). The ladder resistance turned out not to be the cause (Loop
+  bench operating point at ss_passives_bcs), and the bench converges from commit c36fa05 on.
 - **CMFB of stage 1.** It misses at four of the five corners. This is the offset of the drawn
   cell's sense path, which already misses at every locked corner (28.8 mV at typical to 71.6 mV
   at slow_cold on commit 592b19b, 66.9 mV at slow_cold on dd11f6a): ff_hot_low reads as fast (60.0 mV), tt_passives_wcs as typical, and
@@ -1052,12 +1053,91 @@ so the passives reach the other blocks through the MIM capacitors.
   dd11f6a). The bcs ladder carries 20 % more current (42.6 against 35.5 uA) through window
   switches that are weakest at ss, 1.08 V and 0 C, so they likely take more of the drop, and at
   this input one signal gate sits 0.25 V below VCM, where the slow transistors barely conduct.
+  Mended on commit cc21061 by wider window switches (Flash thresholds at ss_passives_bcs).
 
 The bias gates stay inside the rails at every crossed corner, but at ff_hot_low vbl is 0.102 V
 above vss, 2 mV from the budget, the least margin of any corner run so far (0.114 V at
 slow_cold). Every other block meets its budget, and the extremes move little from the locked
 corners: the longest decision is at ss_passives_bcs, 0.99 ns against 1.5 ns, and the shortest
 amplify window is 23.02 ns there, as at slow_cold.
+
+### Flash thresholds at ss_passives_bcs
+
+The reference error is the DC drop across the window switches. A deck of the flash alone at its
+operating point with dither code 3 gives the same 10.54 mV as the flash bench before a strobe
+(runs of the deck outside signoff, cell of commit c36fa05). At ss_passives_bcs the NMOS switch
+has 238 ohm and the PMOS switch 327 ohm, against 1,714 ohm in a segment, so the two switches of a
+window take 2.0 % of its voltage. The tap next to the vrefp end (low15 at code 3) sits 6.2 mV low,
+and at this input its comparator side is the one whose gates conduct. The switches have the same
+resistance at slow_cold, where the wcs segments have 20 % more resistance, which gives 8.8 mV.
+
+Attempts, flash bench at ss_passives_bcs:
+
+| Window switches (NMOS, PMOS) | Segment length | Reference error | Wrong decisions | Ladder current | Run |
+|---|---|---|---|---|---|
+| 8 um, 16 um | 3.45 um | 10.54 mV | 2 | 42.6 uA | flash bench, commit c36fa05 |
+| 16 um, 32 um | 3.45 um | 5.28 mV | 0 | 43.0 uA | flash bench, commit cc21061 |
+| 8 um, 16 um | 6.9 um | 5.51 mV | 0 | 22.5 uA | run of the deck outside signoff |
+
+The wider switches were taken. Longer segments would also halve the ladder current, but they
+double the time constant of the taps, which must settle a dither step and the strobe kickback
+within 20 ns. With the wider switches the reference error before every strobe equals the DC
+figure, so the select drivers still move the window in time.
+
+| Corner | Reference error before | Reference error after | Wrong decisions after | Ladder current after |
+|---|---|---|---|---|
+| typical | 6.48 mV | 3.25 mV | 0 | 39.1 uA |
+| slow | 8.61 mV | 4.32 mV | 0 | 35.6 uA |
+| slow_cold | 8.76 mV | 4.39 mV | 0 | 35.8 uA |
+| fast | 5.17 mV | 2.59 mV | 0 | 43.2 uA |
+| ss_cold_high | 6.18 mV | 3.10 mV | 0 | 35.9 uA |
+| ff_hot_low | 6.66 mV | 3.34 mV | 0 | 42.9 uA |
+| ss_passives_bcs | 10.54 mV | 5.28 mV | 0 | 43.0 uA |
+| ff_passives_wcs | 4.30 mV | 2.16 mV | 0 | 36.0 uA |
+| tt_passives_wcs | 5.94 mV | 2.98 mV | 0 | 35.9 uA |
+
+The figures before are from the DC deck (runs of the deck outside signoff, cell of commit
+c36fa05), which matches the bench wherever both were run (ss_passives_bcs, slow_cold and
+ff_hot_low). The figures after are from the flash bench on commit cc21061. The wider switches add
+junction leakage in power-down. With en low the flash draws at most 0.41 nA from the references
+and 4.4 nA from vdd at the locked corners, against 4.1 nA from vdd at fast before (Flash ladders
+drew current while parked). At ff_hot_low, the only crossed corner at 70 C, it draws 36.1 nA from
+vdd and 1.4 nA from VREFN, against 35.6 and 0.7 nA with the old switches (flash bench deck at
+ff_hot_low, run outside signoff on the cell of c36fa05). The sleep bench reads 1.29 uA at fast and
+70 C (sleep bench, commit cc21061), so sleep_current stays met.
+
+### Loop bench operating point at ss_passives_bcs
+
+On commit c36fa05 the loop bench converges at ss_passives_bcs with the flash unchanged (76.5 and
+78.3 deg, drawn stage 1), so the failure belongs to the circuits of dd11f6a. On those circuits a
+deck that only looks for the operating point gave these results (runs of the deck outside
+signoff):
+
+| Change to the deck of dd11f6a | Operating point |
+|---|---|
+| none | singular matrix at xfl.xlow5, no convergence |
+| flash removed | converges |
+| res wcs in place of bcs | converges |
+| plain resistors of 1,714 ohm in place of the ladder segments | converges |
+| flash comparators removed | converges |
+| 1 Tohm to ground from each comparator tail, or from each tap | converges |
+| NMOS window switches of 8.2 um, or PMOS window switches of 32 um | converges |
+| ladder clamp gates on vdd or on vss in place of enb | converges |
+| an isolated source and resistor added outside the flash | singular matrix at xfl.xlow5 |
+| gmin of 2e-12 | singular matrix at xfl.xlow5 |
+| first plain iteration skipped (optran 0 1 1) | converges |
+| 1 pS from every node to ground (rshunt) | converges |
+| flash of commit cc21061 | converges |
+
+Wherever it runs, the plain iteration fails, also with the flash removed, so the deck falls back
+to gmin stepping. The singular matrix is the first thing that gmin stepping reports, and it
+goes away when the plain iteration is skipped. It therefore comes from the point where the failed
+iteration stopped, and the r3_cmc segment is only where the solver breaks down. Every change
+inside the flash that was tried lets the deck converge, and the two changes outside it do not.
+The ladder resistance is not the cause, so nothing in the flash was changed for it. With the wider
+switches the deck of dd11f6a converges at all three points and reads 74.2 and 78.3 deg (run of the
+deck outside signoff). On commit cc21061 the loop bench reads 76.5 and 78.3 deg at ss_passives_bcs,
+77.2 and 75.3 deg at fast, and 76.8 and 78.5 deg at slow_cold (loop bench, drawn stage 1).
 
 ### Wake
 
