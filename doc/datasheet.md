@@ -62,8 +62,9 @@ dither positions: d1 forced to 0, d1 forced to +1, d1 = 0 with d2 forced to 0, d
 d2 forced to +1, and the first setting again. W2 is the difference of the back-end codes of the
 third and fourth settings, and W1 that of the first and second with the new W2. If the repeat
 of the first setting (d2 W2 plus its back-end code) differs by more than 2 counts over its four
-samples, or a flash or back-end code sits at the end of its range, the old weights stay and
-trim_error is asserted. trim_done rises 28 clocks after test_mode. The force and dither pins
+samples, or a back-end code sits at the end of its range, or the flash reads code 0 at dither
+position 3 or code 3 at position 0 (a stage-6 residue below -0.525 V or above +0.3 V, where
+the flash could hide an overflow), the old weights stay and trim_error is asserted. trim_done rises 28 clocks after test_mode. The force and dither pins
 change 1 ns after the clock edge, outside the amplify phase that uses them.
 
 ## Power-down
