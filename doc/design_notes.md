@@ -589,10 +589,13 @@ typical and fast include it.
 
 ### Shielded sense node
 
-This drawing was made and measured, but it is not in layout/mdac1.tcl. Together with the wider
-sampling switches of "Sine record late by 0.65 ns" it made the test mode reject its run at
-typical, and the round closed before the cause was separated, so both were taken back
-(commits 6d1cf46 to 792db07 and d485aff hold them).
+This drawing was first taken back, because together with the wider sampling switches of "Sine
+record late by 0.65 ns" it made the test mode reject its run at typical. The rejection came from
+the back end and the test mode's over-range rule ("Test mode rejects its run at the slow
+corners"), so the drawing is in layout/mdac1.tcl again (commit 29ff903). With the wider stage-1
+switches it reads 10.8, 27.0, 53.9 and 22.9 mV for stage 1 and 7.1, 2.4, 48.2 and 17.4 mV for
+the cell at typical, slow, slow_cold and fast (cmfb bench, commit 94cca31), and `signoff run
+signoff/mdac1.toml` passes with 7,499 um2.
 
 In the drawn cell, ain's track under the CMFB capacitors ran beside ctl's for about 7 um, the
 trunk of the DAC's zero gate zg ran 1.4 um from ain's trunk for some 30 um, and the trunks of bfp
@@ -989,15 +992,21 @@ flash. The trim deck with every stage probed (run of a deck outside signoff, typ
 d485aff) shows where. In setting A stage 3 hands stage 4 -0.208 V, 58 mV past the -0.15 V
 threshold, yet stage 4 decides 0 at every sample; stage 6 then gets -0.228 V and also decides 0,
 so the flash sees -0.455 V and reads code 0, which the logic counts as over range. It is the
-failure of the section above (even-family comparators behind a cell deciding 0 well past their
-lower threshold), which the wider switches of the cell bring to typical. The two changes were
-taken back for this round, so the drawing and the cell are those of commit dd11f6a again, and
-the cell comparators' lower threshold is the first thing to mend before they return.
+failure of "Test mode rejects its run at the slow corners" (even-family comparators behind a
+cell deciding 0 well past their lower threshold), together with the logic's over-range rule.
+
+The cell samples a held residue, so its switches went back to their old sizes, and mdac_core
+takes the two widths as parameters (ksum for the summing-node switches, ktrack for Cf's switch)
+that only mdac1 raises, to 14 and 8. With the stage-1 switches alone the old over-range rule
+still rejected the test mode at typical (trim bench, typical, commit 68ab136), and with the rule
+of "Over-range rule of the test mode" the test mode writes its weights and the sine record meets
+the row. The shielded sense node came back with it.
 
 | Attempt on sine_codes | Figure at typical | Run |
 |---|---|---|
 | first cut of the drawing | 3 LSB, delay fit -0.65 ns | sine bench, commit dd11f6a |
 | wider Cf and summing-node switches with the shielded CMFB | no figure (trim_error); 2 LSB with the design weights | sine bench, commit d485aff |
+| wider switches in stage 1 only, shielded CMFB, new over-range rule | 1 LSB (W1 = 63.25, W2 = 32.00 written in the same run), active power 0.695 mW | sine bench, commit 1bba321 |
 
 ## Crossed corners
 
