@@ -78,8 +78,8 @@ signoff/pending lists it.
      - medium
      - The sine bench measures every fall of stage 1's early sampling phase and takes the
        source's value at that instant.
-     - sine bench (sine_codes, pending: stage 1 samples 0.65 ns before the measured edge);
-       codefit.tcl test with a sine sampled 0.4 ns late.
+     - sine bench (sine_codes, met with 1 LSB at typical after stage 1's Cf and summing-node
+       switches were widened); codefit.tcl test with a sine sampled 0.4 ns late.
    * - 9
      - 400 ohm is incompatible with a 0.25 LSB tracking error.
      - low
@@ -90,8 +90,11 @@ signoff/pending lists it.
      - The test mode trusts its input.
      - low
      - The logic checks that the unforced d1 is 0 and that a repeat of the first setting agrees,
-       else it keeps the old weights and raises trim_error.
-     - the logic's Icarus testbench (test mode entered at 0.4 V).
+       else it keeps the old weights and raises trim_error. It also rejects a flash code that can
+       hide a stage-6 residue past the flash's range (code 0 at dither position 3, code 3 at
+       position 0); counting code 0 at every position rejected good runs.
+     - the logic's Icarus testbench (test mode entered at 0.4 V, back-end thresholds at
+       -0.25 V accepted, a stage-6 residue of -0.54 V rejected).
    * - R2-1
      - Thermal noise makes an exact repeat check reject about one good calibration in three.
      - medium
@@ -126,7 +129,7 @@ signoff/pending lists it.
        signoff), and the residue within 0.5 mV of +-0.3 V at typical.
      - residue bench, whose 33 levels are taken 16 places apart so each sample jumps half the
        range; settling bench after the worst previous sample; trim bench (ramp_codes, pending
-       at the slow corners); sine bench (sine_codes, pending).
+       at the slow corners); sine bench (sine_codes, met at typical).
    * - 12
      - The sub-ADC strobe kicks the previous stage's outputs (0.18 V of common mode, 28 % of
        the difference), which moves stage 2's upper threshold to about 0.25 V and stage 3's to
