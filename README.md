@@ -24,7 +24,7 @@ Each stage is a pseudo-differential 1.5-bit flip-around MDAC (Cs = Cf = 100 fF a
 stage 1, 50 fF in stages 2 to 6) with one ringamp a side and a two-stage dead-zone ringamp for
 the common mode. The full scale is +-0.6 V differential (1 LSB = 4.6875 mV), with VCM = vdd/2
 and VREFP, VREFN = VCM +- 0.3 V from the board. The stage-1 MDAC is drawn in Magic
-(layout/mdac1.tcl, 7,029 um2 in `signoff run signoff/mdac1.toml` of the CI run of 313c467) and every bench that names it simulates its extracted netlist
+(layout/mdac1.tcl, 7,499 um2 in `signoff run signoff/mdac1.toml` of the CI run of 27e6f14) and every bench that names it simulates its extracted netlist
 (capacitance only); the other blocks are simulated as schematics with junction areas and
 estimated wire loads. doc/datasheet.md describes the pins, timing and test mode.
 
@@ -36,58 +36,63 @@ not met, with its best figure and its reason.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| sine_codes | at most 2 LSB | **3 LSB** | | | |
-| active_power | at most 2 mW | 0.69 mW | | | |
-| trim_weights | at most 1 LSB | 0.11 LSB | **no figure** (trim_error) | **no figure** (trim_error) | **no figure** (ngspice stop) |
-| ramp_codes | at most 2 LSB | 0 LSB | **no figure** (trim_error) | **no figure** (trim_error) | **no figure** (ngspice stop) |
-| trim_weights_mismatch, ramp_codes_mismatch | 1 LSB, 2 LSB | **no figure** (trim_error in all 3 samples) | | | |
-| wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 1 LSB, **no figure** (ngspice stop) | 0, 0 LSB | 1, 0 LSB |
-| residue_linearity | at most 1.5 mV | 0.87 mV | **11.1 mV** | **138 mV** | 0.90 mV |
-| residue_linearity_mismatch | at most 1.5 mV | **2.66 mV** (0.44 to 2.66 in 8 samples) | | | |
-| residue_settling | at most 1.0 mV | 0.15 mV | **11.7 mV** | **42.9 mV** | 0.49 mV |
-| loop_stability | at least 45 deg | 70.4 deg | 74.1 deg | 74.9 deg | 75.0 deg |
+| sine_codes | at most 2 LSB | 1 LSB | | | |
+| active_power | at most 2 mW | 0.70 mW | | | |
+| trim_weights | at most 1 LSB | 0.13 LSB | **3.19 LSB** | **no figure** (trim_error) | 0.53 LSB |
+| ramp_codes | at most 2 LSB | 0 LSB | **3 LSB** | **no figure** (trim_error) | 1 LSB |
+| trim_weights_mismatch | at most 1 LSB | 0.17 to 0.49 LSB (3 samples) | | | |
+| ramp_codes_mismatch | at most 2 LSB | 0 to 1 LSB (3 samples) | | | |
+| wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
+| residue_linearity | at most 1.5 mV | 0.62 mV | **15.2 mV** | **72.4 mV** | 0.74 mV |
+| residue_linearity_mismatch | at most 1.5 mV | **4.07 mV** (0.30 to 4.07 in 8 samples) | | | |
+| residue_settling | at most 1.0 mV | 0.58 mV | **17.8 mV** | **no figure** (still moving) | 0.06 mV |
+| loop_stability | at least 45 deg | 72.9 deg | 76.0 deg | 76.8 deg | 77.2 deg |
 | loop_stability_stage | at least 45 deg | 72.9 deg | 78.0 deg | 78.5 deg | 75.3 deg |
-| cmfb_stability | at most 25 mV | **28.8 mV** | **56.2 mV** | **66.9 mV** | **60.2 mV** |
-| cmfb_stability_stage | at most 25 mV | 6.0 mV | 7.4 mV | **46.3 mV** | 18.6 mV |
-| sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.31 uA |
-| mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,029 um2 | | | |
+| cmfb_stability | at most 25 mV | 10.8 mV | **27.0 mV** | **53.9 mV** | 22.9 mV |
+| cmfb_stability_stage | at most 25 mV | 7.1 mV | 2.4 mV | **48.2 mV** | 17.4 mV |
+| sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.29 uA |
+| mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,499 um2 | | | |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | | | |
 
-Figures in bold miss their row. Every figure comes from a `signoff sim` run of the circuits of
-commit dd11f6a at that corner (the trim figures at typical through the post step of commit
-90ac952, which prints the ramp under the row's name), except two from the CI run of dd11f6a
-(`.ci/run` on a clean clone): residue_linearity_mismatch and sleep_current. mdac1's rows come
-from `signoff run signoff/mdac1.toml`. "ngspice stop" is a run that ended with "timestep too
-small" at reltol 1e-3, and "trim_error" a test mode that rejected its own run; both are explained
-in doc/design_notes.md, with the attempts on every missed row.
+Figures in bold miss their row. Every figure comes from the CI run of commit 27e6f14 (`.ci/run`
+on a clean clone, which runs `signoff run` on signoff/varinga.toml and signoff/mdac1.toml), with
+the stage-1 MDAC extracted from its drawing and the other blocks on their schematics. The later
+commits of this round change only documents, the pending list and a planted fault's patch.
+"trim_error" is a test mode that rejected its own run, and "still moving" a settling record whose
+long phase never settles to a line; both are explained in doc/design_notes.md, with the attempts
+on every missed row.
 
 The phase margin of the loop rows uses an estimated feedback factor. The loop bench measures
 the summing node's capacitance at 10 MHz with the outputs shorted and takes beta as Cf over it
-(0.31 at typical on the drawn cell, loop bench, typical, commit dd11f6a), so it includes the switches, wiring and the first stage's
+(0.29 at typical on the drawn cell, loop bench, typical, CI run of commit 27e6f14), so it includes the switches, wiring and the first stage's
 Miller capacitance at that frequency but not its change over the swing.
 
 ## Measured CPU time
 
 Every bench prints `cpu_s`, the ngspice analysis time of one run, on this machine's cores with
-other runs beside it. The whole-converter decks run at reltol 1e-3 (a wake run at typical gave
-the same codes as at 1e-4 in 348 s of CPU against 639 s, runs made for commit 5f500f8, which set
-that tolerance). Two of those runs stop with "timestep
-too small", which gear integration cures (doc/design_notes.md, "Simulator stops at reltol 1e-3").
+other runs beside it. A deck that resets between analyses prints a resource report after each,
+and `cpu_s` adds them up. The whole-converter decks run at reltol 1e-3 (a wake run at typical
+gave the same codes as at 1e-4 in 348 s of CPU against 639 s, runs made for commit 5f500f8,
+which set that tolerance), and the wake and trim decks use gear integration, since two of their
+runs stopped with "timestep too small" under trapezoidal integration (doc/design_notes.md,
+"Simulator stops at reltol 1e-3").
 
 | Bench | Runs in `make check` | Simulated | CPU a run (s) |
 |---|---|---|---|
-| sine | 1 | 4.94 us, 99 clocks of the whole converter | 3,484 (typical), 35 s a clock |
-| trim | 7 (4 corners, 3 mismatch samples) | 2.54 us, 51 clocks | 1,621 (typical), 1,633 (slow), 1,724 (slow_cold) |
-| wake | 8 (4 corners, 2 inputs) | 0.59 us, 12 clocks | 289 to 578 |
-| residue | 12 (4 corners, 8 samples) | 1.73 us, stage 1 and stage 2 | 771 (fast) to 1,245 (typical) |
-| settling | 4 | 6 records of stage 1 and stage 2 | 95 to 149 for the last record, which is all that `cpu_s` counts |
-| cmfb | 4 | 2 x 0.3 us, stage 1, stage 2 and a cell | 192 to 247 |
-| loop | 4 (and 4 for the fault) | AC at three points of the swing | 17 to 23 |
-| sleep | 1 | 1.2 us, the whole converter parked | 159 to 191 (crossed corners) |
-| bootstrap, strongarm, subadc, flash, clockgen, bias, startup | not in `make check` (no row) | block benches | 34 to 48, 134 to 152, 81 to 101, 85 to 103, 201 to 311, 12 to 18, 2 (crossed corners, wall time) |
+| sine | 1 | 4.94 us, 99 clocks of the whole converter | 2,723 (typical), 28 s a clock |
+| trim | 7 (4 corners, 3 mismatch samples) | 2.54 us, 51 clocks | 1,880 (fast) to 2,038 (slow_cold) |
+| wake | 8 (4 corners, 2 inputs) | 0.59 us, 12 clocks | 317 to 370 |
+| residue | 12 (4 corners, 8 samples) | 1.73 us, stage 1 and stage 2 | 477 to 648 |
+| settling | 4 | 6 records of stage 1 and stage 2 | 287 (typical) to 371 (slow_cold) |
+| cmfb | 4 | 2 x 0.3 us, stage 1, stage 2 and a cell | 122 to 139 |
+| loop | 4 (and 4 for the fault) | AC at three points of the swing | 8 to 50 |
+| sleep | 1 | 1.2 us, the whole converter parked | 142 |
+| bootstrap, strongarm, subadc, flash, clockgen, bias, startup | not in `make check` (no row) | block benches | 34 to 48, 134 to 152, 81 to 101, 85 to 103, 201 to 311, 12 to 18, 2 (crossed corners, wall time, commit dd11f6a) |
 
-The figures are the runs of commit dd11f6a named under Results and the `make crossed` runs of
-the same circuits, each made with up to ten other runs on the machine's 8 cores.
+The figures are the runs of the CI run of commit 27e6f14 (the whole-converter and stage benches)
+and the `make crossed` runs of commit dd11f6a (the block benches), each made with other runs on
+the machine's 8 cores. For the slow_cold runs whose post step failed, the figure is the sum of
+the resource reports in the run's log.
 
 ## Using it
 
@@ -106,7 +111,7 @@ PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pen
 | `make crossed` | runs the block benches at the crossed corners, outside CI |
 | `signoff sim signoff/varinga.toml BENCH --corner typical` | one bench at one corner while designing |
 
-A whole `make check` takes about an hour on 8 cores (61.5 minutes for `.ci/run` on a clean clone of commit 313c467), most of it in the sine bench, the longest
+A whole `make check` takes about an hour on 8 cores (63.6 minutes for `.ci/run` on a clean clone of commit 27e6f14), most of it in the sine bench, the longest
 single run.
 
 ## Files
