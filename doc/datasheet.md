@@ -74,9 +74,8 @@ phases low. The ringamps' CMOS resistors and first inverters are switched off an
 gates are pulled to the rails, vbh rests at vdd and vbl at vss with the replicas' own current
 cut, the flash ladders are opened, and the comparators rest in reset. Every node then sits at
 a rail or a reference. After en rises the bias settles before stage 1's first amplify phase,
-and the sample taken at 100 ns lies within 1 LSB of the settled code in every wake run that
-completed (wake bench, every corner, commit dd11f6a; the run at slow with +0.53 V stopped in the
-simulator).
+and the sample taken at 100 ns equals the settled code at every corner for both -0.53 V and
++0.53 V (wake bench, CI run of commit 27e6f14).
 
 ## Results
 
@@ -85,30 +84,30 @@ from its schematic. signoff/pending lists each row that is not met.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| sine_codes | at most 2 LSB | **3 LSB** | | | |
-| active_power | at most 2 mW | 0.69 mW | | | |
-| trim_weights | at most 1 LSB | 0.11 LSB | **no figure** (trim_error) | **no figure** (trim_error) | **no figure** (ngspice stop) |
-| ramp_codes | at most 2 LSB | 0 LSB | **no figure** (trim_error) | **no figure** (trim_error) | **no figure** (ngspice stop) |
-| trim_weights_mismatch, ramp_codes_mismatch | 1 LSB, 2 LSB | **no figure** (trim_error in all 3 samples) | | | |
-| wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 1 LSB, **no figure** (ngspice stop) | 0, 0 LSB | 1, 0 LSB |
-| residue_linearity | at most 1.5 mV | 0.87 mV | **11.1 mV** | **138 mV** | 0.90 mV |
-| residue_linearity_mismatch | at most 1.5 mV | **2.66 mV** (0.44 to 2.66 in 8 samples) | | | |
-| residue_settling | at most 1.0 mV | 0.15 mV | **11.7 mV** | **42.9 mV** | 0.49 mV |
-| loop_stability | at least 45 deg | 70.4 deg | 74.1 deg | 74.9 deg | 75.0 deg |
+| sine_codes | at most 2 LSB | 1 LSB | | | |
+| active_power | at most 2 mW | 0.70 mW | | | |
+| trim_weights | at most 1 LSB | 0.13 LSB | **3.19 LSB** | **no figure** (trim_error) | 0.53 LSB |
+| ramp_codes | at most 2 LSB | 0 LSB | **3 LSB** | **no figure** (trim_error) | 1 LSB |
+| trim_weights_mismatch | at most 1 LSB | 0.17 to 0.49 LSB (3 samples) | | | |
+| ramp_codes_mismatch | at most 2 LSB | 0 to 1 LSB (3 samples) | | | |
+| wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
+| residue_linearity | at most 1.5 mV | 0.62 mV | **15.2 mV** | **72.4 mV** | 0.74 mV |
+| residue_linearity_mismatch | at most 1.5 mV | **4.07 mV** (0.30 to 4.07 in 8 samples) | | | |
+| residue_settling | at most 1.0 mV | 0.58 mV | **17.8 mV** | **no figure** (still moving) | 0.06 mV |
+| loop_stability | at least 45 deg | 72.9 deg | 76.0 deg | 76.8 deg | 77.2 deg |
 | loop_stability_stage | at least 45 deg | 72.9 deg | 78.0 deg | 78.5 deg | 75.3 deg |
-| cmfb_stability | at most 25 mV | **28.8 mV** | **56.2 mV** | **66.9 mV** | **60.2 mV** |
-| cmfb_stability_stage | at most 25 mV | 6.0 mV | 7.4 mV | **46.3 mV** | 18.6 mV |
-| sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.31 uA |
-| mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,029 um2 | | | |
+| cmfb_stability | at most 25 mV | 10.8 mV | **27.0 mV** | **53.9 mV** | 22.9 mV |
+| cmfb_stability_stage | at most 25 mV | 7.1 mV | 2.4 mV | **48.2 mV** | 17.4 mV |
+| sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.29 uA |
+| mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,499 um2 | | | |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | | | |
 
-Figures in bold miss their row. Every figure comes from a `signoff sim` run of the circuits of
-commit dd11f6a at that corner (the trim figures at typical through the post step of commit
-90ac952, which prints the ramp under the row's name), except two from the CI run of dd11f6a
-(`.ci/run` on a clean clone): residue_linearity_mismatch and sleep_current. mdac1's rows come
-from `signoff run signoff/mdac1.toml`. "ngspice stop" is a run that ended with "timestep too
-small" at reltol 1e-3, and "trim_error" a test mode that rejected its own run; both are explained
-in the design notes, with the attempts on every missed row.
+Figures in bold miss their row. Every figure comes from the CI run of commit 27e6f14 (`.ci/run`
+on a clean clone, `signoff run` on signoff/varinga.toml and signoff/mdac1.toml). "trim_error" is
+a test mode that rejected its own run, and "still moving" a settling record that never settles to
+a line in its long phase; both are explained in the design notes, with the attempts on every
+missed row. At slow_cold stage 1 does not settle within its amplify phase, which is behind every
+figure missed there.
 
 | Budget of the architecture | Budget | Figure | Run |
 |---|---|---|---|
@@ -121,23 +120,25 @@ in the design notes, with the attempts on every missed row.
 ![Stage-1 residue against the input at typical](plots/residue.png)
 
 The stage-1 residue over 33 inputs at typical, taken in an order in which every level jumps
-about half the range (residue bench, typical, commit dd11f6a, extracted stage 1, stage 2 as the
-load). The three segments share a slope of 1.994 and deviate from their lines by 0.87 mV at most.
+about half the range (residue bench, typical, CI run of commit 27e6f14, extracted stage 1, stage
+2 as the load). The three segments share a slope of 1.977 and deviate from their lines by
+0.62 mV at most.
 
 ![Settling of the stage-1 residue at typical](plots/settling.png)
 
 The six settling records at typical, each taken after the sample whose residue lies farthest
-from it (settling bench, typical, commit dd11f6a). The worst record is within 0.15 mV of its
-final value over 20 to 22 ns.
+from it (settling bench, typical, CI run of commit 27e6f14). The worst record is within 0.58 mV
+of its final value over 20 to 22 ns.
 
 ![Codes of the sine record at typical](plots/sine.png)
 
-The 64 codes of the sine record at typical with the weights that the test mode wrote (64.00 and
-32.00), against the source at each measured fall of stage 1's ΦSE (sine bench, typical, commit
-dd11f6a). The largest error after the best-fit gain and offset is 3 LSB, at the zero crossings,
-because stage 1 samples about 0.65 ns before that edge.
+The 64 codes of the sine record at typical with the weights that the test mode wrote in the
+same run (63.25 and 32.00), against the source at each measured fall of stage 1's ΦSE (sine
+bench, typical, CI run of commit 27e6f14). The largest error after the best-fit gain and offset
+is 1 LSB.
 
 ![Drawn stage-1 MDAC](plots/mdac1_layout.png)
 
-The stage-1 MDAC as drawn by layout/mdac1.tcl (7,029 um2). The plots are drawn by doc/plots.tcl
+The stage-1 MDAC as drawn by layout/mdac1.tcl (7,499 um2), with the CMFB sense node ain run
+between vss shields. The plots are drawn by doc/plots.tcl
 (`make plots` on a run folder) and doc/plots/mdac1_layout.py.
