@@ -98,10 +98,10 @@ signoff/pending lists it.
    * - R2-1
      - Thermal noise makes an exact repeat check reject about one good calibration in three.
      - medium
-     - The repeat of the first setting is compared as the sum of its four back-end codes, with
-       up to 2 counts of difference accepted. The transistor runs show that the comparison must
-       also include d2 W2, because d2 is free in that setting (open, listed).
-     - the logic's Icarus testbench; a many-seed noise case is not built yet (listed).
+     - The repeat of the first setting is compared as the sum of its four back-end codes plus
+       d2 W2, since d2 is free in that setting, with up to 2 counts of difference accepted.
+     - the logic's Icarus testbench (a repeat with another d2 accepted); a many-seed noise case
+       is not built yet (listed).
    * - R2-2
      - The direction of the flash dither was open, and the wrong one passes every transistor
        row.
@@ -167,7 +167,7 @@ signoff/pending lists it.
      - Sense capacitors onto the first-stage gate with the auto-zero there, switched outer
        plates, minimum refresh switches, its own regulated resistor gates (finding 23).
      - cmfb bench (cmfb_stability, cmfb_stability_stage) at every corner, the cell driving a
-       real next stage (both pending).
+       real next stage (pending: stage 1 misses at slow and slow_cold, the cell at slow_cold).
    * - 17
      - Power-down is not a rest state: the flash ladders draw 39 uA from the references with en
        low, gated inverter sources float, and the operating point does not converge at
