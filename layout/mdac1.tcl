@@ -12,6 +12,8 @@ set wcm 0.15
 set ringamp {w1n 1.35 w1p 3.0 l1 0.13 w2n 1.0 w2p 3.0 l2 0.13 wrn 0.3 wrp 1.8 lr 0.4 l3 0.3 k1 1.5}
 dict set ringamp w3n $wout
 dict set ringamp w3p [expr {3 * $wout}]
+set ksum 14
+set ktrack 8
 set cmfb {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 1 wsw 0.5}
 dict set cmfb w3n $wcm
 dict set cmfb w3p [expr {3 * $wcm}]
@@ -86,14 +88,14 @@ size iep p [expr {1.2 * $wsw}] 0.13
 size ien n [expr {0.6 * $wsw}] 0.13
 size iap p 0.6 0.13
 size ian n 0.3 0.13
-size xxp n [expr {14 * $wsw}] 0.13 8
-size xxq p [expr {14 * $wsw}] 0.13 8
-size xxm n [expr {14 * $wsw}] 0.13 8
-size xxn p [expr {14 * $wsw}] 0.13 8
-size xtsp n [expr {8 * $wsw}] 0.13 4
-size xtsq p [expr {16 * $wsw}] 0.13 8
-size xtsm n [expr {8 * $wsw}] 0.13 4
-size xtsn p [expr {16 * $wsw}] 0.13 8
+size xxp n [expr {$ksum * $wsw}] 0.13 8
+size xxq p [expr {$ksum * $wsw}] 0.13 8
+size xxm n [expr {$ksum * $wsw}] 0.13 8
+size xxn p [expr {$ksum * $wsw}] 0.13 8
+size xtsp n [expr {$ktrack * $wsw}] 0.13 4
+size xtsq p [expr {2 * $ktrack * $wsw}] 0.13 8
+size xtsm n [expr {$ktrack * $wsw}] 0.13 4
+size xtsn p [expr {2 * $ktrack * $wsw}] 0.13 8
 size xfap n $wsw 0.13
 size xfaq p [expr {2 * $wsw}] 0.13 2
 size xfam n $wsw 0.13

@@ -30,7 +30,7 @@ estimated wire loads. doc/datasheet.md describes the pins, timing and test mode.
 
 ## Results
 
-Each figure names its run: the bench, the corner and the commit of a `signoff sim` run, on the
+Each figure names its run: the bench, the corner and the commit of a `signoff` run, on the
 extracted stage-1 MDAC and the other blocks' schematics. signoff/pending lists every row that is
 not met, with its best figure and its reason.
 
@@ -57,7 +57,8 @@ not met, with its best figure and its reason.
 Figures in bold miss their row. Every figure comes from the CI run of commit 27e6f14 (`.ci/run`
 on a clean clone, which runs `signoff run` on signoff/varinga.toml and signoff/mdac1.toml), with
 the stage-1 MDAC extracted from its drawing and the other blocks on their schematics. The later
-commits of this round change only documents, the pending list and a planted fault's patch.
+commits of this round change only documents, comments, the pending list, the planted faults'
+patches and names in the layout script, whose drawing is unchanged.
 "trim_error" is a test mode that rejected its own run, and "still moving" a settling record whose
 long phase never settles to a line; both are explained in doc/design_notes.md, with the attempts
 on every missed row.
