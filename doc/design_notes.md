@@ -1115,6 +1115,59 @@ the row. The shielded sense node came back with it.
 | wider Cf and summing-node switches with the shielded CMFB | no figure (trim_error); 2 LSB with the design weights | sine bench, commit d485aff |
 | wider switches in stage 1 only, shielded CMFB, new over-range rule | 1 LSB (W1 = 63.25, W2 = 32.00 written in the same run), active power 0.695 mW | sine bench, commit 1bba321 |
 
+## Residue memory in a mismatch sample
+
+Mismatch sample 5 of the residue bench read 4.07 mV (CI run of commit 27e6f14). The residues of
+the middle segment sat about 3.5 mV above the fitted line for inputs below 0 and 3.9 mV below
+it above 0. The bench takes every negative input of that segment after a large positive one and
+the other way round, so the error follows the previous sample, which the outer segments hide
+in their own intercepts.
+
+A short deck (sample 5's flattened run of that CI run, with eight levels, outside signoff)
+showed the memory directly. The same input of -0.0375 V read -89.65 mV after +0.6 V, -93.26 mV
+after -0.6 V and -94.45 mV after itself, where the typical corner without mismatch reads
+-73.70, -73.63 and -73.93 mV. At the end of the amplify phase the residue was still moving by
+about 0.1 mV/ns. The cause was the bias: vbl sat at 0.270 V against 0.129 V without mismatch
+(vbh 1.032 V against 1.052 V), so the PMOS half of every resistor conducted less, the drop
+across it grew from 0.47 to 0.59 V, and the output pairs settled with a few times less current.
+
+| Deck (sample 5, typical) | -0.0375 V after +0.6, after -0.6, after itself (mV) |
+|---|---|
+| as drawn | -89.65, -93.26, -94.45 |
+| vbh and vbl forced to their values without mismatch | -93.65, -93.44, -93.77 |
+| vbh 1.045 V, vbl 0.184 V forced | -93.42, -93.40, -93.83 |
+| vbh 1.045 V, vbl 0.210 V forced | -92.96, -93.31, -93.91 |
+
+The spread grows quickly once vbl rises by more than about 80 mV. Over ten mismatch samples of
+the bias alone (an exploratory copy of the bias bench, typical) vbl had a sigma of 55 mV with
+one replica leg, 27 mV with four copies and 19 mV with eight, and vbh 43, 23 and 17 mV. The main
+leg of ringamp_bias now has eight copies in parallel (the `copies` parameter multiplies every
+device), which leaves its operating point unchanged and raises the bias power at typical from
+25 to 157 uW (bias bench, typical, commit 8f7b4c8). The common-mode leg stays at one copy,
+since four copies changed nothing in the deck below.
+
+| Sample | One copy (mV, CI run of commit 27e6f14) | Eight copies (mV, residue bench, typical, stage 1 extracted, commit 8f7b4c8) |
+|---|---|---|
+| 1 | 1.21 | 1.28 |
+| 2 | 0.71 | 0.66 |
+| 3 | 1.22 | 1.17 |
+| 4 | 1.88 | 1.58 |
+| 5 | 4.07 | 1.35 |
+| 6 | 0.30 | 0.29 |
+| 7 | 0.48 | 0.49 |
+| 8 | 0.43 | 0.45 |
+
+Sample 4 still misses the 1.5 mV row, at its first point. That point is the first amplify phase
+after en rises, and in sample 4 it reads 2.6 mV lower than the same input one and two clocks
+later (short deck of sample 4 with eight copies: -590.19 mV, then -587.56 and -587.79 mV).
+Four copies of the common-mode leg moved it by less than 0.1 mV. In that phase stage 2 and the
+CMFB start from their parked state, and stage 1 is still settling at about 0.1 mV/ns when the
+residue is read, so the different start shows. The first point is the largest error in six of
+the eight samples (sample 5 reads 1.30 mV there and 1.35 mV at -0.4875 V, and sample 6 peaks at
++0.6 V). The bench keeps the point, because the wake and the order of the levels are part of
+what it defines, and the row stays pending. Faster final settling at typical is the lever, the
+same one that the slow corners need.
+
 ## Crossed corners
 
 The four locked corners tie the supply and the temperature to the process: slow at 1.08 V, fast
