@@ -1,6 +1,6 @@
 * Flip-around MDAC core
 .subckt mdac_core bsp bsm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss
-+ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.5u ksum=7 ktrack=1 kflip=1
++ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.5u ksum=7 ktrack=1
 
 .include cells/ringamp.spice
 .include cells/cmfb_ringamp.spice
@@ -39,13 +39,10 @@ xtsm bsm phs bfm vss sg13_lv_nmos w={ktrack*wsw} l=0.13u
 xtsn bsm phsb bfm vdd sg13_lv_pmos w={2*ktrack*wsw} l=0.13u
 
 * Cf flipped across the amplifier
-* This switch sits inside the ringamp's loop. At slow_cold the 1 um and 2 um gate is several
-* kilohms at mid-supply, and with Cf it delays the feedback enough to keep the chains ringing
-* for most of the amplify phase, so stage 1 takes kflip = 6.
-xfap bfp pha outp vss sg13_lv_nmos w={kflip*wsw} l=0.13u
-xfaq bfp phab outp vdd sg13_lv_pmos w={2*kflip*wsw} l=0.13u
-xfam bfm pha outm vss sg13_lv_nmos w={kflip*wsw} l=0.13u
-xfan bfm phab outm vdd sg13_lv_pmos w={2*kflip*wsw} l=0.13u
+xfap bfp pha outp vss sg13_lv_nmos w={wsw} l=0.13u
+xfaq bfp phab outp vdd sg13_lv_pmos w={2*wsw} l=0.13u
+xfam bfm pha outm vss sg13_lv_nmos w={wsw} l=0.13u
+xfan bfm phab outm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 
 * outputs reset to VCM while sampling, complementary for slow_cold
 xorp outp phs vcm vss sg13_lv_nmos w={2*wsw} l=0.13u

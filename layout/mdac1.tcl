@@ -14,7 +14,6 @@ dict set ringamp w3n $wout
 dict set ringamp w3p [expr {3 * $wout}]
 set ksum 14
 set ktrack 8
-set kflip 6
 set cmfb {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 1 wsw 0.5}
 dict set cmfb w3n $wcm
 dict set cmfb w3p [expr {3 * $wcm}]
@@ -97,10 +96,10 @@ size xtsp n [expr {$ktrack * $wsw}] 0.13 4
 size xtsq p [expr {2 * $ktrack * $wsw}] 0.13 8
 size xtsm n [expr {$ktrack * $wsw}] 0.13 4
 size xtsn p [expr {2 * $ktrack * $wsw}] 0.13 8
-size xfap n [expr {$kflip * $wsw}] 0.13 4
-size xfaq p [expr {2 * $kflip * $wsw}] 0.13 8
-size xfam n [expr {$kflip * $wsw}] 0.13 4
-size xfan p [expr {2 * $kflip * $wsw}] 0.13 8
+size xfap n $wsw 0.13
+size xfaq p [expr {2 * $wsw}] 0.13 2
+size xfam n $wsw 0.13
+size xfan p [expr {2 * $wsw}] 0.13 2
 size xorp n [expr {2 * $wsw}] 0.13 2
 size xorq p [expr {2 * $wsw}] 0.13 2
 size xorm n [expr {2 * $wsw}] 0.13 2
