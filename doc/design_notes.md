@@ -714,6 +714,116 @@ wout to 3 um in the layout script as well. With the layout rebuilt from the patc
 bench reads 31.0 deg at typical and 36.2 deg at fast (runs of `signoff sim` in a patched copy), so
 the fault is caught once its entry rebuilds the layout (`build = "make layout"`), which
 signoff/varinga.toml does not do yet.
+
+### Flip and DAC switches at mid-supply
+
+A fourth attempt looked for the cause of the slow corners with a short deck: stage 1 with
+stage 2 as load, clockgen and the bias cell, four samples alternating between -0.59 V and
+0.14 V, and the last amplify phase held for 300 ns. Its figure is the error of the last residue
+(0.28 V after -0.58 V, d = 0) at 22 ns against its level 290 ns later. On the schematics at
+0df772e it reads 0.05 mV at typical, 0.02 mV at fast, 7.2 mV at slow and 21.7 mV at slow_cold.
+The short-deck figures below are runs of the deck outside signoff; the others name their bench.
+Except in the rows that name d215c4f, each edit of the short deck was made in the shared
+subcircuits, so stage 2 had it as well.
+
+At slow_cold the record has two parts. For the first 20 ns the chains ring with a period of 5 to
+7 ns, with gp and gn swinging 0.3 to 0.4 V each half cycle while v1 moves by about 20 mV, and
+then the residue creeps over its last 25 mV with a time constant of about 20 ns. Holding ctl on
+VCM did not remove the ringing, so it does not come from the CMFB. More output-pair current
+(resistor gates from stiff sources) shortened the tail but left the ringing. Wider first and
+second stages did not speed the ringing up, because v1, gp and gn are loaded mostly by the
+chain's own devices (the PMOS resistor half alone is 1.8 by 0.4 um) and the wider first stage
+loads the summing node. A current-starved chain would work at slow_cold like the wider chain,
+since its header and footer are then in triode, so it was not built.
+
+At slow_cold most of the error comes from two switches of the MDAC. The Cf flip switch (xfap,
+xfaq) is inside the loop, and the DAC's VCM switch (xdpz, xdpy) sets the input step of every
+d = 0 record. Both are transmission gates of 1 um and 2 um, which have little gate drive at
+mid-supply:
+
+| Corner | Gate at mid-supply (kohm) | Mid-supply -0.14 V, +0.14 V (kohm) | Time constant with 100 fF (ns) |
+|---|---|---|---|
+| typical | 5.1 | 2.9, 3.2 | 0.5 |
+| slow | 19.5 | 5.6, 6.2 | 2.0 |
+| slow_cold | 53.8 | 6.9, 7.8 | 5.4 |
+| fast | 1.8 | 1.5, 1.7 | 0.2 |
+
+The resistances are DC operating points of the gate alone with 10 mV across it. The outputs
+cross mid-supply in every record, so at slow_cold the feedback has a pole near 30 MHz while the
+chains slew, and the bottom plates of a d = 0 record reach VCM with a 5.4 ns time constant.
+
+| Attempt (short deck, schematic, 0df772e) | slow (mV) | slow_cold (mV) |
+|---|---|---|
+| none | 7.2 | 21.7 |
+| resistor gates from stiff sources, 0.95 and 0.11 V | 1.47 | 15.4 |
+| gates at the bias bench's limits, 0.98 and 0.10 V | 1.04 | |
+| gates at the rails, outside those limits | | 9.0 |
+| output-pair density doubled (n3 = 1.5) | 2.43 | |
+| first and second stage, resistor and its switches twice as wide, bias replica too | | 23.4 |
+| the same with gates at 0.95 and 0.11 V | 5.0 | |
+| gates at 0.95 and 0.11 V, ctl held on VCM | | 16.4 |
+| gates at 0.95 and 0.11 V, k1 = 1.2 | | 20.2 |
+| gates at 0.95 and 0.11 V, resistor at half length and width (lr 0.2 um) | | 22.4 |
+| output pair halved (wout 0.15 um) with n3 = 1.5 | | 28.2, and vbl 0.089 V at typical |
+| stage 2 replaced by 110 fF on each output | | 68.2 |
+| flip switch 4 times wider | 2.9 | 8.9 |
+| flip switch 8 times wider (0.14 mV at typical, 0.003 mV at fast) | 3.4 | 6.9 |
+| flip switch 8 times wider, gates at 0.98 and 0.10 V | 2.75 | |
+| flip switch 8 times wider, ctl held on VCM | | 25.9 |
+| flip switch 6 times wider (d215c4f) | 2.13 | 9.95 |
+| DAC VCM switch 6 times wider | 5.3 | 14.6 |
+| flip and DAC VCM switches 6 times wider | 3.89 | 0.50 |
+
+The flip switch six times wider (kflip = 6, 6 um and 12 um, drawn with 4 and 8 fingers) was
+committed as a trial (d215c4f) and reverted (860d7b3), because the extracted cell got worse at
+slow:
+
+| Figure | 0df772e or 27e6f14 | d215c4f | Run |
+|---|---|---|---|
+| settling, slow, schematic (mV) | 9.67 | 3.20 | settling bench |
+| settling records at slow, schematic (mV) | 0.78, 0.30, 1.49, 9.67, 0.32, 0.78 | 1.23, 1.18, 0.42, 3.20, 1.19, 1.42 | settling bench |
+| settling, slow, extracted (mV) | 17.8 (27e6f14, CI) | 22.9 | settling bench |
+| settling records at slow, extracted (mV) | | 3.7, 11.6, 5.5, 22.9, 9.4, 0.99 | settling bench |
+| settling, slow_cold, extracted | no figure (27e6f14, CI) | no figure, the long phase still moves by up to 10 mV; 4.2 to 42.4 mV from its mean | settling bench |
+| loop, worst of three points, extracted (deg) | 72.9, 76.0, 76.8, 77.2 (27e6f14, CI) | 72.0, 76.1, 77.7, 75.8 | `signoff run signoff/mdac1.toml` |
+| loop crossing, extracted (MHz), d215c4f at mid-swing | 42, 11, 5 (27e6f14, typical, slow, slow_cold) | 42, 11.1, 5.1, 71.6 | `signoff run signoff/mdac1.toml` |
+| wiring on bfp, bfm (fF) | 47.0, 49.4 (6d1cf46) | 64.7, 69.7 | extraction |
+| area (um2) | 7,499 | 7,783 | `signoff run signoff/mdac1.toml` |
+
+The loop and settling figures list typical, slow, slow_cold and fast in that order unless
+stated. d215c4f passed `signoff run signoff/mdac1.toml` (DRC clean, LVS matched, loop row met,
+layout fault caught). With kflip = 8 the loop bench found no operating point at slow_cold on
+the schematic (gmin and source stepping failed at the -0.3 V point), while kflip = 4 and 6 read
+78.1 and 78.5 deg there.
+
+On the schematic the wider flip switch cut the d = 0 record but added about 1 mV to the others,
+and on the drawn cell the longer bfp and bfm tracks took the rest. The settling bench was also
+run with both switches six times wider (kdac = 6 on the DAC VCM switch, in a copy of d215c4f,
+schematic, not committed). At slow it reads 6.48 mV (records 1.65, 0.74, 0.37, 6.48, 0.74 and
+1.67 mV), worse than the flip switch alone. At slow_cold it gives no figure, because the long
+phase still moves by 5 to 6 mV, but the records lie 1.7, 0.4, 5.0, 5.0, 0.4 and 1.9 mV from the
+mean of that phase, where the flip switch alone (kflip = 8 on 0df772e, not committed) left
+2.5, 15.2, 12.9, 12.8, 15.2 and 2.5 mV and the extracted d215c4f 4.2, 41.9, 40.1, 42.4, 26.8 and
+6.2 mV.
+
+What is left:
+
+- The DAC VCM switch helps at slow_cold and touches neither the loop nor the outputs' wiring, so
+  it should be tried alone on the drawn cell first. At slow it did not help, and the record at
+  22 ns there still lands on a ring whose phase moves with every change.
+- A wider flip switch must be drawn without longer bfp and bfm tracks, and the extra junction
+  capacitance on the outputs must be weighed against the records with d = +-1.
+- The cell has the same gates (0.5 um and 1 um with Cf = 50 fF, the same time constants) and was
+  not changed.
+- At slow, more output-pair current alone reached 1.04 mV on the schematic (gates at the bias
+  bench's limits). A bias that raises the output pair's current at the slow corners only (an extra
+  current through the replica's output-pair diodes that bypasses its resistor) was worked out but
+  not built.
+- At slow_cold the long amplify phase of the settling bench still moves by 5 to 10 mV, so the
+  bench gives no figure there. In the short deck with the flip switch 8 times wider, ctl swung
+  by about 100 mV over the first 40 ns of the long phase and the output common mode followed,
+  which points at the CMFB (cmfb_stability misses at slow_cold as well).
+
 ## Comparator kickback moved the sub-ADC thresholds
 
 In the converter the stage-2 strobe pulled stage 1's outputs down by 0.18 V of common mode and
