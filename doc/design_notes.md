@@ -806,11 +806,28 @@ mean of that phase, where the flip switch alone (kflip = 8 on 0df772e, not commi
 2.5, 15.2, 12.9, 12.8, 15.2 and 2.5 mV and the extracted d215c4f 4.2, 41.9, 40.1, 42.4, 26.8 and
 6.2 mV.
 
+The DAC VCM switch six times wider alone (kdac = 6, 6 um and 12 um, drawn with 4 and 8 fingers)
+is kept, since it touches neither the loop nor the outputs' wiring. On the drawn cell it reads:
+
+| Figure (extracted) | 27e6f14 (CI) or 0df772e | kdac = 6 | Run |
+|---|---|---|---|
+| settling, typical (mV) | 0.58 | 0.57 (records 0.06 to 0.57) | settling bench |
+| settling, slow (mV) | 17.8 (records 5.7, 8.1, 1.9, 17.8, 7.5, 2.3 on 0df772e) | 11.5 (records 5.5, 7.8, 1.8, 11.5, 7.3, 2.5) | settling bench |
+| settling, slow_cold | no figure | no figure; records 12.3, 7.0, 8.5, 7.6, 3.6 and 7.9 mV from the long phase's mean, which moves by 11 and 5.6 mV in records 0 and 5 | settling bench |
+| residue linearity, typical (mV) | 0.62 | 0.61 (slope 1.987) | residue bench |
+| loop, worst of three points (deg) | 72.9, 76.0, 76.8, 77.2 | 72.9, 76.0, 76.8, 77.2 | `signoff run signoff/mdac1.toml` |
+| loop crossing at mid-swing (MHz) | | 44, 11.7, 5.7, 76 | `signoff run signoff/mdac1.toml` |
+| area (um2) | 7,499 | 7,812 | `signoff run signoff/mdac1.toml` |
+
+The kdac = 6 figures are runs of 79b12a6, which passed `signoff run signoff/mdac1.toml`
+(DRC clean, LVS matched, loop row met, layout fault caught). The wider gate adds junction
+capacitance to inp and inm, which the bootstrapped input switches drive while sampling; the sine,
+trim and wake benches were not run with it.
+
 What is left:
 
-- The DAC VCM switch helps at slow_cold and touches neither the loop nor the outputs' wiring, so
-  it should be tried alone on the drawn cell first. At slow it did not help, and the record at
-  22 ns there still lands on a ring whose phase moves with every change.
+- residue_settling still misses at slow and slow_cold. At slow the record at 22 ns lands on a
+  ring whose phase moves with every change, so single figures there compare poorly.
 - A wider flip switch must be drawn without longer bfp and bfm tracks, and the extra junction
   capacitance on the outputs must be weighed against the records with d = +-1.
 - The cell has the same gates (0.5 um and 1 um with Cf = 50 fF, the same time constants) and was
