@@ -15,6 +15,16 @@ xinm dm inm tail vss sg13_lv_nmos w=1u l=0.25u
 xrefm dp refm tail vss sg13_lv_nmos w={1u*kref} l=0.25u
 xrefp dm refp tail vss sg13_lv_nmos w={1u*kref} l=0.25u
 
+* kick cancellers, one on each gate
+* A MOS capacitor with its channel on clk gives its channel charge back to the gate as the strobe
+* rises, while the input device beside it fills its own channel and its drain falls. Half the
+* width of the input device matches the overlap charge of that drain, so the gate of a ringamp
+* output moves little at the strobe and the threshold keeps its place at slow.
+xcinp clk inp clk vss sg13_lv_nmos w=0.5u l=0.25u
+xcinm clk inm clk vss sg13_lv_nmos w=0.5u l=0.25u
+xcrefm clk refm clk vss sg13_lv_nmos w={0.5u*kref} l=0.25u
+xcrefp clk refp clk vss sg13_lv_nmos w={0.5u*kref} l=0.25u
+
 * cross-coupled latch
 * The NMOS pair is longer than minimum to cut its share of the offset, which the small signal
 * pair amplifies less before the latch fires.
