@@ -1048,6 +1048,115 @@ figure (3.2 % upper, -9.9 % lower at typical, -1.1 % and -11.9 % at slow) is rea
 common mode within 3 ns of the clock edge, which is now stage 1's own step at the end of its
 amplify phase, about 0.7 ns after the strobe, and not the strobe itself.
 
+## Comparators behind a cell
+
+The comparator threshold depends on the input common mode, and the strobe kicked that common
+mode down by about 80 mV behind a cell output at slow. Stage 4's lower comparator then sat at
+about -0.26 V instead of -0.15 V, right at its input. Stage 3's output common mode before the
+strobe then differed by about 10 mV between alternate samples, after the previous decision of
+stage 4, and that was enough to flip the decision every second sample.
+
+### Cause
+
+The four-input StrongARM balances the signal pair against the reference pair, so its threshold
+is the reference difference scaled by the ratio of the two pairs' overdrives. At slow the
+signal gates near VCM have only about 0.1 V of overdrive, so every millivolt that the signal
+common mode loses against the reference gates moves the threshold by about 1.5 mV. A deck with
+one comparator on stiff references and inputs shifted from VCM (run of a deck outside signoff,
+slow) gives the lower threshold below. The second column is the same comparator with kref = 1
+and reference gates on VCM +- 75 mV, as from a ladder, and the third a PMOS-input StrongARM
+with those gates.
+
+| Input common mode against VCM | VREFP and VREFN, kref 0.25 | VCM +- 75 mV, kref 1 | PMOS input, VCM +- 75 mV |
+|---|---|---|---|
+| -120 mV | -342.7 mV | -338.3 mV | -74.5 mV |
+| -90 mV | -284.8 mV | -280.3 mV | -87.2 mV |
+| -60 mV | -232.6 mV | -227.9 mV | not run |
+| -30 mV | -190.5 mV | -185.4 mV | not run |
+| 0 | -158.5 mV | -153.0 mV | not run |
+| +30 mV | -134.6 mV | -128.5 mV | not run |
+
+Reference gates near VCM do not help, because the pairs still sit at different common modes
+while the signal side is kicked. A PMOS input pair has the same small overdrive at slow and
+reverses the sign of the error. So the fix is to keep the signal common mode in place.
+
+A deck with stage 3 driven from a source, stage 4 and stage 5 as loads, and the input held at
+-0.43 V (d3 = -1, stage-3 residue -0.26 V) shows the kick (run of a deck outside signoff, slow,
+commit c36fa05). When stage 4's ΦSE falls, stage 3's output common mode drops by 12 mV. The
+strobe 0.1 ns later takes it from 555 to 467 mV and the difference from -263 to -216 mV, because
+stage 4's sampling capacitors float at that moment and leave only the cell's own output
+capacitance to absorb the gate charge. The comparator was still undecided 0.45 ns after the
+strobe, and d4l read wrong on every second sample.
+
+### Fix
+
+Each comparator gate carries a MOS capacitor (NMOS, half the input device's width, l = 0.25 um)
+with its source and drain on clk. As the strobe rises, its channel empties back into the gate
+while the input device draws its own channel charge and its drain falls. The channel charge of
+both devices follows the same overdrive, so the cancellation should hold over the corners and
+for both signs of the input. The cancellers draw no static current.
+
+| Run (slow, input -0.43 V) | Common-mode dip at the strobe | Difference at the strobe | d4l |
+|---|---|---|---|
+| commit c36fa05 | 88 mV | -263 to -216 mV | wrong on every second sample |
+| cancellers 0.5 um | 37 mV | -267 to -237 mV | right at every sample, decided 0.35 ns after the strobe |
+| cancellers 0.7 um | 31 mV | -266 to -223 mV | right at every sample |
+
+These are runs of the deck outside signoff. The 0.5 um row has the cancellers of commit bd80fe3.
+The 0.7 um cancellers cut the common-mode dip a little more but give a larger differential
+step as the strobe rises, since they release their charge before the input devices draw theirs.
+The cell keeps 0.5 um, where the overlap charge matches exactly.
+
+### Thresholds behind a cell
+
+A staircase deck steps stage 3's input so that its residue alternates in sign and grows by
+15 mV every sample (d3 = 0 throughout, stage 4 and stage 5 as loads), and each threshold is
+read between the last residue that decided one way and the first that decided the other (runs
+of decks outside signoff).
+
+| Corner | Upper threshold | Lower threshold | Run |
+|---|---|---|---|
+| slow | above 252 mV, never decided | -259.5 mV (between -251 and -268 mV) | commit c36fa05, residues 90 to 268 mV |
+| slow | above 189 mV, never decided | -180.8 mV (between -174 and -188 mV) | commit bd80fe3, residues 105 to 206 mV |
+| tt, 1.08 V, 27 C | 201.2 mV | -201.5 mV, and -209 mV read both ways | commit bd80fe3, residues 105 to 209 mV |
+
+The cancellers moved the lower threshold at slow from -259.5 to -180.8 mV but not to the
++-30 mV window, and the upper comparator still did not fire at +189 mV. Stage 3's output common
+mode still fell by about 30 mV during the decision (549 to 516 mV, tt at 1.08 V), after a rise
+of about 30 mV as the cancellers released their charge ahead of the input devices. Once the
+drains have fallen, the input devices likely sit in triode with a full channel, which
+half-width cancellers match only in part. At -209 mV the lower comparator decided right after a positive
+sample and wrong after a negative one, so the decision still depends on the previous sample
+near the threshold.
+
+The tt run at 1.08 V came from a copy of a slow run folder whose trailing `.param vdd=1.08` was
+left in place (the hazard noted under bench mechanics), so it is not the typical corner.
+
+### Block benches
+
+The cancellers moved the block figures little (commit bd80fe3, schematic):
+
+| Figure | typical | slow | slow_cold | fast | Run |
+|---|---|---|---|---|---|
+| quarter threshold, stiff inputs | 148.5 mV | 154.0 mV | 167.7 mV | 150.9 mV | strongarm |
+| zero offset | -0.29 mV | 0.00 mV | 0.05 mV | -0.54 mV | strongarm |
+| decision at 2 mV, quarter and zero | 0.37, 0.37 ns | 0.68, 0.76 ns | 0.75, 0.98 ns | 0.21, 0.22 ns | strongarm |
+| comparator clock power | 0.046 uW | 0.038 uW | 0.038 uW | 0.053 uW | strongarm |
+| codes of the nine strobes | all right | all right | all right | all right | subadc |
+| strobe to dh | 0.45 ns | 0.75 ns | 0.77 ns | 0.29 ns | subadc |
+| wrong decisions | 0 | 0 | 0 | 0 | flash |
+| reference error before a strobe | 6.5 mV | 8.6 mV | 8.8 mV | 5.2 mV | flash |
+| stage-2 thresholds behind stage 1 | 151.0, -143.2 mV | 145.8, -137.2 mV | not run | not run | subadc_stage |
+| common-mode kick, upper and lower | 43.2, 44.0 mV | 43.7, 44.4 mV | not run | not run | subadc_stage |
+
+The quarter threshold on stiff inputs was 154.95, 159.02, 173.78 and 155.58 mV before (section
+on comparator kickback), so the cancellers lower it by 4.7 to 6.5 mV on stiff inputs; the cause
+of that shift was not separated. Behind stage 1 the common-mode kick halved (85.8 mV at typical before), and at slow
+subadc_stage gives thresholds for the first time with no threshold error. Its differential kick
+figure (3.2 % upper, -9.9 % lower at typical, -1.1 % and -11.9 % at slow) is read at the lowest
+common mode within 3 ns of the clock edge, which is now stage 1's own step at the end of its
+amplify phase, about 0.7 ns after the strobe, and not the strobe itself.
+
 ## Simulator stops at reltol 1e-3
 
 Two whole-converter runs stopped with "timestep too small" at reltol 1e-3 and trapezoidal
