@@ -18,8 +18,8 @@ xrefp dm refp tail vss sg13_lv_nmos w={1u*kref} l=0.25u
 * kick cancellers, one on each gate
 * A MOS capacitor with its channel on clk gives its channel charge back to the gate as the strobe
 * rises, while the input device beside it fills its own channel and its drain falls. Half the
-* width of the input device matches the overlap charge of that drain, so the gate of a ringamp
-* output moves little at the strobe and the threshold keeps its place at slow.
+* width of the input device matches the overlap charge of that drain. Behind a cell this cuts
+* the common-mode kick, which moves the threshold at slow, to about half.
 xcinp clk inp clk vss sg13_lv_nmos w=0.5u l=0.25u
 xcinm clk inm clk vss sg13_lv_nmos w=0.5u l=0.25u
 xcrefm clk refm clk vss sg13_lv_nmos w={0.5u*kref} l=0.25u
