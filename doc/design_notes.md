@@ -1118,10 +1118,14 @@ of decks outside signoff).
 |---|---|---|---|
 | slow | above 252 mV, never decided | -259.5 mV (between -251 and -268 mV) | commit c36fa05, residues 90 to 268 mV |
 | slow | above 189 mV, never decided | -180.8 mV (between -174 and -188 mV) | commit bd80fe3, residues 105 to 206 mV |
+| tt, 1.08 V, 27 C | above 209 mV, never decided | below -209 mV, never decided | commit c36fa05, residues 105 to 209 mV |
 | tt, 1.08 V, 27 C | 201.2 mV | -201.5 mV, and -209 mV read both ways | commit bd80fe3, residues 105 to 209 mV |
+| typical | 172.0 mV (between 165 and 179 mV) | -172.0 mV (between -165 and -179 mV) | commit bd80fe3, residues 105 to 209 mV |
 
-The cancellers moved the lower threshold at slow from -259.5 to -180.8 mV but not to the
-+-30 mV window, and the upper comparator still did not fire at +189 mV. Stage 3's output common
+At typical both thresholds sit at +-172 mV, inside the +-30 mV window, and a repeated level
+decides the same way. The cancellers moved the lower threshold at slow from -259.5 to -180.8 mV
+but not into that window, and the upper comparator still did not fire at +189 mV. slow_cold and
+fast were not run on this deck. Stage 3's output common
 mode still fell by about 30 mV during the decision (549 to 516 mV, tt at 1.08 V), after a rise
 of about 30 mV as the cancellers released their charge ahead of the input devices. Once the
 drains have fallen, the input devices likely sit in triode with a full channel, which
