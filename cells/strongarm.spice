@@ -5,9 +5,9 @@
 * tail
 xtail tail clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 
-* signal pair, one small finger
-* Its gate charge is what the strobe kicks into a ringamp output that settles in weak inversion,
-* so the pair is kept small, although its area sets most of the offset.
+* signal pair, one finger
+* 1.5 um brings the offset sigma under 15 mV. It kicks more gate charge into a ringamp output,
+* which settles in weak inversion, than 1 um did, and the cancellers below take most of it back.
 xinp dp inp tail vss sg13_lv_nmos w=1.5u l=0.25u
 xinm dm inm tail vss sg13_lv_nmos w=1.5u l=0.25u
 
@@ -18,8 +18,8 @@ xrefp dm refp tail vss sg13_lv_nmos w={1.5u*kref} l=0.25u
 * kick cancellers, one on each gate
 * A MOS capacitor with its channel on clk gives its channel charge back to the gate as the strobe
 * rises, while the input device beside it fills its own channel and its drain falls. Half the
-* width of the input device matches the overlap charge of that drain. Behind a cell this cuts
-* the common-mode kick, which moves the threshold at slow, to about half.
+* width of the input device matches the overlap charge of that drain. Behind a cell at slow this
+* takes the common-mode kick from about 90 to about 60 mV.
 xcinp clk inp clk vss sg13_lv_nmos w=0.75u l=0.25u
 xcinm clk inm clk vss sg13_lv_nmos w=0.75u l=0.25u
 xcrefm clk refm clk vss sg13_lv_nmos w={0.75u*kref} l=0.25u
