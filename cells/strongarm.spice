@@ -18,8 +18,8 @@ xrefp dm refp tail vss sg13_lv_nmos w={1.5u*kref} l=0.25u
 * kick cancellers, one on each gate
 * A MOS capacitor with its channel on clk gives its channel charge back to the gate as the strobe
 * rises, while the input device beside it fills its own channel and its drain falls. Half the
-* width of the input device matches the overlap charge of that drain. Behind a cell at slow this
-* takes the common-mode kick from about 90 to about 60 mV.
+* width of the input device matches the overlap charge of that drain. Behind a cell at slow the
+* common-mode kick is about 60 mV with them, against about 90 mV from a 1 um pair without them.
 xcinp clk inp clk vss sg13_lv_nmos w=0.75u l=0.25u
 xcinm clk inm clk vss sg13_lv_nmos w=0.75u l=0.25u
 xcrefm clk refm clk vss sg13_lv_nmos w={0.75u*kref} l=0.25u

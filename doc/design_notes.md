@@ -941,7 +941,7 @@ failure of the test mode. At slow the written W1 is 2.2 LSB under the bench's ow
 DAC step, and the ramp misses by one LSB, for the same reason in a milder form (residue_settling
 11.7 mV at slow).
 
-### Kick cancellers, measured and not merged
+### Kick cancellers
 
 A one-comparator deck measured how far the threshold follows the input common mode.
 
@@ -975,9 +975,10 @@ stage 4's sampling capacitors float at that moment and leave only the cell's own
 capacitance to absorb the gate charge. The comparator was still undecided 0.45 ns after the
 strobe, and d4l read wrong on every second sample.
 
-The candidate fix is on branch h-cmp (commits bd80fe3 to 0e3c1d9) and is not in the cells of this
-round, because it has been run only on block benches and short decks, not on the whole
-converter. Each comparator gate carries a MOS capacitor (NMOS, half the input device's width, l = 0.25 um)
+The fix was first measured on branch h-cmp (commits bd80fe3 to 0e3c1d9, before that branch was
+rebased) with the 1 um signal pair, on block benches and short decks only. The wider pair that
+the offset budget then asked for, and its figures, are under "Comparators behind a cell". Each
+comparator gate carries a MOS capacitor (NMOS, half the input device's width, l = 0.25 um)
 with its source and drain on clk. As the strobe rises, its channel empties back into the gate
 while the input device draws its own channel charge and its drain falls. The channel charge of
 both devices follows the same overdrive, so the cancellation should hold over the corners and
@@ -992,7 +993,7 @@ for both signs of the input. The cancellers draw no static current.
 These are runs of the deck outside signoff. The 0.5 um row has the cancellers of commit bd80fe3.
 The 0.7 um cancellers cut the common-mode dip a little more but give a larger differential
 step as the strobe rises, since they release their charge before the input devices draw theirs.
-The branch keeps 0.5 um, where the overlap charge matches exactly.
+The cancellers stay at half the input device's width, where the overlap charge matches exactly.
 
 #### Thresholds behind a cell
 
@@ -1056,110 +1057,97 @@ about -0.26 V instead of -0.15 V, right at its input. Stage 3's output common mo
 strobe then differed by about 10 mV between alternate samples, after the previous decision of
 stage 4, and that was enough to flip the decision every second sample.
 
-### Cause
+The kick cancellers described under "Kick cancellers" above are now in the comparator, with
+the signal pair widened for the offset budget.
 
-The four-input StrongARM balances the signal pair against the reference pair, so its threshold
-is the reference difference scaled by the ratio of the two pairs' overdrives. At slow the
-signal gates near VCM have only about 0.1 V of overdrive, so every millivolt that the signal
-common mode loses against the reference gates moves the threshold by about 1.5 mV. A deck with
-one comparator on stiff references and inputs shifted from VCM (run of a deck outside signoff,
-slow) gives the lower threshold below. The second column is the same comparator with kref = 1
-and reference gates on VCM +- 75 mV, as from a ladder, and the third a PMOS-input StrongARM
-with those gates.
+### Offset with the cancellers
 
-| Input common mode against VCM | VREFP and VREFN, kref 0.25 | VCM +- 75 mV, kref 1 | PMOS input, VCM +- 75 mV |
-|---|---|---|---|
-| -120 mV | -342.7 mV | -338.3 mV | -74.5 mV |
-| -90 mV | -284.8 mV | -280.3 mV | -87.2 mV |
-| -60 mV | -232.6 mV | -227.9 mV | not run |
-| -30 mV | -190.5 mV | -185.4 mV | not run |
-| 0 | -158.5 mV | -153.0 mV | not run |
-| +30 mV | -134.6 mV | -128.5 mV | not run |
+The cancellers left the signal pair at 1 um / 0.25 um, but the strongarm bench with mismatch read
+the comparator over the 15 mV budget at both thresholds (strongarm bench, typical, commit
+4102f76, the rebased tip with the cells of bd80fe3). That run was stopped after 20 of its 40
+samples to free its cores for the wider pair. The signal pair is now 1.5 um / 0.25 um in one
+finger, the reference pair 1.5 um times kref in the same finger layout, and the cancellers half
+those widths (commit e6c65b0). Over 40 samples it reads 12.6 mV at the quarter threshold and
+13.2 mV at zero, against 15.4 and 14.4 mV for main's comparator without cancellers (commit
+6c98bec, 40 samples). At kref = 0.25 the reference cancellers are 0.19 um wide, where
+the 1 um pair had put them at 0.125 um, under the kit's minimum width of 0.15 um.
 
-Reference gates near VCM do not help, because the pairs still sit at different common modes
-while the signal side is kicked. A PMOS input pair has the same small overdrive at slow and
-reverses the sign of the error. So the fix is to keep the signal common mode in place.
-
-A deck with stage 3 driven from a source, stage 4 and stage 5 as loads, and the input held at
--0.43 V (d3 = -1, stage-3 residue -0.26 V) shows the kick (run of a deck outside signoff, slow,
-commit c36fa05). When stage 4's ΦSE falls, stage 3's output common mode drops by 12 mV. The
-strobe 0.1 ns later takes it from 555 to 467 mV and the difference from -263 to -216 mV, because
-stage 4's sampling capacitors float at that moment and leave only the cell's own output
-capacitance to absorb the gate charge. The comparator was still undecided 0.45 ns after the
-strobe, and d4l read wrong on every second sample.
-
-### Fix
-
-Each comparator gate carries a MOS capacitor (NMOS, half the input device's width, l = 0.25 um)
-with its source and drain on clk. As the strobe rises, its channel empties back into the gate
-while the input device draws its own channel charge and its drain falls. The channel charge of
-both devices follows the same overdrive, so the cancellation should hold over the corners and
-for both signs of the input. The cancellers draw no static current.
-
-| Run (slow, input -0.43 V) | Common-mode dip at the strobe | Difference at the strobe | d4l |
-|---|---|---|---|
-| commit c36fa05 | 88 mV | -263 to -216 mV | wrong on every second sample |
-| cancellers 0.5 um | 37 mV | -267 to -237 mV | right at every sample, decided 0.35 ns after the strobe |
-| cancellers 0.7 um | 31 mV | -266 to -223 mV | right at every sample |
-
-These are runs of the deck outside signoff. The 0.5 um row has the cancellers of commit bd80fe3.
-The 0.7 um cancellers cut the common-mode dip a little more but give a larger differential
-step as the strobe rises, since they release their charge before the input devices draw theirs.
-The cell keeps 0.5 um, where the overlap charge matches exactly.
-
-### Thresholds behind a cell
-
-A staircase deck steps stage 3's input so that its residue alternates in sign and grows by
-15 mV every sample (d3 = 0 throughout, stage 4 and stage 5 as loads), and each threshold is
-read between the last residue that decided one way and the first that decided the other (runs
-of decks outside signoff).
-
-| Corner | Upper threshold | Lower threshold | Run |
-|---|---|---|---|
-| slow | above 252 mV, never decided | -259.5 mV (between -251 and -268 mV) | commit c36fa05, residues 90 to 268 mV |
-| slow | above 189 mV, never decided | -180.8 mV (between -174 and -188 mV) | commit bd80fe3, residues 105 to 206 mV |
-| tt, 1.08 V, 27 C | above 209 mV, never decided | below -209 mV, never decided | commit c36fa05, residues 105 to 209 mV |
-| tt, 1.08 V, 27 C | 201.2 mV | -201.5 mV, and -209 mV read both ways | commit bd80fe3, residues 105 to 209 mV |
-| typical | 172.0 mV (between 165 and 179 mV) | -172.0 mV (between -165 and -179 mV) | commit bd80fe3, residues 105 to 209 mV |
-
-At typical both thresholds sit at +-172 mV, inside the +-30 mV window, and a repeated level
-decides the same way. The cancellers moved the lower threshold at slow from -259.5 to -180.8 mV
-but not into that window, and the upper comparator still did not fire at +189 mV. slow_cold and
-fast were not run on this deck. Stage 3's output common
-mode still fell by about 30 mV during the decision (549 to 516 mV, tt at 1.08 V), after a rise
-of about 30 mV as the cancellers released their charge ahead of the input devices. Once the
-drains have fallen, the input devices likely sit in triode with a full channel, which
-half-width cancellers match only in part. At -209 mV the lower comparator decided right after a positive
-sample and wrong after a negative one, so the decision still depends on the previous sample
-near the threshold.
-
-The tt run at 1.08 V came from a copy of a slow run folder whose trailing `.param vdd=1.08` was
-left in place (the hazard noted under bench mechanics), so it is not the typical corner.
-
-### Block benches
-
-The cancellers moved the block figures little (commit bd80fe3, schematic):
-
-| Figure | typical | slow | slow_cold | fast | Run |
+| Signal pair | Samples | Quarter threshold, mean | Quarter threshold sigma | Zero offset sigma | Run |
 |---|---|---|---|---|---|
-| quarter threshold, stiff inputs | 148.5 mV | 154.0 mV | 167.7 mV | 150.9 mV | strongarm |
-| zero offset | -0.29 mV | 0.00 mV | 0.05 mV | -0.54 mV | strongarm |
-| decision at 2 mV, quarter and zero | 0.37, 0.37 ns | 0.68, 0.76 ns | 0.75, 0.98 ns | 0.21, 0.22 ns | strongarm |
-| comparator clock power | 0.046 uW | 0.038 uW | 0.038 uW | 0.053 uW | strongarm |
-| codes of the nine strobes | all right | all right | all right | all right | subadc |
-| strobe to dh | 0.45 ns | 0.75 ns | 0.77 ns | 0.29 ns | subadc |
-| wrong decisions | 0 | 0 | 0 | 0 | flash |
-| reference error before a strobe | 6.5 mV | 8.6 mV | 8.8 mV | 5.2 mV | flash |
-| stage-2 thresholds behind stage 1 | 151.0, -143.2 mV | 145.8, -137.2 mV | not run | not run | subadc_stage |
-| common-mode kick, upper and lower | 43.2, 44.0 mV | 43.7, 44.4 mV | not run | not run | subadc_stage |
+| 1 um, cancellers 0.5 um | 1 to 20 | 144.79 mV | 15.39 mV | 16.16 mV | strongarm, typical, commit 4102f76 |
+| 1.5 um, cancellers 0.75 um | 1 to 20 | 142.22 mV | 13.04 mV | 13.26 mV | strongarm, typical, commit e6c65b0 |
+| 1.5 um, cancellers 0.75 um | 1 to 40 | 143.51 mV | 12.58 mV | 13.17 mV | strongarm, typical, commit e6c65b0 |
 
-The quarter threshold on stiff inputs was 154.95, 159.02, 173.78 and 155.58 mV before (section
-on comparator kickback), so the cancellers lower it by 4.7 to 6.5 mV on stiff inputs; the cause
-of that shift was not separated. Behind stage 1 the common-mode kick halved (85.8 mV at typical before), and at slow
-subadc_stage gives thresholds for the first time with no threshold error. Its differential kick
-figure (3.2 % upper, -9.9 % lower at typical, -1.1 % and -11.9 % at slow) is read at the lowest
-common mode within 3 ns of the clock edge, which is now stage 1's own step at the end of its
-amplify phase, about 0.7 ns after the strobe, and not the strobe itself.
+Sample k of both runs has the same seed and the same devices in the same order, and the kit
+scales each device's threshold draw by one over the square root of its area, so the two runs
+can be compared sample by sample. Over the first 20 samples the zero offset fell to a median of
+0.82 of its 1 um value, close to the square root of 1/1.5, and the quarter threshold's error
+(against each size's own nominal threshold, 148.5 and 145.5 mV) to a median of 0.85. The latch
+and the other devices, which did not change, keep the rest.
+
+### Kick with the wider pair
+
+The staircase deck of "Kick cancellers" was run again at slow with the wider pair, and the
+common-mode dip and the change of the difference were read within 0.5 ns of stage 4's strobe,
+before stage 3's own step at the end of its amplify phase (runs of the deck outside signoff,
+slow, schematic).
+
+| Comparator | Common-mode dip | Difference change | Upper threshold | Lower threshold |
+|---|---|---|---|---|
+| 1 um, no cancellers (commit c36fa05) | 91 mV (86 to 97) | -14.8 % | above 252 mV, never decided | -259.5 mV |
+| 1 um, cancellers 0.5 um (commit bd80fe3) | 56 mV (50 to 60) | -4.3 % | above 189 mV, never decided | -180.8 mV |
+| 1.5 um, cancellers 0.75 um (commit e6c65b0) | 62.5 mV (57 to 68) | -8.1 % | 212.3 mV (between 204 and 220 mV) | -212.1 mV (between -204 and -220 mV) |
+
+With its cancellers the wider pair still dips the common mode less than the 1 um pair did
+without them, but more than the 1 um pair with them, and its lower threshold at slow sits
+31 mV further out. Both thresholds now sit at about +-212 mV, 62 mV past
++-Vref/4, and every decision of the staircase followed its input.
+
+### Block benches with the 1.5 um pair
+
+The block benches with commit e6c65b0 (schematic, no mismatch) give:
+
+| Figure | typical | slow | slow_cold | fast | Bench |
+|---|---|---|---|---|---|
+| quarter threshold, stiff inputs | 145.47 mV | 153.09 mV | 167.48 mV | 143.16 mV | strongarm |
+| zero offset | -0.94 mV | -0.46 mV | -0.32 mV | -1.23 mV | strongarm |
+| decision at 2 mV, quarter and zero | 0.31, 0.32 ns | 0.56, 0.64 ns | 0.63, 0.79 ns | 0.22, 0.19 ns | strongarm |
+| comparator clock power | 0.049 uW | 0.040 uW | 0.039 uW | 0.057 uW | strongarm |
+| stage-2 thresholds behind stage 1 | 154.2, -148.6 mV | 151.5, -144.9 mV | not run | not run | subadc_stage |
+| common-mode kick, upper and lower | 43.8, 44.8 mV | 46.1, 46.6 mV | not run | not run | subadc_stage |
+| differential kick, upper and lower | -0.5, -4.3 % | -1.4, -11.3 % | not run | not run | subadc_stage |
+| threshold errors | 0 | 0 | not run | not run | subadc_stage |
+
+The wider pair decides faster than the 1 um pair (0.56 against 0.68 ns at slow for the quarter
+threshold) and moves the thresholds behind stage 1 outward by 3 to 8 mV (151.0 and -143.2 mV at
+typical with the 1 um pair). The common-mode kick behind stage 1 stays at about 45 mV. The subadc and
+flash benches at every corner and subadc_stage at slow_cold and fast had not finished when these
+notes were written.
+
+### Whole converter
+
+| Figure | Limit | 1.5 um pair | main | Run |
+|---|---|---|---|---|
+| trim_weights | 1 LSB | 0.12 LSB | 0.13 LSB | trim, typical, commit e6c65b0 |
+| ramp_codes | 2 LSB | 0 LSB | 0 LSB | trim, typical, commit e6c65b0 |
+| sine_codes | 2 LSB | no figure | 1 LSB | sine, typical, commit e6c65b0 |
+
+The test mode wrote W1 = 63.25 and W2 = 32.00, against 63.17 and 31.88 from the bench's own
+measure of the DAC steps, and the 16-level ramp converted without error (1,372 s of CPU). The sine
+bench stopped with "timestep too small" at 3.78 us, 0.5 ns after a rising clock edge, under the
+trapezoidal integration that it had kept for its CPU time. The sine deck now uses gear
+integration like the trim and wake decks (commit a934513). That run, the sine bench at typical
+with commit a934513, had not finished when these notes were written. The trim bench at slow was
+not run.
+
+### Group shares of the offset
+
+An attempt to split the quarter-threshold offset by device group, by setting mm_ok=0 on all but
+one group in copies of a sample's deck, gave shares that did not add up to the whole (seed 3:
++32.2 mV with every device drawn, -17.6 mV summed over four groups; runs of decks outside
+signoff, typical). An instance with mm_ok=0 likely draws no number, so every later instance
+takes another draw. Compare sizes by sample with every device drawn, as above, and not by
+switching groups off.
 
 ## Simulator stops at reltol 1e-3
 
