@@ -1068,7 +1068,7 @@ failure of the test mode. At slow the written W1 is 2.2 LSB under the bench's ow
 DAC step, and the ramp misses by one LSB, for the same reason in a milder form (residue_settling
 11.7 mV at slow).
 
-### Kick cancellers, measured and not merged
+### Kick cancellers
 
 A one-comparator deck measured how far the threshold follows the input common mode.
 
@@ -1102,9 +1102,10 @@ stage 4's sampling capacitors float at that moment and leave only the cell's own
 capacitance to absorb the gate charge. The comparator was still undecided 0.45 ns after the
 strobe, and d4l read wrong on every second sample.
 
-The candidate fix is on branch h-cmp (commits bd80fe3 to 0e3c1d9) and is not in the cells of this
-round, because it has been run only on block benches and short decks, not on the whole
-converter. Each comparator gate carries a MOS capacitor (NMOS, half the input device's width, l = 0.25 um)
+The fix was first measured on branch h-cmp (commits bd80fe3 to 0e3c1d9, before that branch was
+rebased) with the 1 um signal pair, on block benches and short decks only. The wider pair that
+the offset budget then asked for, and its figures, are under "Comparators behind a cell". Each
+comparator gate carries a MOS capacitor (NMOS, half the input device's width, l = 0.25 um)
 with its source and drain on clk. As the strobe rises, its channel empties back into the gate
 while the input device draws its own channel charge and its drain falls. The channel charge of
 both devices follows the same overdrive, so the cancellation should hold over the corners and
@@ -1119,7 +1120,7 @@ for both signs of the input. The cancellers draw no static current.
 These are runs of the deck outside signoff. The 0.5 um row has the cancellers of commit bd80fe3.
 The 0.7 um cancellers cut the common-mode dip a little more but give a larger differential
 step as the strobe rises, since they release their charge before the input devices draw theirs.
-The branch keeps 0.5 um, where the overlap charge matches exactly.
+The cancellers stay at half the input device's width, where the overlap charge matches exactly.
 
 #### Thresholds behind a cell
 
@@ -1174,6 +1175,106 @@ subadc_stage gives thresholds for the first time with no threshold error. Its di
 figure (3.2 % upper, -9.9 % lower at typical, -1.1 % and -11.9 % at slow) is read at the lowest
 common mode within 3 ns of the clock edge, which is now stage 1's own step at the end of its
 amplify phase, about 0.7 ns after the strobe, and not the strobe itself.
+
+## Comparators behind a cell
+
+The comparator threshold depends on the input common mode, and the strobe kicked that common
+mode down by about 80 mV behind a cell output at slow. Stage 4's lower comparator then sat at
+about -0.26 V instead of -0.15 V, right at its input. Stage 3's output common mode before the
+strobe then differed by about 10 mV between alternate samples, after the previous decision of
+stage 4, and that was enough to flip the decision every second sample.
+
+The kick cancellers described under "Kick cancellers" above are now in the comparator, with
+the signal pair widened for the offset budget.
+
+### Offset with the cancellers
+
+The cancellers left the signal pair at 1 um / 0.25 um, but the strongarm bench with mismatch read
+the comparator over the 15 mV budget at both thresholds (strongarm bench, typical, commit
+4102f76, the rebased tip with the cells of bd80fe3). That run was stopped after 20 of its 40
+samples to free its cores for the wider pair. The signal pair is now 1.5 um / 0.25 um in one
+finger, the reference pair 1.5 um times kref in the same finger layout, and the cancellers half
+those widths (commit e6c65b0). Over 40 samples it reads 12.6 mV at the quarter threshold and
+13.2 mV at zero, against 15.4 and 14.4 mV for main's comparator without cancellers (commit
+6c98bec, 40 samples). At kref = 0.25 the reference cancellers are 0.19 um wide, where
+the 1 um pair had put them at 0.125 um, under the kit's minimum width of 0.15 um.
+
+| Signal pair | Samples | Quarter threshold, mean | Quarter threshold sigma | Zero offset sigma | Run |
+|---|---|---|---|---|---|
+| 1 um, cancellers 0.5 um | 1 to 20 | 144.79 mV | 15.39 mV | 16.16 mV | strongarm, typical, commit 4102f76 |
+| 1.5 um, cancellers 0.75 um | 1 to 20 | 142.22 mV | 13.04 mV | 13.26 mV | strongarm, typical, commit e6c65b0 |
+| 1.5 um, cancellers 0.75 um | 1 to 40 | 143.51 mV | 12.58 mV | 13.17 mV | strongarm, typical, commit e6c65b0 |
+
+Sample k of both runs has the same seed and the same devices in the same order, and the kit
+scales each device's threshold draw by one over the square root of its area, so the two runs
+can be compared sample by sample. Over the first 20 samples the zero offset fell to a median of
+0.82 of its 1 um value, close to the square root of 1/1.5, and the quarter threshold's error
+(against each size's own nominal threshold, 148.5 and 145.5 mV) to a median of 0.85. The latch
+and the other devices, which did not change, keep the rest.
+
+### Kick with the wider pair
+
+The staircase deck of "Kick cancellers" was run again at slow with the wider pair, and the
+common-mode dip and the change of the difference were read within 0.5 ns of stage 4's strobe,
+before stage 3's own step at the end of its amplify phase (runs of the deck outside signoff,
+slow, schematic).
+
+| Comparator | Common-mode dip | Difference change | Upper threshold | Lower threshold |
+|---|---|---|---|---|
+| 1 um, no cancellers (commit c36fa05) | 91 mV (86 to 97) | -14.8 % | above 252 mV, never decided | -259.5 mV |
+| 1 um, cancellers 0.5 um (commit bd80fe3) | 56 mV (50 to 60) | -4.3 % | above 189 mV, never decided | -180.8 mV |
+| 1.5 um, cancellers 0.75 um (commit e6c65b0) | 62.5 mV (57 to 68) | -8.1 % | 212.3 mV (between 204 and 220 mV) | -212.1 mV (between -204 and -220 mV) |
+
+With its cancellers the wider pair still dips the common mode less than the 1 um pair did
+without them, but more than the 1 um pair with them, and its lower threshold at slow sits
+31 mV further out. Both thresholds now sit at about +-212 mV, 62 mV past
++-Vref/4, and every decision of the staircase followed its input.
+
+### Block benches with the 1.5 um pair
+
+The block benches with commit e6c65b0 (schematic, no mismatch) give:
+
+| Figure | typical | slow | slow_cold | fast | Bench |
+|---|---|---|---|---|---|
+| quarter threshold, stiff inputs | 145.47 mV | 153.09 mV | 167.48 mV | 143.16 mV | strongarm |
+| zero offset | -0.94 mV | -0.46 mV | -0.32 mV | -1.23 mV | strongarm |
+| decision at 2 mV, quarter and zero | 0.31, 0.32 ns | 0.56, 0.64 ns | 0.63, 0.79 ns | 0.22, 0.19 ns | strongarm |
+| comparator clock power | 0.049 uW | 0.040 uW | 0.039 uW | 0.057 uW | strongarm |
+| stage-2 thresholds behind stage 1 | 154.2, -148.6 mV | 151.5, -144.9 mV | not run | not run | subadc_stage |
+| common-mode kick, upper and lower | 43.8, 44.8 mV | 46.1, 46.6 mV | not run | not run | subadc_stage |
+| differential kick, upper and lower | -0.5, -4.3 % | -1.4, -11.3 % | not run | not run | subadc_stage |
+| threshold errors | 0 | 0 | not run | not run | subadc_stage |
+
+The wider pair decides faster than the 1 um pair (0.56 against 0.68 ns at slow for the quarter
+threshold) and moves the thresholds behind stage 1 outward by 3 to 8 mV (151.0 and -143.2 mV at
+typical with the 1 um pair). The common-mode kick behind stage 1 stays at about 45 mV. The subadc and
+flash benches at every corner and subadc_stage at slow_cold and fast had not finished when these
+notes were written.
+
+### Whole converter
+
+| Figure | Limit | 1.5 um pair | main | Run |
+|---|---|---|---|---|
+| trim_weights | 1 LSB | 0.12 LSB | 0.13 LSB | trim, typical, commit e6c65b0 |
+| ramp_codes | 2 LSB | 0 LSB | 0 LSB | trim, typical, commit e6c65b0 |
+| sine_codes | 2 LSB | no figure | 1 LSB | sine, typical, commit e6c65b0 |
+
+The test mode wrote W1 = 63.25 and W2 = 32.00, against 63.17 and 31.88 from the bench's own
+measure of the DAC steps, and the 16-level ramp converted without error (1,372 s of CPU). The sine
+bench stopped with "timestep too small" at 3.78 us, 0.5 ns after a rising clock edge, under the
+trapezoidal integration that it had kept for its CPU time. The sine deck now uses gear
+integration like the trim and wake decks (commit a934513). That run, the sine bench at typical
+with commit a934513, had not finished when these notes were written. The trim bench at slow was
+not run.
+
+### Group shares of the offset
+
+An attempt to split the quarter-threshold offset by device group, by setting mm_ok=0 on all but
+one group in copies of a sample's deck, gave shares that did not add up to the whole (seed 3:
++32.2 mV with every device drawn, -17.6 mV summed over four groups; runs of decks outside
+signoff, typical). An instance with mm_ok=0 likely draws no number, so every later instance
+takes another draw. Compare sizes by sample with every device drawn, as above, and not by
+switching groups off.
 
 ## Simulator stops at reltol 1e-3
 
