@@ -1102,9 +1102,9 @@ stage 4's sampling capacitors float at that moment and leave only the cell's own
 capacitance to absorb the gate charge. The comparator was still undecided 0.45 ns after the
 strobe, and d4l read wrong on every second sample.
 
-The fix was first measured on branch h-cmp (commits bd80fe3 to 0e3c1d9, before that branch was
-rebased) with the 1 um signal pair, on block benches and short decks only. The wider pair that
-the offset budget then asked for, and its figures, are under "Comparators behind a cell". Each
+The fix was first measured with the 1 um signal pair (commits 47ff0df to 4102f76), on block
+benches and short decks only. The wider pair that the offset budget then asked for, and its
+figures, are under "Comparators behind a cell". Each
 comparator gate carries a MOS capacitor (NMOS, half the input device's width, l = 0.25 um)
 with its source and drain on clk. As the strobe rises, its channel empties back into the gate
 while the input device draws its own channel charge and its drain falls. The channel charge of
@@ -1117,7 +1117,7 @@ for both signs of the input. The cancellers draw no static current.
 | cancellers 0.5 um | 37 mV | -267 to -237 mV | right at every sample, decided 0.35 ns after the strobe |
 | cancellers 0.7 um | 31 mV | -266 to -223 mV | right at every sample |
 
-These are runs of the deck outside signoff. The 0.5 um row has the cancellers of commit bd80fe3.
+These are runs of the deck outside signoff. The 0.5 um row has the cancellers of commit 47ff0df.
 The 0.7 um cancellers cut the common-mode dip a little more but give a larger differential
 step as the strobe rises, since they release their charge before the input devices draw theirs.
 The cancellers stay at half the input device's width, where the overlap charge matches exactly.
@@ -1132,10 +1132,10 @@ of decks outside signoff).
 | Corner | Upper threshold | Lower threshold | Run |
 |---|---|---|---|
 | slow | above 252 mV, never decided | -259.5 mV (between -251 and -268 mV) | commit c36fa05, residues 90 to 268 mV |
-| slow | above 189 mV, never decided | -180.8 mV (between -174 and -188 mV) | commit bd80fe3, residues 105 to 206 mV |
+| slow | above 189 mV, never decided | -180.8 mV (between -174 and -188 mV) | commit 47ff0df, residues 105 to 206 mV |
 | tt, 1.08 V, 27 C | above 209 mV, never decided | below -209 mV, never decided | commit c36fa05, residues 105 to 209 mV |
-| tt, 1.08 V, 27 C | 201.2 mV | -201.5 mV, and -209 mV read both ways | commit bd80fe3, residues 105 to 209 mV |
-| typical | 172.0 mV (between 165 and 179 mV) | -172.0 mV (between -165 and -179 mV) | commit bd80fe3, residues 105 to 209 mV |
+| tt, 1.08 V, 27 C | 201.2 mV | -201.5 mV, and -209 mV read both ways | commit 47ff0df, residues 105 to 209 mV |
+| typical | 172.0 mV (between 165 and 179 mV) | -172.0 mV (between -165 and -179 mV) | commit 47ff0df, residues 105 to 209 mV |
 
 At typical both thresholds sit at +-172 mV, inside the +-30 mV window, and a repeated level
 decides the same way. The cancellers moved the lower threshold at slow from -259.5 to -180.8 mV
@@ -1153,7 +1153,7 @@ left in place (the hazard noted under bench mechanics), so it is not the typical
 
 #### Block benches
 
-The cancellers moved the block figures little (commit bd80fe3, schematic):
+The cancellers moved the block figures little (commit 47ff0df, schematic):
 
 | Figure | typical | slow | slow_cold | fast | Run |
 |---|---|---|---|---|---|
@@ -1191,8 +1191,7 @@ the signal pair widened for the offset budget.
 
 The cancellers left the signal pair at 1 um / 0.25 um, but the strongarm bench with mismatch read
 the comparator over the 15 mV budget at both thresholds (strongarm bench, typical, commit
-4102f76, the rebased tip with the cells of bd80fe3). That run was stopped after 20 of its 40
-samples to free its cores for the wider pair. The signal pair is now 1.5 um / 0.25 um in one
+4102f76, with the cells of 47ff0df). That run was stopped after 20 of its 40 samples to free its cores for the wider pair. The signal pair is now 1.5 um / 0.25 um in one
 finger, the reference pair 1.5 um times kref in the same finger layout, and the cancellers half
 those widths (commit e6c65b0). Over 40 samples it reads 12.6 mV at the quarter threshold and
 13.2 mV at zero, against 15.4 and 14.4 mV for main's comparator without cancellers (commit
@@ -1222,7 +1221,7 @@ slow, schematic).
 | Comparator | Common-mode dip | Difference change | Upper threshold | Lower threshold |
 |---|---|---|---|---|
 | 1 um, no cancellers (commit c36fa05) | 91 mV (86 to 97) | -14.8 % | above 252 mV, never decided | -259.5 mV |
-| 1 um, cancellers 0.5 um (commit bd80fe3) | 56 mV (50 to 60) | -4.3 % | above 189 mV, never decided | -180.8 mV |
+| 1 um, cancellers 0.5 um (commit 47ff0df) | 56 mV (50 to 60) | -4.3 % | above 189 mV, never decided | -180.8 mV |
 | 1.5 um, cancellers 0.75 um (commit e6c65b0) | 62.5 mV (57 to 68) | -8.1 % | 212.3 mV (between 204 and 220 mV) | -212.1 mV (between -204 and -220 mV) |
 
 With its cancellers the wider pair still dips the common mode less than the 1 um pair did
@@ -1240,16 +1239,21 @@ The block benches with commit e6c65b0 (schematic, no mismatch) give:
 | zero offset | -0.94 mV | -0.46 mV | -0.32 mV | -1.23 mV | strongarm |
 | decision at 2 mV, quarter and zero | 0.31, 0.32 ns | 0.56, 0.64 ns | 0.63, 0.79 ns | 0.22, 0.19 ns | strongarm |
 | comparator clock power | 0.049 uW | 0.040 uW | 0.039 uW | 0.057 uW | strongarm |
-| stage-2 thresholds behind stage 1 | 154.2, -148.6 mV | 151.5, -144.9 mV | not run | not run | subadc_stage |
-| common-mode kick, upper and lower | 43.8, 44.8 mV | 46.1, 46.6 mV | not run | not run | subadc_stage |
-| differential kick, upper and lower | -0.5, -4.3 % | -1.4, -11.3 % | not run | not run | subadc_stage |
-| threshold errors | 0 | 0 | not run | not run | subadc_stage |
+| stage-2 thresholds behind stage 1 | 154.2, -148.6 mV | 151.5, -144.9 mV | 209.8, -141.6 mV | 150.0, -145.1 mV | subadc_stage |
+| common-mode kick, upper and lower | 43.8, 44.8 mV | 46.1, 46.6 mV | 57.3, 51.7 mV | 43.1, 43.5 mV | subadc_stage |
+| differential kick, upper and lower | -0.5, -4.3 % | -1.4, -11.3 % | -6.6, -12.0 % | 6.3, -11.1 % | subadc_stage |
+| threshold errors | 0 | 0 | 1 | 0 | subadc_stage |
 
 The wider pair decides faster than the 1 um pair (0.56 against 0.68 ns at slow for the quarter
 threshold) and moves the thresholds behind stage 1 outward by 3 to 8 mV (151.0 and -143.2 mV at
-typical with the 1 um pair). The common-mode kick behind stage 1 stays at about 45 mV. The subadc and
-flash benches at every corner and subadc_stage at slow_cold and fast had not finished when these
-notes were written.
+typical with the 1 um pair). The common-mode kick behind stage 1 stays at about 45 mV. The
+slow_cold and fast columns of subadc_stage come from commit d8cbadd, which adds the bias copies
+of "Residue memory in a mismatch sample" and the wider DAC VCM switch of stage 1 to the same
+comparator. At slow_cold the upper threshold reads 209.8 mV with a resolution of 15.6 mV and one
+threshold error, because stage 1 is still settling while the strobe samples its residue
+(residue_settling has no figure there). The subadc and flash benches at typical and slow_cold
+with commit d8cbadd decide every code right (flash reference error 3.3 and 4.4 mV, no threshold
+error), and the subadc and flash benches at slow and fast were not run with the wider pair.
 
 ### Whole converter
 
@@ -1263,9 +1267,12 @@ The test mode wrote W1 = 63.25 and W2 = 32.00, against 63.17 and 31.88 from the 
 measure of the DAC steps, and the 16-level ramp converted without error (1,372 s of CPU). The sine
 bench stopped with "timestep too small" at 3.78 us, 0.5 ns after a rising clock edge, under the
 trapezoidal integration that it had kept for its CPU time. The sine deck now uses gear
-integration like the trim and wake decks (commit a934513). That run, the sine bench at typical
-with commit a934513, had not finished when these notes were written. The trim bench at slow was
-not run.
+integration like the trim and wake decks (commit a934513). With the bias copies and the wider
+DAC VCM switch merged as well (commit d8cbadd), the sine bench at typical under gear reads
+1 LSB (W1 = 63.25 and W2 = 31.75 written by the test mode in the same run, 2,604 s of CPU) and
+0.83 mW of active power, and the trim bench at typical reads 0.49 LSB and a ramp error of 0 LSB
+(the bench measures W1 = 63.74 and W2 = 31.88, 1,448 s of CPU). The trim bench at slow was
+not run outside CI.
 
 ### Group shares of the offset
 
@@ -1285,8 +1292,9 @@ integration: wake at slow with +0.53 V (at 50.8 ns, as stage 1 first samples) an
 and the trim run at fast completed with gear (weight error 0.42 LSB, ramp error 1 LSB, 2,184 s);
 these were runs of copies of the decks outside signoff. The wake and trim decks now use gear
 integration (commit c36fa05), and the trim bench at fast completes with it (0.53 LSB, ramp 1 LSB,
-commit c36fa05). The sine bench keeps trapezoidal integration, which has not stopped there, for
-its CPU time.
+commit c36fa05). The sine bench kept trapezoidal integration for its CPU time until its run at
+typical stopped the same way at 3.78 us with the 1.5 um comparator pair (sine bench, typical,
+commit e6c65b0); it uses gear integration since commit a934513.
 
 ## Sine record late by 0.65 ns
 
