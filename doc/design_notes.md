@@ -1404,6 +1404,15 @@ the eight samples (sample 5 reads 1.30 mV there and 1.35 mV at -0.4875 V, and sa
 what it defines, and the row stays pending. Faster final settling at typical is the lever, the
 same one that the slow corners need.
 
+The eight copies were taken out again (commit 88d91dd reverted in the next commit). With them the
+loop bench found no operating point at slow_cold on the drawn cell: dynamic and true gmin
+stepping and source stepping failed, and the transient operating point stopped on a time step
+too small, so mdac1's loop row had no figure (`signoff run signoff/mdac1.toml` in the CI run of
+commit 88d91dd). The same bench with one copy on that commit converges and reads 76.95 deg
+(loop bench, slow_cold, outside CI). The bias leg therefore has one copy again, and the residue
+figures with mismatch are those of one copy. Eight copies remain the measured remedy for the
+memory, once every bench finds its operating point with them at slow_cold.
+
 ## Crossed corners
 
 The four locked corners tie the supply and the temperature to the process: slow at 1.08 V, fast
