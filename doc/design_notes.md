@@ -1377,8 +1377,8 @@ across it grew from 0.47 to 0.59 V, and the output pairs settled with a few time
 The spread grows quickly once vbl rises by more than about 80 mV. Over ten mismatch samples of
 the bias alone (an exploratory copy of the bias bench, typical) vbl had a sigma of 55 mV with
 one replica leg, 27 mV with four copies and 19 mV with eight, and vbh 43, 23 and 17 mV. The main
-leg of ringamp_bias now has eight copies in parallel (the `copies` parameter multiplies every
-device), which leaves its operating point unchanged and raises the bias power at typical from
+leg of ringamp_bias was given eight copies in parallel (the `copies` parameter multiplies every
+device), which leaves its operating point unchanged and raised the bias power at typical from
 25 to 157 uW (bias bench, typical, commit 8f7b4c8). The common-mode leg stays at one copy,
 since four copies changed nothing in the deck below.
 
