@@ -7,6 +7,6 @@
 * the summing-node and Cf tracking switches are wide, since stage 1 samples a moving input
 xcore inp inm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss mdac_core
 + cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.15u
-+ ksum=14 ktrack=8 kdac=6
++ ksum=14 ktrack=8
 
 .ends

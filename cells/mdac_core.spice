@@ -1,6 +1,6 @@
 * Flip-around MDAC core
 .subckt mdac_core bsp bsm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss
-+ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.5u ksum=7 ktrack=1 kdac=1
++ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.5u ksum=7 ktrack=1
 
 .include cells/ringamp.spice
 .include cells/cmfb_ringamp.spice
@@ -73,16 +73,14 @@ xzbp zgb zg vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xzbn zgb zg vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * DAC switches, the m side takes the swapped reference
-* The VCM gate has little drive at mid-supply (about 54 kohm at slow_cold for 1 um and 2 um),
-* which slowed every d = 0 residue there, so stage 1 takes kdac = 6.
 xdpp bsp ngh vrefp vdd sg13_lv_pmos w={2*wsw} l=0.13u
 xdpn bsp agl vrefn vss sg13_lv_nmos w={wsw} l=0.13u
-xdpz bsp zg vcm vss sg13_lv_nmos w={kdac*wsw} l=0.13u
-xdpy bsp zgb vcm vdd sg13_lv_pmos w={2*kdac*wsw} l=0.13u
+xdpz bsp zg vcm vss sg13_lv_nmos w={wsw} l=0.13u
+xdpy bsp zgb vcm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 xdmp bsm ngl vrefp vdd sg13_lv_pmos w={2*wsw} l=0.13u
 xdmn bsm agh vrefn vss sg13_lv_nmos w={wsw} l=0.13u
-xdmz bsm zg vcm vss sg13_lv_nmos w={kdac*wsw} l=0.13u
-xdmy bsm zgb vcm vdd sg13_lv_pmos w={2*kdac*wsw} l=0.13u
+xdmz bsm zg vcm vss sg13_lv_nmos w={wsw} l=0.13u
+xdmy bsm zgb vcm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 
 * amplifiers
 * the CMFB refreshes on the early phase, which ends only about 0.15 ns after the next stage

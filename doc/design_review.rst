@@ -135,13 +135,10 @@ signoff/pending lists it.
        the difference), which moves stage 2's upper threshold to about 0.25 V and stage 3's to
        about 0.4 V, outside the redundancy; the test mode then rejects its run.
      - high
-     - One-finger signal pair of 1.5 um / 0.25 um (1 um in the first fix, widened for the
-       offset budget), reference pair drawn with the same fingers so that kref is a width
-       ratio, a MOS kick canceller on every comparator gate, thresholds set with a real stage
-       output as source.
-     - subadc_stage bench fed by stage 1, printing the thresholds at every corner; strongarm
-       bench (offset sigma from 40 mismatch samples); trim_weights (pending at the slow
-       corners).
+     - One-finger signal pair of about 1 um / 0.25 um, reference pair drawn with the same
+       fingers so that kref is a width ratio, thresholds set with a real stage output as source.
+     - subadc_stage bench fed by stage 1, printing the thresholds at every corner (slow and
+       slow_cold not measured yet, listed); trim_weights (pending at the slow corners).
    * - 13
      - The ringamp bias does not track process. With the resistor gates at the rails the
        output pair carries 277 nA at slow_cold and 48 nA at fast: 10 deg of phase margin at

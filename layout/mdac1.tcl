@@ -14,7 +14,6 @@ dict set ringamp w3n $wout
 dict set ringamp w3p [expr {3 * $wout}]
 set ksum 14
 set ktrack 8
-set kdac 6
 set cmfb {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 1 wsw 0.5}
 dict set cmfb w3n $wcm
 dict set cmfb w3p [expr {3 * $wcm}]
@@ -107,12 +106,12 @@ size xorm n [expr {2 * $wsw}] 0.13 2
 size xorn p [expr {2 * $wsw}] 0.13 2
 size xdpp p [expr {2 * $wsw}] 0.13 2
 size xdpn n $wsw 0.13
-size xdpz n [expr {$kdac * $wsw}] 0.13 4
-size xdpy p [expr {2 * $kdac * $wsw}] 0.13 8
+size xdpz n $wsw 0.13
+size xdpy p [expr {2 * $wsw}] 0.13 2
 size xdmp p [expr {2 * $wsw}] 0.13 2
 size xdmn n $wsw 0.13
-size xdmz n [expr {$kdac * $wsw}] 0.13 4
-size xdmy p [expr {2 * $kdac * $wsw}] 0.13 8
+size xdmz n $wsw 0.13
+size xdmy p [expr {2 * $wsw}] 0.13 2
 foreach name {nhp1 nhp2 nlp1 nlp2 ahp alp} {size $name p 0.3 0.13}
 foreach name {nhn1 nhn2 nln1 nln2} {size $name n 0.3 0.13}
 foreach name {ahn aln zn1 zn2 zn3} {size $name n 0.15 0.13}

@@ -74,8 +74,8 @@ Every bench prints `cpu_s`, the ngspice analysis time of one run, on this machin
 other runs beside it. A deck that resets between analyses prints a resource report after each,
 and `cpu_s` adds them up. The whole-converter decks run at reltol 1e-3 (a wake run at typical
 gave the same codes as at 1e-4 in 348 s of CPU against 639 s, runs made for commit 5f500f8,
-which set that tolerance), and the sine, wake and trim decks use gear integration, since three of
-their runs stopped with "timestep too small" under trapezoidal integration (doc/design_notes.md,
+which set that tolerance), and the wake and trim decks use gear integration, since two of their
+runs stopped with "timestep too small" under trapezoidal integration (doc/design_notes.md,
 "Simulator stops at reltol 1e-3").
 
 | Bench | Runs in `make check` | Simulated | CPU a run (s) |

@@ -111,9 +111,9 @@ figure missed there.
 
 | Budget of the architecture | Budget | Figure | Run |
 |---|---|---|---|
-| StrongARM offset sigma, quarter threshold | 15 mV | 12.6 mV | strongarm bench, typical, 40 mismatch samples, commit e6c65b0 |
-| StrongARM offset sigma, zero threshold | 15 mV | 13.2 mV | strongarm bench, typical, 40 mismatch samples, commit e6c65b0 |
-| sub-ADC thresholds behind stage 1 | +-150 mV within 30 mV | +154.2 and -148.6 mV typical, +151.5 and -144.9 mV slow (commit e6c65b0); **+209.8** and -141.6 mV slow_cold, +150.0 and -145.1 mV fast (commit d8cbadd) | subadc_stage bench |
+| StrongARM offset sigma, quarter threshold | 15 mV | 15.4 mV | strongarm bench, typical, 40 mismatch samples, commit 6c98bec |
+| StrongARM offset sigma, zero threshold | 15 mV | 14.4 mV | strongarm bench, typical, 40 mismatch samples, commit 6c98bec |
+| sub-ADC thresholds behind stage 1 | +-150 mV | +163.9 and -153.7 mV typical, +146.5 and -137.8 mV fast | subadc_stage bench, commit 3402d9f |
 | bootstrap on-resistance, 0.3 to 0.9 V | 400 ohm | 178 to 334 ohm over the crossed corners | bootstrap bench through `make crossed`, commit dd11f6a |
 | amplify phase | 22 ns | 23.02 ns or more | clockgen bench, every locked and crossed corner, commit dd11f6a |
 

@@ -807,7 +807,8 @@ mean of that phase, where the flip switch alone (kflip = 8 on 0df772e, not commi
 6.2 mV.
 
 The DAC VCM switch six times wider alone (kdac = 6, 6 um and 12 um, drawn with 4 and 8 fingers)
-is kept, since it touches neither the loop nor the outputs' wiring. On the drawn cell it reads:
+was committed (79b12a6), since it touches neither the loop nor the outputs' wiring, and later
+taken out of main with the comparator (see "Merges taken out"). On the drawn cell it reads:
 
 | Figure (extracted) | 27e6f14 (CI) or 0df772e | kdac = 6 | Run |
 |---|---|---|---|
@@ -1191,7 +1192,7 @@ the signal pair widened for the offset budget.
 
 The cancellers left the signal pair at 1 um / 0.25 um, but the strongarm bench with mismatch read
 the comparator over the 15 mV budget at both thresholds (strongarm bench, typical, commit
-4102f76, with the cells of 47ff0df). That run was stopped after 20 of its 40 samples to free its cores for the wider pair. The signal pair is now 1.5 um / 0.25 um in one
+4102f76, with the cells of 47ff0df). That run was stopped after 20 of its 40 samples to free its cores for the wider pair. On branch corners-next the signal pair is 1.5 um / 0.25 um in one
 finger, the reference pair 1.5 um times kref in the same finger layout, and the cancellers half
 those widths (commit e6c65b0). Over 40 samples it reads 12.6 mV at the quarter threshold and
 13.2 mV at zero, against 15.4 and 14.4 mV for main's comparator without cancellers (commit
@@ -1266,7 +1267,7 @@ error), and the subadc and flash benches at slow and fast were not run with the 
 The test mode wrote W1 = 63.25 and W2 = 32.00, against 63.17 and 31.88 from the bench's own
 measure of the DAC steps, and the 16-level ramp converted without error (1,372 s of CPU). The sine
 bench stopped with "timestep too small" at 3.78 us, 0.5 ns after a rising clock edge, under the
-trapezoidal integration that it had kept for its CPU time. The sine deck now uses gear
+trapezoidal integration that it had kept for its CPU time. The sine deck of that branch uses gear
 integration like the trim and wake decks (commit a934513). With the bias copies and the wider
 DAC VCM switch merged as well (commit d8cbadd), the sine bench at typical under gear reads
 1 LSB (W1 = 63.25 and W2 = 31.75 written by the test mode in the same run, 2,604 s of CPU) and
@@ -1294,7 +1295,8 @@ these were runs of copies of the decks outside signoff. The wake and trim decks 
 integration (commit c36fa05), and the trim bench at fast completes with it (0.53 LSB, ramp 1 LSB,
 commit c36fa05). The sine bench kept trapezoidal integration for its CPU time until its run at
 typical stopped the same way at 3.78 us with the 1.5 um comparator pair (sine bench, typical,
-commit e6c65b0); it uses gear integration since commit a934513.
+commit e6c65b0). It uses gear integration on branch corners-next (commit a934513), and on main,
+which keeps the 1 um pair, it keeps trapezoidal integration.
 
 ## Sine record late by 0.65 ns
 
@@ -1412,6 +1414,27 @@ commit 88d91dd). The same bench with one copy on that commit converges and reads
 (loop bench, slow_cold, outside CI). The bias leg therefore has one copy again, and the residue
 figures with mismatch are those of one copy. Eight copies remain the measured remedy for the
 memory, once every bench finds its operating point with them at slow_cold.
+
+## Merges taken out
+
+The comparator with kick cancellers and the 1.5 um pair (commits 47ff0df to b534945), the six
+times wider DAC VCM switch of stage 1 (79b12a6) and the gear integration of the sine deck
+(a934513) were merged into main and run in CI (commit 3bb0a27). They met their own aims: the
+offset sigma fell to 12.6 and 13.2 mV, the settling record at slow to 11.5 mV, and the sine and
+trim benches at typical met their rows (1 LSB, 0.49 LSB, runs of commit d8cbadd in "Whole
+converter" above). But in that CI run two rows that main meets missed:
+
+| Row | Main (CI run of commit 27e6f14) | Merged (CI run of commit 3bb0a27) |
+|---|---|---|
+| wake_first_sample, slow_cold, -0.53 V | 0 LSB | no figure: the six settled codes spread over 2 LSB (first code 14, settled 16) |
+| trim_weights_mismatch, sample 1 | 0.17 to 0.49 LSB over the three samples | the test mode ended with trim_error at 1475 ns |
+
+Neither was diagnosed in this round. Both come from corners where stage 1's residue still moves
+when the comparators strobe (slow_cold), or from a mismatch sample, where the wider pair's
+changed kick and the DAC switch's changed timing can move a decision. The merged state lives on
+branch corners-next, and main's cells, benches and drawing are those of commit 0df772e again.
+The figures of the block and bench runs in "Flip and DAC switches at mid-supply", "Comparators
+behind a cell" and "Residue memory in a mismatch sample" describe that branch.
 
 ## Crossed corners
 
