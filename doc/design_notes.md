@@ -1406,7 +1406,7 @@ the eight samples (sample 5 reads 1.30 mV there and 1.35 mV at -0.4875 V, and sa
 what it defines, and the row stays pending. Faster final settling at typical is the lever, the
 same one that the slow corners need.
 
-The eight copies were taken out again (commit 88d91dd reverted in the next commit). With them the
+The eight copies were taken out again (commit 43bafd0 reverts commit 8f7b4c8). With them the
 loop bench found no operating point at slow_cold on the drawn cell: dynamic and true gmin
 stepping and source stepping failed, and the transient operating point stopped on a time step
 too small, so mdac1's loop row had no figure (`signoff run signoff/mdac1.toml` in the CI run of
