@@ -1433,6 +1433,12 @@ Neither was diagnosed in this round. Both come from corners where stage 1's resi
 when the comparators strobe (slow_cold), or from a mismatch sample, where the wider pair's
 changed kick and the DAC switch's changed timing can move a decision. The merged state lives on
 branch corners-next, and main's cells, benches and drawing are those of commit 0df772e again.
+The rest of that CI run (60.6 minutes) read, for the merged state: sine_codes 1 LSB and active
+power 0.70 mW at typical, trim_weights 0.41 to 7.60 LSB over the corners (0.49 at typical, 3.66
+at slow), ramp_codes 2 LSB at slow and 6 LSB at slow_cold, residue_linearity 68.6 mV at
+slow_cold, residue_linearity_mismatch 0.33 to 3.58 mV (sample 5), cmfb_stability 53.9 mV and
+cmfb_stability_stage 33.2 mV at slow_cold, both loop rows at least 73.1 deg, sleep current
+1.29 uA, and the planted output-pair fault caught.
 The figures of the block and bench runs in "Flip and DAC switches at mid-supply", "Comparators
 behind a cell" and "Residue memory in a mismatch sample" describe that branch.
 
