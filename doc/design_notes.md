@@ -1179,20 +1179,16 @@ amplify phase, about 0.7 ns after the strobe, and not the strobe itself.
 
 ## Comparators behind a cell
 
-The comparator threshold depends on the input common mode, and the strobe kicked that common
-mode down by about 80 mV behind a cell output at slow. Stage 4's lower comparator then sat at
-about -0.26 V instead of -0.15 V, right at its input. Stage 3's output common mode before the
-strobe then differed by about 10 mV between alternate samples, after the previous decision of
-stage 4, and that was enough to flip the decision every second sample.
-
-The kick cancellers described under "Kick cancellers" above are now in the comparator, with
-the signal pair widened for the offset budget.
+The cause is under "The comparator behind a cell" and the cancellers under "Kick cancellers".
+This section covers the comparator of branch corners-next, which adds the cancellers and widens
+the signal pair for the offset budget. Main keeps the 1 um pair without cancellers.
 
 ### Offset with the cancellers
 
 The cancellers left the signal pair at 1 um / 0.25 um, but the strongarm bench with mismatch read
 the comparator over the 15 mV budget at both thresholds (strongarm bench, typical, commit
-4102f76, with the cells of 47ff0df). That run was stopped after 20 of its 40 samples to free its cores for the wider pair. On branch corners-next the signal pair is 1.5 um / 0.25 um in one
+4102f76, with the cells of 47ff0df). That run was stopped after 20 of its 40 samples to free
+its cores for the wider pair. On branch corners-next the signal pair is 1.5 um / 0.25 um in one
 finger, the reference pair 1.5 um times kref in the same finger layout, and the cancellers half
 those widths (commit e6c65b0). Over 40 samples it reads 12.6 mV at the quarter threshold and
 13.2 mV at zero, against 15.4 and 14.4 mV for main's comparator without cancellers (commit
@@ -1400,7 +1396,7 @@ after en rises, and in sample 4 it reads 2.6 mV lower than the same input one an
 later (short deck of sample 4 with eight copies: -590.19 mV, then -587.56 and -587.79 mV).
 Four copies of the common-mode leg moved it by less than 0.1 mV. In that phase stage 2 and the
 CMFB start from their parked state, and stage 1 is still settling at about 0.1 mV/ns when the
-residue is read, so the different start shows. The first point is the largest error in six of
+residue is read, which likely lets the different start show; no deck has separated the two. The first point is the largest error in six of
 the eight samples (sample 5 reads 1.30 mV there and 1.35 mV at -0.4875 V, and sample 6 peaks at
 +0.6 V). The bench keeps the point, because the wake and the order of the levels are part of
 what it defines, and the row stays pending. Faster final settling at typical is the lever, the
@@ -1429,9 +1425,9 @@ converter" above). But in that CI run two rows that main meets missed:
 | wake_first_sample, slow_cold, -0.53 V | 0 LSB | no figure: the six settled codes spread over 2 LSB (first code 14, settled 16) |
 | trim_weights_mismatch, sample 1 | 0.17 to 0.49 LSB over the three samples | the test mode ended with trim_error at 1475 ns |
 
-Neither was diagnosed in this round. Both come from corners where stage 1's residue still moves
-when the comparators strobe (slow_cold), or from a mismatch sample, where the wider pair's
-changed kick and the DAC switch's changed timing can move a decision. The merged state lives on
+Neither was diagnosed in this round. The wake miss is at slow_cold, where stage 1's residue
+still moves when the comparators strobe, and the trim miss is in a mismatch sample. The wider
+pair's kick and the DAC switch's timing are the candidates, but no deck has separated them. The merged state lives on
 branch corners-next, and main's cells, benches and drawing are those of commit 0df772e again.
 The rest of that CI run (60.6 minutes) read, for the merged state: sine_codes 1 LSB and active
 power 0.70 mW at typical, trim_weights 0.41 to 7.60 LSB over the corners (0.49 at typical, 3.66
@@ -1439,8 +1435,9 @@ at slow), ramp_codes 2 LSB at slow and 6 LSB at slow_cold, residue_linearity 68.
 slow_cold, residue_linearity_mismatch 0.33 to 3.58 mV (sample 5), cmfb_stability 53.9 mV and
 cmfb_stability_stage 33.2 mV at slow_cold, both loop rows at least 73.1 deg, sleep current
 1.29 uA, and the planted output-pair fault caught.
-The figures of the block and bench runs in "Flip and DAC switches at mid-supply", "Comparators
-behind a cell" and "Residue memory in a mismatch sample" describe that branch.
+The figures of "Flip and DAC switches at mid-supply" and "Comparators behind a cell" describe
+that branch. The eight bias copies of "Residue memory in a mismatch sample" are on neither main
+nor the branch; their figures are runs of commit 8f7b4c8.
 
 ## Crossed corners
 
