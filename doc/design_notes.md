@@ -1359,8 +1359,8 @@ in their own intercepts.
 
 A short deck (sample 5's flattened run of that CI run, with eight levels, outside signoff)
 showed the memory directly. The same input of -0.0375 V read -89.65 mV after +0.6 V, -93.26 mV
-after -0.6 V and -94.45 mV after itself, where the typical corner without mismatch reads
--73.70, -73.63 and -73.93 mV. At the end of the amplify phase the residue was still moving by
+after -0.6 V and -94.45 mV after itself, where the same deck built from that CI run's typical
+folder, without mismatch, reads -73.70, -73.63 and -73.93 mV. At the end of the amplify phase the residue was still moving by
 about 0.1 mV/ns. The cause was the bias: vbl sat at 0.270 V against 0.129 V without mismatch
 (vbh 1.032 V against 1.052 V), so the PMOS half of every resistor conducted less, the drop
 across it grew from 0.47 to 0.59 V, and the output pairs settled with a few times less current.
@@ -1373,7 +1373,8 @@ across it grew from 0.47 to 0.59 V, and the output pairs settled with a few time
 | vbh 1.045 V, vbl 0.210 V forced | -92.96, -93.31, -93.91 |
 
 The spread grows quickly once vbl rises by more than about 80 mV. Over ten mismatch samples of
-the bias alone (an exploratory copy of the bias bench, typical) vbl had a sigma of 55 mV with
+the bias alone (an exploratory copy of the bias bench, typical, on the cells of commit 0df772e
+with only the number of copies changed) vbl had a sigma of 55 mV with
 one replica leg, 27 mV with four copies and 19 mV with eight, and vbh 43, 23 and 17 mV. The main
 leg of ringamp_bias was given eight copies in parallel (the `copies` parameter multiplies every
 device), which leaves its operating point unchanged and raised the bias power at typical from
