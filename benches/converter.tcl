@@ -208,8 +208,9 @@ proc sine {} {
     ::wrdata::report trim_w2 $w2
 }
 
-# Stage-bench weights: the DAC step at the stage output over one output LSB there,
-# which is 0.3 V over the next stage's design weight
+# Stage-bench weights: each stage's DAC step at its output over one LSB there. One LSB at
+# stage 2's output is 0.3 V over stage 3's design weight, and one LSB at stage 1's output is
+# 0.3 V over the stage-bench W2, since the logic reconstructs with the measured W2.
 proc trim {} {
     global folder
     lassign [read_trim [file join $folder trim.txt]] done w1 w2
@@ -218,33 +219,40 @@ proc trim {} {
         set $name [::wrdata::column $table $name]
     }
 
-    # Group the probed samples by the setting that the force pins show
-    foreach setting {A B C D} {
-        set sum($setting) 0.0
-        set count($setting) 0
+    # Group the probed samples by the decision that the force pins show
+    # Stage 1's output depends on d1 alone, stage 2's on d2 with d1 forced to 0.
+    foreach group {d1_zero d1_one d2_zero d2_one} {
+        set sum($group) 0.0
+        set count($group) 0
     }
     foreach a $r1 b $r2 f1 $force1 c1 $fcode1 f2 $force2 c2 $fcode2 {
         if {!$f1} {
             continue
         }
-        set setting [expr {$c1 ? "B" : $f2 ? ($c2 ? "D" : "C") : "A"}]
-        set value [expr {$setting in {A B} ? $a : $b}]
-        set sum($setting) [expr {$sum($setting) + $value}]
-        incr count($setting)
-    }
-    foreach setting {A B C D} {
-        if {$count($setting) < 4} {
-            error "setting $setting was probed in $count($setting) samples, not 4 or more"
+        set group [expr {$c1 ? "d1_one" : "d1_zero"}]
+        set sum($group) [expr {$sum($group) + $a}]
+        incr count($group)
+        if {$f2 && !$c1} {
+            set group [expr {$c2 ? "d2_one" : "d2_zero"}]
+            set sum($group) [expr {$sum($group) + $b}]
+            incr count($group)
         }
-        set mean($setting) [expr {$sum($setting) / $count($setting)}]
     }
-    set bench1 [expr {($mean(A) - $mean(B)) / (0.3 / 32.0)}]
-    set bench2 [expr {($mean(C) - $mean(D)) / (0.3 / 16.0)}]
+    foreach group {d1_zero d1_one d2_zero d2_one} {
+        if {$count($group) < 4} {
+            error "the samples with $group were probed $count($group) times, not 4 or more"
+        }
+        set mean($group) [expr {$sum($group) / $count($group)}]
+    }
+    set bench2 [expr {($mean(d2_zero) - $mean(d2_one)) / (0.3 / 16.0)}]
+    set bench1 [expr {($mean(d1_zero) - $mean(d1_one)) / (0.3 / $bench2)}]
 
     ::wrdata::report w1_test $w1
     ::wrdata::report w1_bench $bench1
     ::wrdata::report w2_test $w2
     ::wrdata::report w2_bench $bench2
+    ::wrdata::report w1_error_lsb [expr {abs($w1 - $bench1)}]
+    ::wrdata::report w2_error_lsb [expr {abs($w2 - $bench2)}]
     ::wrdata::report weight_error_lsb [expr {max(abs($w1 - $bench1), abs($w2 - $bench2))}]
 
     control_timing [file join $folder timing.txt]

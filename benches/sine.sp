@@ -3,14 +3,14 @@ Whole converter converting a near-full-scale sine after the test mode
 .include benches/converter.inc
 
 * 64 samples of 13 periods at 20 MS/s, -0.5 dBFS; before the sine the input is held at
-* +125 mV for the test mode, and the sine starts from that level so the input has no step
-.param fsig={13/64*20e6} amp={0.6*10**(-0.5/20)} tsine=1565n phase0={asin(0.125/amp)}
+* +75 mV for the test mode, and the sine starts from that level so the input has no step
+.param fsig={13/64*20e6} amp={0.6*10**(-0.5/20)} tsine=1565n phase0={asin(0.075/amp)}
 
 vsrc_en en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 rsrc_en en_src en 50
 vsrc_tm tm_src 0 pwl(0 0 110n 0 110.1n {vdd} 1560n {vdd} 1560.1n 0)
 rsrc_tm tm_src test_mode 50
-bsrc_in in_src 0 v = time < tsine ? 0.125 : amp*sin(2*pi*fsig*(time - tsine) + phase0)
+bsrc_in in_src 0 v = time < tsine ? 0.075 : amp*sin(2*pi*fsig*(time - tsine) + phase0)
 esrc_p inp_src 0 vol = 'v(vcm) + 0.5*v(in_src)'
 esrc_m inm_src 0 vol = 'v(vcm) - 0.5*v(in_src)'
 rsrc_p inp_src vinp 50

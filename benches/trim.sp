@@ -6,13 +6,13 @@ Test-mode weights against the stage DAC steps, then a ramp
 * (wake at slow, +0.53 V, and trim at fast); the sine bench keeps trap, which has not stopped.
 .options method=gear
 
-* +125 mV for the test mode, then 16 levels over the full scale, one a sample;
+* +75 mV for the test mode, then 16 levels over the full scale, one a sample;
 * a level changes 5 ns after a rising clock edge, so it is steady while stage 1 samples
 vsrc_en en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 rsrc_en en_src en 50
 vsrc_tm tm_src 0 pwl(0 0 110n 0 110.1n {vdd} 1560n {vdd} 1560.1n 0)
 rsrc_tm tm_src test_mode 50
-bsrc_in in_src 0 v = time < 1575n ? 0.125 : -0.5625 + 0.075*min(15, floor((time - 1575n)/50n))
+bsrc_in in_src 0 v = time < 1575n ? 0.075 : -0.5625 + 0.075*min(15, floor((time - 1575n)/50n))
 esrc_p inp_src 0 vol = 'v(vcm) + 0.5*v(in_src)'
 esrc_m inm_src 0 vol = 'v(vcm) - 0.5*v(in_src)'
 rsrc_p inp_src vinp 50

@@ -7,6 +7,7 @@ module tb_varinga_logic;
     localparam real VREF = 0.6;
     localparam real LSB = 1.2 / 256.0;
     localparam real HALF = 25.0;
+    localparam real TEST_INPUT = 0.075;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -39,7 +40,7 @@ module tb_varinga_logic;
     int  code_checks = 0;
     int  code_errors = 0;
     int  timing_errors = 0;
-    int  raised_threshold = 0;
+    int  moved_threshold = 0;
     int  passed = 0;
     int  failed = 0;
 
@@ -86,11 +87,15 @@ module tb_varinga_logic;
     always @(dither)
         dither_changed = $realtime;
 
-    // Decide as a 1.5-bit stage, with each stage's lower threshold settable
+    // Decide as a 1.5-bit stage, with both thresholds, the output offset and
+    // the flash thresholds settable
+    real upper [1:6];
     real lower [1:6];
+    real shift [1:6];
+    real flash_shift [0:2];
 
     function automatic int sub_adc(input real x, input int k);
-        if (x > VREF / 4)
+        if (x > upper[k])
             return 1;
         else if (x < lower[k])
             return -1;
@@ -121,14 +126,14 @@ module tb_varinga_logic;
                 setting_a = !fcode1;
             end
 
-            // Raise the upper stage-2 threshold for the first samples of setting A only
-            if (k == 2 && setting_a && !force2 && raised_threshold > 0) begin
-                d = sub_adc(x - 0.12, k);
-                raised_threshold--;
+            // Lower the upper stage-2 threshold for the first samples of setting A only
+            if (k == 2 && setting_a && !fcode2 && moved_threshold > 0) begin
+                d = sub_adc(x + 0.12, k);
+                moved_threshold--;
             end
             if (k == 2 && force2)
                 d = fcode2 ? 1 : 0;
-            x = gain[k] * (x - d * VREF / 2);
+            x = gain[k] * (x - d * VREF / 2) + shift[k];
             #1;
             dh[k] = d == 1;
             dl[k] = d == -1;
@@ -140,9 +145,9 @@ module tb_varinga_logic;
         #0.5;
         thermometer = 'x;
         #2.5;
-        thermometer[0] = x > -0.3 - n * 0.075;
-        thermometer[1] = x > 0.0 - n * 0.075;
-        thermometer[2] = x > 0.3 - n * 0.075;
+        thermometer[0] = x > -0.3 - n * 0.075 + flash_shift[0];
+        thermometer[1] = x > 0.0 - n * 0.075 + flash_shift[1];
+        thermometer[2] = x > 0.3 - n * 0.075 + flash_shift[2];
 
         // Check the dither over the flash window
         #(t0 + 174.9 - $realtime);
@@ -204,6 +209,8 @@ module tb_varinga_logic;
     endtask
 
     // Run the test mode at a held input
+    bit quiet = 1'b0;
+
     task automatic run_trim(input real level, output int clocks);
         vin = level;
         repeat (2) @(posedge clk);
@@ -213,8 +220,9 @@ module tb_varinga_logic;
             @(posedge clk);
             #1 clocks++;
         end
-        $display("  trim_done %b trim_error %b after %0d clocks, W1 %0.2f, W2 %0.2f",
-                 trim_done, trim_error, clocks, trim_w1 / 4.0, trim_w2 / 4.0);
+        if (!quiet)
+            $display("  trim_done %b trim_error %b after %0d clocks, W1 %0.2f, W2 %0.2f",
+                     trim_done, trim_error, clocks, trim_w1 / 4.0, trim_w2 / 4.0);
     endtask
 
     task automatic leave_trim;
@@ -228,11 +236,49 @@ module tb_varinga_logic;
     int  clocks;
     logic [9:0] w1_kept, w2_kept;
 
-    initial begin
+    // Put every stage back to its design values
+    task automatic nominal_stages;
         for (int k = 1; k <= 6; k++) begin
             gain[k] = 2.0;
+            upper[k] = VREF / 4;
             lower[k] = -VREF / 4;
+            shift[k] = 0.0;
         end
+        for (int i = 0; i < 3; i++)
+            flash_shift[i] = 0.0;
+    endtask
+
+    // Run the test mode and return the larger weight error against the stage gains
+    // The true W2 is stage 2's DAC step over one LSB at its output (0.3 V / 16), and the
+    // true W1 stage 1's step over one LSB at its output on the scale of the true W2.
+    task automatic trim_error_lsb(output bit written, output real error);
+        w2_true = 16.0 * gain[2];
+        w1_true = gain[1] * w2_true;
+        run_trim(TEST_INPUT, clocks);
+        written = trim_done && !trim_error;
+        error = trim_w1 / 4.0 - w1_true;
+        if (error < 0)
+            error = -error;
+        if (trim_w2 / 4.0 - w2_true > error)
+            error = trim_w2 / 4.0 - w2_true;
+        if (w2_true - trim_w2 / 4.0 > error)
+            error = w2_true - trim_w2 / 4.0;
+        leave_trim;
+    endtask
+
+    // Draw a normal offset in volts
+    int seed;
+
+    task automatic draw(output real offset, input real sigma);
+        offset = $dist_normal(seed, 0, 1000000) * 1.0e-6 * sigma;
+    endtask
+
+    int  combinations, rejected, missed, draws;
+    real worst, error;
+    bit  written;
+
+    initial begin
+        nominal_stages;
 
         // Apply reset and check the reset values
         $display("reset");
@@ -251,9 +297,12 @@ module tb_varinga_logic;
         check(code_errors == 0 && code_checks >= 300, "ramp matches floor(128 + vin/LSB)");
 
         $display("test mode, ideal stages");
-        run_trim(0.125, clocks);
-        check(trim_done && !trim_error && trim_w1 == 10'd256 && trim_w2 == 10'd128,
-              "ideal test mode gives 64.00 and 32.00");
+        run_trim(TEST_INPUT, clocks);
+        // The ideal stage-6 residue is 0 V, on the flash's middle threshold at dither
+        // position 0, so each weight can read a quarter LSB either way.
+        check(trim_done && !trim_error && trim_w1 >= 10'd255 && trim_w1 <= 10'd257
+              && trim_w2 >= 10'd127 && trim_w2 <= 10'd129,
+              "ideal test mode within a quarter LSB of 64.00 and 32.00");
         check(clocks <= 30, "test mode finishes within 30 clocks");
         leave_trim;
         check(!trim_done && !trim_error, "flags fall with test_mode");
@@ -264,7 +313,7 @@ module tb_varinga_logic;
         w2_true = 16.0 * gain[2];
         w1_true = 16.0 * gain[1] * gain[2];
         $display("test mode, gain 1.94 in stages 1 and 2 (W1 %0.3f, W2 %0.3f)", w1_true, w2_true);
-        run_trim(0.125, clocks);
+        run_trim(TEST_INPUT, clocks);
         check(trim_done && !trim_error, "trim_done raised");
         check(trim_w1 / 4.0 - w1_true <= 0.5 && w1_true - trim_w1 / 4.0 <= 0.5, "W1 within 0.5 LSB");
         check(trim_w2 / 4.0 - w2_true <= 0.5 && w2_true - trim_w2 / 4.0 <= 0.5, "W2 within 0.5 LSB");
@@ -282,7 +331,7 @@ module tb_varinga_logic;
         gain[1] = 2.0;
         gain[2] = 1.984375;
         $display("test mode, gain 1.984375 in stage 2 (W1 63.50, W2 31.75)");
-        run_trim(0.125, clocks);
+        run_trim(TEST_INPUT, clocks);
         check(trim_done && trim_w1 == 10'd254 && trim_w2 == 10'd127, "weights 63.50 and 31.75");
         leave_trim;
 
@@ -290,47 +339,93 @@ module tb_varinga_logic;
         run_ramp(300, 0.58, 0, gain[1] * gain[2] / 4.0);
         check(code_errors == 0, "ramp matches floor(128 + vin/LSB) at the trimmed scale");
 
-        // Accept a repeat in which d2 differs, since stage 2's redundancy covers it
-        $display("test mode, stage-2 threshold raised for the first pass of setting A");
-        raised_threshold = 4;
-        run_trim(0.125, clocks);
+        // Hold d2 at 0 in setting A against a comparator that decides +1
+        // At the test input stage 2 sees +0.15 V in setting A, on its threshold, so the
+        // force must hold d2 or the repeat and W1 follow the comparator.
+        $display("test mode, stage-2 threshold lowered for the first pass of setting A");
+        moved_threshold = 4;
+        run_trim(TEST_INPUT, clocks);
         check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
-              "repeat with another d2 accepted, weights 63.50 and 31.75");
-        check(raised_threshold == 0, "four samples decided on the raised threshold");
+              "forced d2 holds against the comparator, weights 63.50 and 31.75");
+        check(moved_threshold == 0, "four samples decided on the lowered threshold");
         leave_trim;
 
         // Accept back-end decisions that the redundancy covers
-        // At the +125 mV test input stages 3 and 5 hand -0.2 V to the next stage.
-        // With the lower thresholds of stages 4 and 6 at -0.25 V (as the even
-        // comparators behind a cell decided at slow) both decide 0, stage 6
-        // hands the flash -0.4 V, and the flash reads code 0 at dither positions
-        // 0 and 1. The residue is inside the flash's range, so the run stands.
-        lower[4] = -0.25;
+        // Stage 5 hands stage 6 -0.2 V, and with stage 6's lower threshold at -0.25 V
+        // (as the even comparators behind a cell decided at slow) stage 6 decides 0 and
+        // hands the flash -0.4 V. The flash reads code 0 at dither positions 0 and 1,
+        // and the residue is inside the flash's range, so the run stands.
+        shift[5] = -0.2;
         lower[6] = -0.25;
-        $display("test mode, lower thresholds of stages 4 and 6 at -0.25 V");
-        run_trim(0.125, clocks);
+        $display("test mode, stage-6 residue at -0.4 V");
+        run_trim(TEST_INPUT, clocks);
         check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
               "late back-end decisions accepted, weights 63.50 and 31.75");
         leave_trim;
 
+        // Convert with the late lower comparators of stages 4 and 6 alone, since the
+        // shift of stage 5 is an offset of the whole converter
+        shift[5] = 0.0;
+        lower[4] = -0.25;
         $display("ramp, lower thresholds of stages 4 and 6 at -0.25 V");
         run_ramp(300, 0.58, 0, gain[1] * gain[2] / 4.0);
         check(code_errors == 0, "ramp still matches floor(128 + vin/LSB) at the trimmed scale");
+        lower[4] = -VREF / 4;
 
         // Reject a run whose stage-6 residue falls below the flash's range
         // A stage-6 gain of 2.7 takes the same -0.2 V to -0.54 V, below the
         // lowest threshold at dither position 3 (-0.525 V).
+        shift[5] = -0.2;
         gain[6] = 2.7;
         w1_kept = trim_w1;
         w2_kept = trim_w2;
         $display("test mode, stage-6 residue below the flash's range");
-        run_trim(0.125, clocks);
+        run_trim(TEST_INPUT, clocks);
         check(trim_error && !trim_done, "trim_error raised for a flash code 0 at dither position 3");
         check(trim_w1 == w1_kept && trim_w2 == w2_kept, "old weights kept after the range error");
         leave_trim;
         gain[6] = 2.0;
-        lower[4] = -VREF / 4;
+        shift[5] = 0.0;
         lower[6] = -VREF / 4;
+
+        // Accept a stage-6 residue below -0.525 V where stage 6 decided -1
+        // Stage 5 hands stage 6 -0.56 to -0.58 V, near the bottom of its input range,
+        // as an even comparator 120 mV outside its threshold and the stage offsets did
+        // in a mismatch sample at typical. Stage 6 decides -1 and hands the flash -0.52
+        // to -0.56 V, which the four dither positions still resolve.
+        shift[5] = -0.57;
+        $display("test mode, stage-6 residue below -0.525 V with d6 = -1");
+        run_trim(TEST_INPUT, clocks);
+        check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
+              "stage-6 input near the bottom of its range accepted, weights 63.50 and 31.75");
+        leave_trim;
+        shift[5] = 0.0;
+
+        // Accept a stage-6 residue above +0.3 V where stage 6 decided 0
+        // Stage 5 hands stage 6 +0.14 to +0.18 V, under its upper threshold at +0.2 V,
+        // so stage 6 decides 0 and its residue reaches +0.36 V. The flash reads code 3
+        // at dither position 0 in setting C, which the four positions still resolve.
+        shift[5] = 0.16;
+        upper[6] = 0.2;
+        $display("test mode, stage-6 residue above +0.3 V with d6 = 0");
+        run_trim(TEST_INPUT, clocks);
+        check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
+              "stage-6 redundancy accepted, weights 63.50 and 31.75");
+        leave_trim;
+
+        // Reject a stage-6 residue above +0.3 V where stage 6 decided +1
+        // Stage 5 hands stage 6 +0.5 V, past the redundancy, stage 6 decides +1 and
+        // hands the flash +0.4 V.
+        shift[5] = 0.5;
+        upper[6] = VREF / 4;
+        w1_kept = trim_w1;
+        w2_kept = trim_w2;
+        $display("test mode, stage-6 input past the redundancy");
+        run_trim(TEST_INPUT, clocks);
+        check(trim_error && !trim_done, "trim_error raised for a flash code 3 at position 0 with d6 = +1");
+        check(trim_w1 == w1_kept && trim_w2 == w2_kept, "old weights kept after the range error");
+        leave_trim;
+        shift[5] = 0.0;
 
         // Reject a run at a large input
         w1_kept = trim_w1;
@@ -340,6 +435,86 @@ module tb_varinga_logic;
         check(trim_error && !trim_done, "trim_error raised");
         check(trim_w1 == w1_kept && trim_w2 == w2_kept, "old weights kept");
         leave_trim;
+
+        // Trim with comparators 45 mV (about 3 sigma) off in every combination
+        // Stage gains are near the stage benches at typical. Stage 1's upper threshold
+        // sits at +110 mV, and each threshold of stages 2 to 6 and of the flash is
+        // 45 mV up or down, in all 8192 combinations.
+        $display("test mode, stage 1 upper threshold at +110 mV, other comparators +-45 mV");
+        nominal_stages;
+        gain[1] = 1.99;
+        for (int k = 2; k <= 6; k++)
+            gain[k] = 1.984;
+        upper[1] = 0.110;
+        rejected = 0;
+        missed = 0;
+        worst = 0.0;
+        quiet = 1'b1;
+        for (combinations = 0; combinations < 8192; combinations++) begin
+            for (int k = 2; k <= 6; k++) begin
+                upper[k] = VREF / 4 + (combinations[2 * k - 4] ? 0.045 : -0.045);
+                lower[k] = -VREF / 4 + (combinations[2 * k - 3] ? 0.045 : -0.045);
+            end
+            for (int i = 0; i < 3; i++)
+                flash_shift[i] = combinations[10 + i] ? 0.045 : -0.045;
+            trim_error_lsb(written, error);
+            if (!written) begin
+                rejected++;
+                if (rejected <= 3)
+                    $display("  combination %0d rejected", combinations);
+            end else begin
+                if (error > 1.0) begin
+                    missed++;
+                    if (missed <= 3)
+                        $display("  combination %0d: W1 %0.2f against %0.3f, W2 %0.2f against %0.3f",
+                                 combinations, trim_w1 / 4.0, w1_true, trim_w2 / 4.0, w2_true);
+                end
+                if (error > worst)
+                    worst = error;
+            end
+        end
+        quiet = 1'b0;
+        $display("  %0d combinations, %0d rejected, %0d over 1 LSB, worst error %0.3f LSB",
+                 combinations, rejected, missed, worst);
+        check(rejected == 0, "every combination writes weights");
+        check(missed == 0, "every combination within 1 LSB of the true weights");
+
+        // Trim over draws of the measured comparator spread
+        // Every comparator of the six stages and the flash is offset by a draw of
+        // sigma 17.9 mV, the spread of stage 1's upper threshold over 16 mismatch samples
+        // at typical; the gains stay near the stage benches at typical.
+        $display("test mode, 200 draws of comparator offsets, sigma 17.9 mV");
+        rejected = 0;
+        missed = 0;
+        worst = 0.0;
+        seed = 19;
+        quiet = 1'b1;
+        for (draws = 0; draws < 200; draws++) begin
+            for (int k = 1; k <= 6; k++) begin
+                draw(upper[k], 0.0179);
+                upper[k] += VREF / 4;
+                draw(lower[k], 0.0179);
+                lower[k] -= VREF / 4;
+            end
+            for (int i = 0; i < 3; i++)
+                draw(flash_shift[i], 0.0179);
+            trim_error_lsb(written, error);
+            if (!written) begin
+                rejected++;
+                if (rejected <= 3)
+                    $display("  draw %0d rejected", draws);
+            end else begin
+                if (error > 1.0)
+                    missed++;
+                if (error > worst)
+                    worst = error;
+            end
+        end
+        quiet = 1'b0;
+        $display("  %0d draws, %0d rejected, %0d over 1 LSB, worst error %0.3f LSB",
+                 draws, rejected, missed, worst);
+        check(rejected == 0, "every draw writes weights");
+        check(missed == 0, "every draw within 1 LSB of the true weights");
 
         // Report unknowns and control timing
         watching = 1'b0;

@@ -31,14 +31,14 @@ module varinga_logic #(
     // Count every sum in signed quarter LSB
     localparam int SW = 16;
 
+    // Test-mode settings (d1, d2): A (0, 0), B (+1, free), C (0, +1), A2 repeats A
     localparam logic [2:0] SET_CHECK = 3'd0;
     localparam logic [2:0] SET_A     = 3'd1;
     localparam logic [2:0] SET_B     = 3'd2;
     localparam logic [2:0] SET_C     = 3'd3;
-    localparam logic [2:0] SET_D     = 3'd4;
-    localparam logic [2:0] SET_A2    = 3'd5;
+    localparam logic [2:0] SET_A2    = 3'd4;
 
-    localparam int SAMPLES = 21;
+    localparam int SAMPLES = 17;
 
     localparam logic signed [SW-1:0] BACK_END_MAX =
         SW'(W3) + SW'(W4) + SW'(W5) + SW'(W6) + SW'(12);
@@ -94,6 +94,7 @@ module varinga_logic #(
     tag_t                    tag1, tag2, tag3, tag4, tag5, tag6;
     logic signed [SW-1:0]    sum1, sum2, sum3, sum4, sum5, sum6;
     logic signed [SW-1:0]    back3, back4, back5, back6;
+    logic                    high6, low6;
     logic signed [1:0]       code1_1, code1_2, code1_3, code1_4, code1_5, code1_6;
     logic signed [1:0]       code2_2, code2_3, code2_4, code2_5, code2_6;
     logic signed [SW-1:0]    coarse;
@@ -147,6 +148,8 @@ module varinga_logic #(
             tag6 <= '0;
             sum6 <= '0;
             back6 <= '0;
+            high6 <= 1'b0;
+            low6 <= 1'b0;
             code1_6 <= '0;
             code2_6 <= '0;
         end else begin
@@ -164,6 +167,8 @@ module varinga_logic #(
             tag6 <= tag5;
             sum6 <= coarse;
             back6 <= back5 + weigh(d6h, d6l, W6);
+            high6 <= d6h && !d6l;
+            low6 <= d6l && !d6h;
             code1_6 <= code1_5;
             code2_6 <= code2_5;
         end
@@ -197,8 +202,8 @@ module varinga_logic #(
     state_t               state;
     logic [4:0]           issued;
     logic [4:0]           received;
-    logic signed [SW-1:0] back_sum [1:5];
-    logic signed [3:0]    d2_sum_a, d2_sum_b, d2_sum_repeat;
+    logic signed [SW-1:0] back_sum [1:4];
+    logic signed [3:0]    d2_sum_b;
     logic                 d1_bad, range_bad;
     logic signed [SW-1:0] back_code;
     logic                 finish;
@@ -245,8 +250,8 @@ module varinga_logic #(
             force2 <= 1'b0;
             fcode2 <= 1'b0;
         end else begin
-            force2 <= issue_tag.test && (issue_tag.setting == SET_C || issue_tag.setting == SET_D);
-            fcode2 <= issue_tag.test && issue_tag.setting == SET_D;
+            force2 <= issue_tag.test && issue_tag.setting != SET_CHECK && issue_tag.setting != SET_B;
+            fcode2 <= issue_tag.test && issue_tag.setting == SET_C;
         end
 
     // Issue one sample a clock
@@ -282,36 +287,32 @@ module varinga_logic #(
         end
 
     // Accumulate back-end codes as each result arrives
-    // Dither positions 0 to 3 lower the flash thresholds (-0.3, 0 and +0.3 V)
-    // by 0, 75, 150 and 225 mV, so the four codes of a setting resolve the
-    // stage-6 residue in 75 mV steps from -0.525 to +0.3 V, with one step more
-    // at each end. An end code elsewhere is an ordinary reading: code 0 at
-    // position 0 only says the residue is below -0.3 V. Only code 3 at position
-    // 0 (above +0.3 V) and code 0 at position 3 (below -0.525 V) can hide a
-    // residue past the flash's range, so only they count as over range.
+    // The four dither positions resolve the stage-6 residue from -0.6 to +0.375 V,
+    // and their end codes say only that it is below -0.525 V or above +0.3 V. An end
+    // code counts as over range where stage 6's decision leaves the residue free to
+    // pass the resolved range: code 3 at position 0 after d6 = +1, whose residue can
+    // reach +0.6 V, and code 0 at position 3 after d6 = 0 or +1, which a converter
+    // that has stopped also gives. After d6 = -1 the residue stays above -0.6 V, and
+    // after d6 = 0 or -1 it passes +0.3 V by no more than twice stage 6's offset.
     logic over_range;
 
-    assign over_range = (flash == 2'd0 && tag6.position == 2'd3)
-                     || (flash == 2'd3 && tag6.position == 2'd0)
+    assign over_range = (flash == 2'd0 && tag6.position == 2'd3 && !low6)
+                     || (flash == 2'd3 && tag6.position == 2'd0 && high6)
                      || back_code <= BACK_END_MIN || back_code >= BACK_END_MAX;
 
     always_ff @(posedge clk or negedge rst_int_n)
         if (!rst_int_n) begin
             received <= '0;
-            for (int i = 1; i <= 5; i++)
+            for (int i = 1; i <= 4; i++)
                 back_sum[i] <= '0;
-            d2_sum_a <= '0;
             d2_sum_b <= '0;
-            d2_sum_repeat <= '0;
             d1_bad <= 1'b0;
             range_bad <= 1'b0;
         end else if (state == IDLE) begin
             received <= '0;
-            for (int i = 1; i <= 5; i++)
+            for (int i = 1; i <= 4; i++)
                 back_sum[i] <= '0;
-            d2_sum_a <= '0;
             d2_sum_b <= '0;
-            d2_sum_repeat <= '0;
             d1_bad <= 1'b0;
             range_bad <= 1'b0;
         end else if (tag6.test && received < SAMPLES) begin
@@ -324,28 +325,22 @@ module varinga_logic #(
                 if (over_range)
                     range_bad <= 1'b1;
             end
-            if (tag6.setting == SET_A)
-                d2_sum_a <= d2_sum_a + 4'(code2_6);
             if (tag6.setting == SET_B)
                 d2_sum_b <= d2_sum_b + 4'(code2_6);
-            if (tag6.setting == SET_A2)
-                d2_sum_repeat <= d2_sum_repeat + 4'(code2_6);
         end
 
     assign finish = state == WAIT && received == SAMPLES;
 
-    // Derive the weights from the sums
+    // Derive the weights from the sums, with d2 W2 counted in the code of setting B
     logic signed [SW+5:0] w2_new, w1_new, w1_diff, repeat_diff;
     logic                 weights_bad, repeat_bad;
 
     always_comb begin
-        w2_new = ((SW+6)'(back_sum[SET_C]) - (SW+6)'(back_sum[SET_D]) + 2) >>> 2;
-        w1_diff = ((SW+6)'(d2_sum_a) - (SW+6)'(d2_sum_b)) * w2_new
-                + (SW+6)'(back_sum[SET_A]) - (SW+6)'(back_sum[SET_B]);
+        w2_new = ((SW+6)'(back_sum[SET_A]) - (SW+6)'(back_sum[SET_C]) + 2) >>> 2;
+        w1_diff = (SW+6)'(back_sum[SET_A]) - (SW+6)'(back_sum[SET_B])
+                - (SW+6)'(d2_sum_b) * w2_new;
         w1_new = (w1_diff + 2) >>> 2;
-        // Compare the repeat with d2 W2 included, since d2 is free in setting A
-        repeat_diff = ((SW+6)'(d2_sum_repeat) - (SW+6)'(d2_sum_a)) * w2_new
-                    + (SW+6)'(back_sum[SET_A2]) - (SW+6)'(back_sum[SET_A]);
+        repeat_diff = (SW+6)'(back_sum[SET_A2]) - (SW+6)'(back_sum[SET_A]);
         repeat_bad = repeat_diff > 8 || repeat_diff < -8;
         weights_bad = w2_new < 0 || w2_new > 1023 || w1_new < 0 || w1_new > 1023;
     end

@@ -93,23 +93,23 @@ proc trimlog {last} {
     write trim.txt [list "100 0 0 0 0" "400 15 7 0 0" $last]
 }
 
-# Write the probed stage outputs for the four force settings, with skipped rows between
+# Write the probed stage outputs of the three force settings, with skipped rows between
+# Each setting gives stage 1's outputs and, where d2 is forced, stage 2's.
 proc probe {settings} {
-    set pins {A {1 0 0 0} B {1 1 0 0} C {1 0 1 0} D {1 0 1 1}}
+    set pins {A {1 0 1 0} B {1 1 0 0} C {1 0 1 1}}
     set lines [list "time r1 r2 force1 fcode1 force2 fcode2"]
     set time 100
     for {set sample 0} {$sample < 4} {incr sample} {
-        foreach setting {A B C D} {
+        foreach setting {A B C} {
             if {![dict exists $settings $setting]} {
                 continue
             }
-            set values [dict get $settings $setting]
-            if {$sample >= [llength $values]} {
+            lassign [dict get $settings $setting] first second
+            if {$sample >= [llength $first]} {
                 continue
             }
-            set value [lindex $values $sample]
-            set pair [expr {$setting in {A B} ? [list $value -7.0] : [list 9.0 $value]}]
-            lappend lines "[incr time 50]e-9 [join $pair] [dict get $pins $setting]"
+            set r2 [expr {$setting eq "B" ? -7.0 : [lindex $second $sample]}]
+            lappend lines "[incr time 50]e-9 [lindex $first $sample] $r2 [dict get $pins $setting]"
             lappend lines "[incr time 50]e-9 5.0 -5.0 0 1 1 1"
         }
     }
@@ -203,12 +203,12 @@ test timing-8 {a missing record fails} -body {
     printed {control_timing [file join $folder timing.txt]}
 } -returnCodes error -match glob -result {no such file: *timing.txt}
 
-# Probe values with A - B = 16 and C - D = 8 output LSBs
+# Probe values with a stage-1 step of 0.6 V and a stage-2 step of 0.58125 V: W2 = 31 LSB,
+# and W1 = 62 LSB on the scale of that W2 (64 LSB on the scale of 32)
 set stages {
-    A {0.40 0.41 0.42 0.43}
-    B {0.25 0.26 0.27 0.28}
-    C {0.60 0.62 0.64 0.66}
-    D {0.47 0.48 0.48 0.49}
+    A {{0.14 0.15 0.16 0.15} {0.30 0.31 0.29 0.30}}
+    B {{-0.46 -0.45 -0.44 -0.45} {}}
+    C {{0.15 0.15 0.15 0.15} {-0.27125 -0.29125 -0.28125 -0.28125}}
 }
 
 # Write wake instants from first ns and their codes, logged 175 ns plus lag later
@@ -363,7 +363,7 @@ test sine-8 {a non-numeric weight fails the command} -body {
 
 test trim-1 {the bench weights, with the error set by W1} -body {
     fresh
-    trimlog "800 16.25 8.1 1 0"
+    trimlog "800 62.25 31.1 1 0"
     probe $stages
     timing
     ramp 1000
@@ -371,36 +371,50 @@ test trim-1 {the bench weights, with the error set by W1} -body {
     list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]] \
         [figure $output w1_test] [figure $output w2_test] \
         [format %.4f [figure $output weight_error_lsb]] [figure $output ramp_error_lsb]
-} -result {16.0000 8.0000 16.25 8.1 0.2500 0}
+} -result {62.0000 31.0000 62.25 31.1 0.2500 0}
 
 test trim-2 {the weight error set by W2} -body {
     fresh
-    trimlog "800 16.05 7.5 1 0"
+    trimlog "800 62.05 30.5 1 0"
     probe $stages
     timing
     ramp 1000
     format %.4f [figure [printed trim] weight_error_lsb]
 } -result 0.5000
 
-test trim-3 {swapped settings A and B turn the sign of W1} -body {
+test trim-12 {W1 takes its scale from the bench W2, not from 32} -body {
     fresh
-    trimlog "800 16 8 1 0"
-    probe [dict merge $stages [list A [dict get $stages B] B [dict get $stages A]]]
+    trimlog "800 62 31 1 0"
+    probe $stages
     timing
     ramp 1000
     set output [printed trim]
-    list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]]
-} -result {-16.0000 8.0000}
+    list [format %.4f [figure $output w1_error_lsb]] [format %.4f [figure $output weight_error_lsb]]
+} -result {0.0000 0.0000}
 
-test trim-4 {swapped settings C and D turn the sign of W2} -body {
+test trim-3 {swapped stage-1 settings turn the sign of W1} -body {
     fresh
-    trimlog "800 16 8 1 0"
-    probe [dict merge $stages [list C [dict get $stages D] D [dict get $stages C]]]
+    trimlog "800 62 31 1 0"
+    set one [lindex [dict get $stages B] 0]
+    set zero [lindex [dict get $stages A] 0]
+    probe [dict create A [list $one [lindex [dict get $stages A] 1]] B [list $zero {}] \
+        C [list $one [lindex [dict get $stages C] 1]]]
     timing
     ramp 1000
     set output [printed trim]
     list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]]
-} -result {16.0000 -8.0000}
+} -result {-62.0000 31.0000}
+
+test trim-4 {swapped stage-2 settings turn the sign of W2, and of W1 through its scale} -body {
+    fresh
+    trimlog "800 62 31 1 0"
+    probe [dict create A [list [lindex [dict get $stages A] 0] [lindex [dict get $stages C] 1]] \
+        B [dict get $stages B] C [list [lindex [dict get $stages C] 0] [lindex [dict get $stages A] 1]]]
+    timing
+    ramp 1000
+    set output [printed trim]
+    list [format %.4f [figure $output w1_bench]] [format %.4f [figure $output w2_bench]]
+} -result {-62.0000 -31.0000}
 
 test trim-5 {the ramp after the test mode is judged} -body {
     fresh
@@ -411,14 +425,14 @@ test trim-5 {the ramp after the test mode is judged} -body {
     figure [printed trim] ramp_error_lsb
 } -result 2
 
-test trim-6 {a setting probed fewer than 4 times fails} -body {
+test trim-6 {a decision probed fewer than 4 times fails} -body {
     fresh
     trimlog "800 16 8 1 0"
-    probe [dict replace $stages D {0.47 0.48 0.49}]
+    probe [dict replace $stages C {{0.15 0.15 0.15} {-0.27 -0.29 -0.28}}]
     timing
     ramp 1000
     printed trim
-} -returnCodes error -result {setting D was probed in 3 samples, not 4 or more}
+} -returnCodes error -result {the samples with d2_one were probed 3 times, not 4 or more}
 
 test trim-7 {a test mode with an error fails} -body {
     fresh
@@ -439,11 +453,11 @@ test trim-8 {a missing probe record fails} -body {
 test trim-9 {a non-numeric probe value fails} -body {
     fresh
     trimlog "800 16 8 1 0"
-    probe [dict replace $stages A {0.40 0.41 0.42 0.43x}]
+    probe [dict replace $stages A {{0.14 0.15 0.16 0.15x} {0.30 0.31 0.29 0.30}}]
     timing
     ramp 1000
     printed trim
-} -returnCodes error -match glob -result {*not a number: 0.43x}
+} -returnCodes error -match glob -result {*not a number: 0.15x}
 
 test trim-10 {a test mode that finished after the first ramp sample fails} -body {
     fresh
@@ -456,7 +470,7 @@ test trim-10 {a test mode that finished after the first ramp sample fails} -body
 
 test trim-11 {the command runs the trim entry} -body {
     fresh
-    trimlog "800 16.25 8.1 1 0"
+    trimlog "800 62.25 31.1 1 0"
     probe $stages
     timing
     ramp 1000
