@@ -6,8 +6,9 @@ one kind of fault: ordinary operation; limits, errors and mode changes; the budg
 They worked by reading and hand calculation and ran no simulation. A second reading of the plan
 and the specification added three cases (R2-1 to R2-3), again without simulation. The first cut
 was then reviewed by reading every netlist and bench and by short simulations of stage 1 and of
-the whole converter at typical and slow_cold (findings 11 to 26). The table keeps each failing
-case, its severity, the fix or the reason for none, and the test or run that covers it.
+the whole converter at typical and slow_cold (findings 11 to 26). Rows C1 and on are faults that
+the project's own benches found later. The table keeps each failing case, its severity, the fix
+or the reason for none, and the test or run that covers it.
 "Pending" in the last column means the covering run exists but the figure is not met yet;
 signoff/pending lists it.
 
@@ -55,10 +56,10 @@ signoff/pending lists it.
    * - 5
      - With the test input at +75 mV, W1 can be 0.75 LSB off.
      - medium
-     - The test input is +125 mV, so every forced residue stays within +-0.5 V and every
-       next-stage input at least 50 mV from a threshold; the stage-bench weight is on the
-       reconstruction's scale.
-     - trim bench, rows trim_weights and trim_weights_mismatch.
+     - The test input is +75 mV. Stage 2's input in the d1 = 0 setting then sits on its
+       threshold, so d2 is forced to 0 there, and W1 carries the error of W2 once. The
+       stage-bench W1 is on the scale of the stage-bench W2.
+     - trim bench, rows trim_weights and trim_weights_mismatch; converter.test case trim-12.
    * - 6
      - A 500 ns amplify phase taken as the final value reads summing-node leakage as settling
        error.
@@ -91,17 +92,18 @@ signoff/pending lists it.
      - low
      - The logic checks that the unforced d1 is 0 and that a repeat of the first setting agrees,
        else it keeps the old weights and raises trim_error. It also rejects a flash code that can
-       hide a stage-6 residue past the flash's range (code 0 at dither position 3, code 3 at
-       position 0); counting code 0 at every position rejected good runs.
-     - the logic's Icarus testbench (test mode entered at 0.4 V, back-end thresholds at
-       -0.25 V accepted, a stage-6 residue of -0.54 V rejected).
+       hide a stage-6 residue past the flash's range: code 0 at dither position 3 after d6 = 0
+       or +1, and code 3 at position 0 after d6 = +1.
+     - the logic's Icarus testbench (test mode entered at 0.4 V; stage-6 residues of -0.4 V,
+       -0.56 V after d6 = -1 and +0.36 V after d6 = 0 accepted; -0.54 V after d6 = 0 and
+       +0.4 V after d6 = +1 rejected).
    * - R2-1
      - Thermal noise makes an exact repeat check reject about one good calibration in three.
      - medium
-     - The repeat of the first setting is compared as the sum of its four back-end codes plus
-       d2 W2, since d2 is free in that setting, with up to 2 counts of difference accepted.
-     - the logic's Icarus testbench (a repeat with another d2 accepted); a many-seed noise case
-       is not built yet (listed).
+     - The repeat of the first setting is compared as the sum of its four back-end codes, with
+       up to 2 counts of difference accepted; d2 is forced in that setting.
+     - the logic's Icarus testbench (a stage-2 comparator that decides otherwise in the first
+       pass is overridden by the force); a many-seed noise case is not built yet (listed).
    * - R2-2
      - The direction of the flash dither was open, and the wrong one passes every transistor
        row.
@@ -236,3 +238,8 @@ signoff/pending lists it.
      - No boost is used: the summing-node switches are complementary (finding 14), so no gate
        sees more than vdd.
      - none needed; the residue bench prints no stress figure because no gate is boosted.
+   * - C1
+     - Comparator offsets (17.9 mV sigma) ended 31 of 200 modelled chips in trim_error.
+     - medium
+     - Test input +75 mV, d2 forced in setting A, flash end codes judged with d6.
+     - logic testbench (3-sigma combinations, 200 draws); trim bench.

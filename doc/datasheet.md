@@ -27,7 +27,7 @@ synchronously.
 | Pin | Direction | Function |
 |---|---|---|
 | dout[7:0] | output | code, 0 to 255, loaded 175 ns (3.5 clocks) after the sampling edge |
-| test_mode | input | starts the weight measurement; hold the input at +125 mV differential |
+| test_mode | input | starts the weight measurement; hold the input at +75 mV differential |
 | trim_done, trim_error | output | the test mode wrote new weights, or kept the old ones after a failed check |
 | trim_w1[9:0], trim_w2[9:0] | output | weights of stages 1 and 2 in LSB, 8 integer and 2 fractional bits |
 
@@ -56,16 +56,46 @@ which the test mode measures.
 
 ## Test mode
 
-Assert test_mode with the input held at +125 mV differential. The logic converts one unforced
-sample and checks that stage 1 decided 0, then converts four settings at each of the four
-dither positions: d1 forced to 0, d1 forced to +1, d1 = 0 with d2 forced to 0, d1 = 0 with
-d2 forced to +1, and the first setting again. W2 is the difference of the back-end codes of the
-third and fourth settings, and W1 that of the first and second with the new W2. If the repeat
-of the first setting (d2 W2 plus its back-end code) differs by more than 2 counts over its four
-samples, or a back-end code sits at the end of its range, or the flash reads code 0 at dither
-position 3 or code 3 at position 0 (a stage-6 residue below -0.525 V or above +0.3 V, where
-the flash could hide an overflow), the old weights stay and trim_error is asserted. trim_done rises 28 clocks after test_mode. The force and dither pins
-change 1 ns after the clock edge, outside the amplify phase that uses them.
+Hold the input at +75 mV differential and assert test_mode. The logic converts one unforced
+sample and checks that stage 1 decided 0. It then converts four settings, each at the four
+dither positions:
+
+| Setting | d1 | d2 | Stage-2 input | Stage-3 input |
+|---|---|---|---|---|
+| A | 0, forced | 0, forced | +0.15 V | +0.3 V |
+| B | +1, forced | free (-1) | -0.45 V | -0.3 V |
+| C | 0, forced | +1, forced | +0.15 V | -0.3 V |
+| A again | 0, forced | 0, forced | +0.15 V | +0.3 V |
+
+W2 is the back-end code of A less that of C. W1 is the code of A less that of B, where the code
+of B includes d2 W2 with the new W2. Every stage-3 input then lies in the middle of a decision
+region, so stages 4 to 6 see about 0 V, 150 mV from their thresholds, and comparator offsets
+do not move the back end out of its range. Stage 2's input in setting A lies on its threshold,
+which is why d2 is forced there.
+
+The logic writes the weights and raises trim_done only if every check below holds. Otherwise
+the old weights stay and trim_error is asserted.
+
+- The unforced sample decided d1 = 0.
+- The repeat of A differs from A by at most 2 counts over its four samples, so the input was
+  held.
+- No back-end code sits at either end of its range.
+- The flash read no code 3 at dither position 0 where stage 6 decided +1. Stage 6's residue can
+  then reach +0.6 V, past the +0.375 V that the four dither positions resolve.
+- The flash read no code 0 at dither position 3 where stage 6 decided 0 or +1, which is also
+  what a converter that has stopped gives.
+
+The four dither positions resolve the stage-6 residue from -0.6 to +0.375 V, and an end code
+says only that the residue lies below -0.525 V or above +0.3 V. After d6 = -1 the residue stays
+above -0.6 V, and after d6 = 0 or -1 it passes +0.3 V by no more than twice stage 6's comparator
+offset, so these end codes are ordinary readings. trim_done rises 24 clocks after test_mode. The
+force and dither pins change 1 ns after the clock edge, outside the amplify phase that uses
+them.
+
+The logic's testbench (`make test`) runs the test mode around a behavioural pipeline with stage
+gains of 1.99 and 1.984. With stage 1's upper threshold at +110 mV and every other comparator
+and flash threshold 45 mV off in each of the 8192 combinations of direction, and over 200 draws
+of 17.9 mV sigma on every comparator, each run writes weights within 0.42 LSB of the true ones.
 
 ## Power-down
 

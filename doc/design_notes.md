@@ -1440,6 +1440,67 @@ The figures of "Flip and DAC switches at mid-supply" and "Comparators behind a c
 that branch. The eight bias copies of "Residue memory in a mismatch sample" are on neither main
 nor the branch; their figures are runs of commit 8f7b4c8.
 
+## Test mode rejected ordinary comparator offsets
+
+The test mode threw away the weights of ordinary chips. The logic's testbench now runs the test
+mode around a behavioural pipeline with stage gains of 1.99 and 1.984. With the logic of commit
+cbef597 and its +125 mV input it rejected all 8192 combinations of comparators 45 mV off with
+stage 1's upper threshold at +110 mV, and 31 of 200 draws of 17.9 mV sigma on every comparator
+and the flash (`make test` with the new cases on that logic, run outside CI). There were two
+causes:
+
+- The unforced check sample needs d1 = 0, and +125 mV lies 16 to 25 mV under stage 1's upper
+  threshold, against a spread of 17.9 mV.
+- The forced settings left stages 3 to 6 about 50 mV from their thresholds at nominal offsets.
+  A late stage-6 decision put its residue past +0.3 V, and the flash's code 3 at dither position
+  0 counted as over range, although the four positions resolve the residue up to +0.375 V.
+
+Fix (commit 2d32585): the test input is +75 mV, so the stage-3 input of every setting is about
++-0.3 V and stages 4 to 6 see about 0 V. Stage 2's input in the d1 = 0 setting then sits on its
+threshold, so d2 is forced to 0 there, and that setting also serves as d2 = 0 for W2. A flash end
+code counts as over range only where stage 6's decision leaves its residue free to pass the
+resolved range of -0.6 to +0.375 V. The testbench then rejects none of the 8192 combinations and
+none of the 200 draws, with worst weight errors of 0.42 and 0.33 LSB.
+
+The first trim run with the new input and the old bottom rule (trim bench, typical, three
+mismatch samples, run outside CI) rejected sample 2. A copy of its deck that writes every
+decision and stage output (run outside signoff) showed why. Stage 1's output sat 57 mV low (0.091
+V in setting A, against 0.148 V without mismatch), so setting C handed stage 4 -0.27 V, and stage
+4's lower comparator decided 0 there on alternate samples:
+
+| Setting C sample | d3, d4, d5, d6 | Stage-5 input | Stage-6 input | Stage-6 residue | Flash at position |
+|---|---|---|---|---|---|
+| 1 | -1, -1, 0, 0 | +0.021 V | +0.015 V | +0.032 V | 2 at 0 |
+| 2 | -1, 0, -1, -1 | -0.577 V | -0.579 V | -0.554 V | 0 at 1 |
+| 3 | -1, -1, 0, 0 | +0.018 V | +0.010 V | +0.023 V | 2 at 2 |
+| 4 | -1, 0, -1, -1 | -0.578 V | -0.580 V | -0.556 V | 0 at 3 |
+
+Both paths give the same back-end code (-88 quarter LSB), and -0.556 V lies inside the resolved
+range, but code 0 at position 3 counted as over range. After d6 = -1 the residue cannot pass -0.6 V
+while stage 6's input stays inside the full scale, so that reading now stands, and code 0 at
+position 3 still counts after d6 = 0 or +1, which a stopped converter gives. With it the same
+runs read:
+
+| Run | W1 written, bench | W2 written, bench | Weight error | Ramp error |
+|---|---|---|---|---|
+| typical | 63.25, 62.88 | 32.00, 31.86 | 0.37 LSB | 0 LSB |
+| sample 1 | 63.25, 62.93 | 32.00, 31.88 | 0.32 LSB | 0 LSB |
+| sample 2 | 62.75, 62.95 | 31.75, 31.84 | 0.20 LSB | 0 LSB |
+| sample 3 | 63.25, 62.99 | 32.00, 31.90 | 0.26 LSB | 0 LSB |
+
+These are trim bench runs at typical on commit 2d32585 (`signoff sim`, stage 1 extracted). The
+stage-bench W1 now takes its scale from the stage-bench W2, not from 32, since the logic
+reconstructs with the measured W2.
+
+The mismatch samples also show that the stage outputs carry offsets of tens of millivolts (stage
+1: -57, +9 and +16 mV against the run without mismatch), so the stage inputs of the back end
+are not where the nominal path puts them. An exploratory behavioural model outside the project
+(600 chips a setting, comparator offsets of 17.9 mV sigma) rejected 1 % of chips at +75 mV with
+stage output offsets of 2 mV sigma and 10 % with 10 mV under the old end-code rules, and none up
+to 30 mV with the top end judged by d6. What the flash's asymmetric range leaves open is a
+stage-6 input above +0.4875 V after d6 = +1, whose residue passes +0.375 V. The test mode then
+rejects its run, since the four positions cannot resolve it.
+
 ## Crossed corners
 
 The four locked corners tie the supply and the temperature to the process: slow at 1.08 V, fast
