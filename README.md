@@ -24,7 +24,7 @@ Each stage is a pseudo-differential 1.5-bit flip-around MDAC (Cs = Cf = 100 fF a
 stage 1, 50 fF in stages 2 to 6) with one ringamp a side and a two-stage dead-zone ringamp for
 the common mode. The full scale is +-0.6 V differential (1 LSB = 4.6875 mV), with VCM = vdd/2
 and VREFP, VREFN = VCM +- 0.3 V from the board. The stage-1 MDAC is drawn in Magic
-(layout/mdac1.tcl, 7,499 um2 in `signoff run signoff/mdac1.toml` of the CI run of 27e6f14) and every bench that names it simulates its extracted netlist
+(layout/mdac1.tcl, 7,499 um2 in `signoff run signoff/mdac1.toml` of the CI run of 8abaee2) and every bench that names it simulates its extracted netlist
 (capacitance only); the other blocks are simulated as schematics with junction areas and
 estimated wire loads. doc/datasheet.md describes the pins, timing and test mode.
 
@@ -38,10 +38,10 @@ not met, with its best figure and its reason.
 |---|---|---|---|---|---|
 | sine_codes | at most 2 LSB | 1 LSB | | | |
 | active_power | at most 2 mW | 0.70 mW | | | |
-| trim_weights | at most 1 LSB | 0.13 LSB | **3.19 LSB** | **no figure** (trim_error) | 0.53 LSB |
-| ramp_codes | at most 2 LSB | 0 LSB | **3 LSB** | **no figure** (trim_error) | 1 LSB |
-| trim_weights_mismatch | at most 1 LSB | 0.17 to 0.49 LSB (3 samples) | | | |
-| ramp_codes_mismatch | at most 2 LSB | 0 to 1 LSB (3 samples) | | | |
+| trim_weights | at most 1 LSB | 0.37 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0.60 LSB |
+| ramp_codes | at most 2 LSB | 0 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0 LSB |
+| trim_weights_mismatch | at most 1 LSB | 0.20 to 0.32 LSB (3 samples) | | | |
+| ramp_codes_mismatch | at most 2 LSB | 0 LSB (3 samples) | | | |
 | wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
 | residue_linearity | at most 1.5 mV | 0.62 mV | **15.2 mV** | **72.4 mV** | 0.74 mV |
 | residue_linearity_mismatch | at most 1.5 mV | **4.07 mV** (0.30 to 4.07 in 8 samples) | | | |
@@ -54,18 +54,19 @@ not met, with its best figure and its reason.
 | mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,499 um2 | | | |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | | | |
 
-Figures in bold miss their row. Every figure comes from the CI run of commit 27e6f14 (`.ci/run`
+Figures in bold miss their row. Every figure comes from the CI run of commit 8abaee2 (`.ci/run`
 on a clean clone, which runs `signoff run` on signoff/varinga.toml and signoff/mdac1.toml), with
-the stage-1 MDAC extracted from its drawing and the other blocks on their schematics. The later
-commits of this round change only documents, comments, the pending list, the planted faults'
-patches and names in the layout script, whose drawing is unchanged.
+the stage-1 MDAC extracted from its drawing and the other blocks on their schematics. At slow
+the test mode now rejects its run where the test input of commit 27e6f14 wrote weights 3.19 LSB
+off (ramp 3 LSB), because the comparators behind a cell sit near +-0.28 V there and alternate at
+the new input; doc/design_notes.md gives the run.
 "trim_error" is a test mode that rejected its own run, and "still moving" a settling record whose
 long phase never settles to a line; both are explained in doc/design_notes.md, with the attempts
 on every missed row.
 
 The phase margin of the loop rows uses an estimated feedback factor. The loop bench measures
 the summing node's capacitance at 10 MHz with the outputs shorted and takes beta as Cf over it
-(0.29 at typical on the drawn cell, loop bench, typical, CI run of commit 27e6f14), so it includes the switches, wiring and the first stage's
+(0.29 at typical on the drawn cell, loop bench, typical, CI run of commit 8abaee2), so it includes the switches, wiring and the first stage's
 Miller capacitance at that frequency but not its change over the swing.
 
 ## Measured CPU time
@@ -80,20 +81,23 @@ runs stopped with "timestep too small" under trapezoidal integration (doc/design
 
 | Bench | Runs in `make check` | Simulated | CPU a run (s) |
 |---|---|---|---|
-| sine | 1 | 4.94 us, 99 clocks of the whole converter | 2,723 (typical), 28 s a clock |
-| trim | 7 (4 corners, 3 mismatch samples) | 2.54 us, 51 clocks | 1,880 (fast) to 2,038 (slow_cold) |
-| wake | 8 (4 corners, 2 inputs) | 0.59 us, 12 clocks | 317 to 370 |
-| residue | 12 (4 corners, 8 samples) | 1.73 us, stage 1 and stage 2 | 477 to 648 |
-| settling | 4 | 6 records of stage 1 and stage 2 | 287 (typical) to 371 (slow_cold) |
-| cmfb | 4 | 2 x 0.3 us, stage 1, stage 2 and a cell | 122 to 139 |
-| loop | 4 (and 4 for the fault) | AC at three points of the swing | 8 to 50 |
-| sleep | 1 | 1.2 us, the whole converter parked | 142 |
+| sine | 1 | 4.94 us, 99 clocks of the whole converter | 1,359 (typical), 14 s a clock |
+| trim | 7 (4 corners, 3 mismatch samples) | 2.54 us, 51 clocks | 825 (fast) to 929 (slow_cold) |
+| wake | 8 (4 corners, 2 inputs) | 0.59 us, 12 clocks | 170 to 203 |
+| residue | 12 (4 corners, 8 samples) | 1.73 us, stage 1 and stage 2 | 308 to 392 |
+| settling | 4 | 6 records of stage 1 and stage 2 | 174 (fast) to 206 (typical) |
+| cmfb | 4 | 2 x 0.3 us, stage 1, stage 2 and a cell | 78 to 96 |
+| loop | 4 (and 4 for the fault) | AC at three points of the swing | 5 to 31 |
+| sleep | 1 | 1.2 us, the whole converter parked | 88 |
 | bootstrap, strongarm, subadc, flash, clockgen, bias, startup | not in `make check` (no row) | block benches | 34 to 48, 134 to 152, 81 to 101, 85 to 103, 201 to 311, 12 to 18, 2 (crossed corners, wall time, commit dd11f6a) |
 
-The figures are the runs of the CI run of commit 27e6f14 (the whole-converter and stage benches)
+The figures are the runs of the CI run of commit 8abaee2 (the whole-converter and stage benches)
 and the `make crossed` runs of commit dd11f6a (the block benches), each made with other runs on
-the machine's 8 cores. For the slow_cold runs whose post step failed, the figure is the sum of
-the resource reports in the run's log.
+the machine's 8 cores. Every run of the CI run of 8abaee2 took about half the CPU time of the same
+bench in the CI run of 27e6f14 (sine 1,359 s against 2,723 s). The residue, cmfb and sleep decks
+and every cell are the same in both, so the machine sets that difference, not the decks. For the runs whose post step failed (trim at slow
+and slow_cold, settling at slow_cold), the figure is the resource report in the run's log, and
+the settling run at slow_cold is left out of the range.
 
 ## Using it
 
@@ -112,8 +116,7 @@ PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pen
 | `make crossed` | runs the block benches at the crossed corners, outside CI |
 | `signoff sim signoff/varinga.toml BENCH --corner typical` | one bench at one corner while designing |
 
-A whole `make check` takes about an hour on 8 cores (63.6 minutes for `.ci/run` on a clean clone of commit 27e6f14), most of it in the sine bench, the longest
-single run.
+A whole `make check` took 34.3 minutes on 8 cores (`.ci/run` on a clean clone of commit 8abaee2), most of it in the trim and sine benches.
 
 ## Files
 

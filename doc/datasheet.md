@@ -105,7 +105,7 @@ gates are pulled to the rails, vbh rests at vdd and vbl at vss with the replicas
 cut, the flash ladders are opened, and the comparators rest in reset. Every node then sits at
 a rail or a reference. After en rises the bias settles before stage 1's first amplify phase,
 and the sample taken at 100 ns equals the settled code at every corner for both -0.53 V and
-+0.53 V (wake bench, CI run of commit 27e6f14).
++0.53 V (wake bench, CI run of commit 8abaee2).
 
 ## Results
 
@@ -116,10 +116,10 @@ from its schematic. signoff/pending lists each row that is not met.
 |---|---|---|---|---|---|
 | sine_codes | at most 2 LSB | 1 LSB | | | |
 | active_power | at most 2 mW | 0.70 mW | | | |
-| trim_weights | at most 1 LSB | 0.13 LSB | **3.19 LSB** | **no figure** (trim_error) | 0.53 LSB |
-| ramp_codes | at most 2 LSB | 0 LSB | **3 LSB** | **no figure** (trim_error) | 1 LSB |
-| trim_weights_mismatch | at most 1 LSB | 0.17 to 0.49 LSB (3 samples) | | | |
-| ramp_codes_mismatch | at most 2 LSB | 0 to 1 LSB (3 samples) | | | |
+| trim_weights | at most 1 LSB | 0.37 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0.60 LSB |
+| ramp_codes | at most 2 LSB | 0 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0 LSB |
+| trim_weights_mismatch | at most 1 LSB | 0.20 to 0.32 LSB (3 samples) | | | |
+| ramp_codes_mismatch | at most 2 LSB | 0 LSB (3 samples) | | | |
 | wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
 | residue_linearity | at most 1.5 mV | 0.62 mV | **15.2 mV** | **72.4 mV** | 0.74 mV |
 | residue_linearity_mismatch | at most 1.5 mV | **4.07 mV** (0.30 to 4.07 in 8 samples) | | | |
@@ -132,8 +132,10 @@ from its schematic. signoff/pending lists each row that is not met.
 | mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,499 um2 | | | |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | | | |
 
-Figures in bold miss their row. Every figure comes from the CI run of commit 27e6f14 (`.ci/run`
-on a clean clone, `signoff run` on signoff/varinga.toml and signoff/mdac1.toml). "trim_error" is
+Figures in bold miss their row. Every figure comes from the CI run of commit 8abaee2 (`.ci/run`
+on a clean clone, `signoff run` on signoff/varinga.toml and signoff/mdac1.toml). At slow the
+test mode rejects its run, because the comparators behind a cell sit near +-0.28 V there and
+alternate with the stage-3 input of +-0.3 V that the test settings give. "trim_error" is
 a test mode that rejected its own run, and "still moving" a settling record that never settles to
 a line in its long phase; both are explained in the design notes, with the attempts on every
 missed row. At slow_cold stage 1 does not settle within its amplify phase, which is behind every

@@ -1501,6 +1501,28 @@ to 30 mV with the top end judged by d6. What the flash's asymmetric range leaves
 stage-6 input above +0.4875 V after d6 = +1, whose residue passes +0.375 V. The test mode then
 rejects its run, since the four positions cannot resolve it.
 
+### Trim at slow with the new input
+
+In the CI run of commit 8abaee2 the test mode met at typical (0.37 LSB), at fast (0.60 LSB, W1
+63.25 written against 62.65 measured by the bench) and in the three mismatch samples (0.20 to
+0.32 LSB), with ramp errors of 0 LSB in all five. At slow and slow_cold it ended with
+trim_error, where the CI run of commit 27e6f14 had written weights 3.19 LSB off at slow. A copy
+of the slow run's deck that writes every decision and stage output (run outside signoff) shows
+why. Stage 3's upper comparator, behind a cell at slow, sits near +0.28 V and decides 0 and +1
+on alternate samples with its input steady at +0.284 V:
+
+| Setting A sample | d3, d4, d5, d6 | Stage-4 input | Stage-6 residue | Back-end code |
+|---|---|---|---|---|
+| 1 | 0, +1, +1, +1 | +0.561 V | +0.276 V | 64 |
+| 2 | +1, 0, 0, 0 | -0.020 V | +0.162 V | 72 |
+
+The two paths should give the same code. They differ by 8 quarter LSB because the cells do not
+settle at slow (residue_settling, 17.8 mV), so the repeat of A, which alternated in another
+phase, missed by 12 counts and the run was rejected. The rejection is right, since the back end
+itself is 2 LSB wrong there. The old +125 mV input kept stage 3's input at -0.1 V, away from the
+slow thresholds, and so wrote weights, 3.19 LSB off. Both causes are the listed ones at slow:
+the comparators behind a cell (comparator_alternation_slow) and the cell's settling.
+
 ## Crossed corners
 
 The four locked corners tie the supply and the temperature to the process: slow at 1.08 V, fast
