@@ -266,6 +266,46 @@ module tb_varinga_logic;
         leave_trim;
     endtask
 
+    int  combinations, rejected, missed, draws;
+    real worst, error;
+    bit  written;
+
+    // Run the test mode and check the weights it writes
+    task automatic expect_weights(input logic [9:0] w1, input logic [9:0] w2, input string name);
+        run_trim(TEST_INPUT, clocks);
+        check(trim_done && !trim_error && trim_w1 == w1 && trim_w2 == w2, name);
+        leave_trim;
+    endtask
+
+    // Run the test mode and check that it keeps the old weights
+    task automatic expect_rejection(input real level, input string name, input string kept);
+        w1_kept = trim_w1;
+        w2_kept = trim_w2;
+        run_trim(level, clocks);
+        check(trim_error && !trim_done, name);
+        check(trim_w1 == w1_kept && trim_w2 == w2_kept, kept);
+        leave_trim;
+    endtask
+
+    // Count one run of a sweep against the true weights
+    task automatic tally(input string label, input int index);
+        trim_error_lsb(written, error);
+        if (!written) begin
+            rejected++;
+            if (rejected <= 3)
+                $display("  %s %0d rejected", label, index);
+        end else begin
+            if (error > 1.0) begin
+                missed++;
+                if (missed <= 3)
+                    $display("  %s %0d: W1 %0.2f against %0.3f, W2 %0.2f against %0.3f",
+                             label, index, trim_w1 / 4.0, w1_true, trim_w2 / 4.0, w2_true);
+            end
+            if (error > worst)
+                worst = error;
+        end
+    endtask
+
     // Draw a normal offset in volts
     int seed;
 
@@ -273,9 +313,6 @@ module tb_varinga_logic;
         offset = $dist_normal(seed, 0, 1000000) * 1.0e-6 * sigma;
     endtask
 
-    int  combinations, rejected, missed, draws;
-    real worst, error;
-    bit  written;
 
     initial begin
         nominal_stages;
@@ -344,11 +381,8 @@ module tb_varinga_logic;
         // force must hold d2 or the repeat and W1 follow the comparator.
         $display("test mode, stage-2 threshold lowered for the first pass of setting A");
         moved_threshold = 4;
-        run_trim(TEST_INPUT, clocks);
-        check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
-              "forced d2 holds against the comparator, weights 63.50 and 31.75");
+        expect_weights(10'd254, 10'd127, "forced d2 holds against the comparator, weights 63.50 and 31.75");
         check(moved_threshold == 0, "four samples decided on the lowered threshold");
-        leave_trim;
 
         // Accept back-end decisions that the redundancy covers
         // Stage 5 hands stage 6 -0.2 V, and with stage 6's lower threshold at -0.25 V
@@ -358,10 +392,7 @@ module tb_varinga_logic;
         shift[5] = -0.2;
         lower[6] = -0.25;
         $display("test mode, stage-6 residue at -0.4 V");
-        run_trim(TEST_INPUT, clocks);
-        check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
-              "late back-end decisions accepted, weights 63.50 and 31.75");
-        leave_trim;
+        expect_weights(10'd254, 10'd127, "late back-end decisions accepted, weights 63.50 and 31.75");
 
         // Convert with the late lower comparators of stages 4 and 6 alone, since the
         // shift of stage 5 is an offset of the whole converter
@@ -377,13 +408,9 @@ module tb_varinga_logic;
         // lowest threshold at dither position 3 (-0.525 V).
         shift[5] = -0.2;
         gain[6] = 2.7;
-        w1_kept = trim_w1;
-        w2_kept = trim_w2;
         $display("test mode, stage-6 residue below the flash's range");
-        run_trim(TEST_INPUT, clocks);
-        check(trim_error && !trim_done, "trim_error raised for a flash code 0 at dither position 3");
-        check(trim_w1 == w1_kept && trim_w2 == w2_kept, "old weights kept after the range error");
-        leave_trim;
+        expect_rejection(TEST_INPUT, "trim_error raised for a flash code 0 at dither position 3",
+                         "old weights kept after the range error");
         gain[6] = 2.0;
         shift[5] = 0.0;
         lower[6] = -VREF / 4;
@@ -395,10 +422,8 @@ module tb_varinga_logic;
         // to -0.56 V, which the four dither positions still resolve.
         shift[5] = -0.57;
         $display("test mode, stage-6 residue below -0.525 V with d6 = -1");
-        run_trim(TEST_INPUT, clocks);
-        check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
-              "stage-6 input near the bottom of its range accepted, weights 63.50 and 31.75");
-        leave_trim;
+        expect_weights(10'd254, 10'd127,
+                       "stage-6 input near the bottom of its range accepted, weights 63.50 and 31.75");
         shift[5] = 0.0;
 
         // Accept a stage-6 residue above +0.3 V where stage 6 decided 0
@@ -408,36 +433,25 @@ module tb_varinga_logic;
         shift[5] = 0.16;
         upper[6] = 0.2;
         $display("test mode, stage-6 residue above +0.3 V with d6 = 0");
-        run_trim(TEST_INPUT, clocks);
-        check(trim_done && !trim_error && trim_w1 == 10'd254 && trim_w2 == 10'd127,
-              "stage-6 redundancy accepted, weights 63.50 and 31.75");
-        leave_trim;
+        expect_weights(10'd254, 10'd127, "stage-6 redundancy accepted, weights 63.50 and 31.75");
 
         // Reject a stage-6 residue above +0.3 V where stage 6 decided +1
         // Stage 5 hands stage 6 +0.5 V, past the redundancy, stage 6 decides +1 and
         // hands the flash +0.4 V.
         shift[5] = 0.5;
         upper[6] = VREF / 4;
-        w1_kept = trim_w1;
-        w2_kept = trim_w2;
         $display("test mode, stage-6 input past the redundancy");
-        run_trim(TEST_INPUT, clocks);
-        check(trim_error && !trim_done, "trim_error raised for a flash code 3 at position 0 with d6 = +1");
-        check(trim_w1 == w1_kept && trim_w2 == w2_kept, "old weights kept after the range error");
-        leave_trim;
+        expect_rejection(TEST_INPUT, "trim_error raised for a flash code 3 at position 0 with d6 = +1",
+                         "old weights kept after the range error");
         shift[5] = 0.0;
 
         // Reject a run at a large input
-        w1_kept = trim_w1;
-        w2_kept = trim_w2;
         $display("test mode at 0.4 V");
-        run_trim(0.4, clocks);
-        check(trim_error && !trim_done, "trim_error raised");
-        check(trim_w1 == w1_kept && trim_w2 == w2_kept, "old weights kept");
-        leave_trim;
+        expect_rejection(0.4, "trim_error raised", "old weights kept");
 
         // Trim with comparators 45 mV (about 3 sigma) off in every combination
-        // Stage gains are near the stage benches at typical. Stage 1's upper threshold
+        // Stage gains of 1.99 and 1.984 put W1 and W2 within 1 % of the stage-bench
+        // weights at typical (62.88 and 31.86, trim bench). Stage 1's upper threshold
         // sits at +110 mV, and each threshold of stages 2 to 6 and of the flash is
         // 45 mV up or down, in all 8192 combinations.
         $display("test mode, stage 1 upper threshold at +110 mV, other comparators +-45 mV");
@@ -457,21 +471,7 @@ module tb_varinga_logic;
             end
             for (int i = 0; i < 3; i++)
                 flash_shift[i] = combinations[10 + i] ? 0.045 : -0.045;
-            trim_error_lsb(written, error);
-            if (!written) begin
-                rejected++;
-                if (rejected <= 3)
-                    $display("  combination %0d rejected", combinations);
-            end else begin
-                if (error > 1.0) begin
-                    missed++;
-                    if (missed <= 3)
-                        $display("  combination %0d: W1 %0.2f against %0.3f, W2 %0.2f against %0.3f",
-                                 combinations, trim_w1 / 4.0, w1_true, trim_w2 / 4.0, w2_true);
-                end
-                if (error > worst)
-                    worst = error;
-            end
+            tally("combination", combinations);
         end
         quiet = 1'b0;
         $display("  %0d combinations, %0d rejected, %0d over 1 LSB, worst error %0.3f LSB",
@@ -481,8 +481,7 @@ module tb_varinga_logic;
 
         // Trim over draws of the measured comparator spread
         // Every comparator of the six stages and the flash is offset by a draw of
-        // sigma 17.9 mV, the spread of stage 1's upper threshold over 16 mismatch samples
-        // at typical; the gains stay near the stage benches at typical.
+        // sigma 17.9 mV, more than the 15.4 mV of the strongarm bench at typical.
         $display("test mode, 200 draws of comparator offsets, sigma 17.9 mV");
         rejected = 0;
         missed = 0;
@@ -498,17 +497,7 @@ module tb_varinga_logic;
             end
             for (int i = 0; i < 3; i++)
                 draw(flash_shift[i], 0.0179);
-            trim_error_lsb(written, error);
-            if (!written) begin
-                rejected++;
-                if (rejected <= 3)
-                    $display("  draw %0d rejected", draws);
-            end else begin
-                if (error > 1.0)
-                    missed++;
-                if (error > worst)
-                    worst = error;
-            end
+            tally("draw", draws);
         end
         quiet = 1'b0;
         $display("  %0d draws, %0d rejected, %0d over 1 LSB, worst error %0.3f LSB",
