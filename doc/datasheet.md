@@ -95,7 +95,8 @@ them.
 The logic's testbench (`make test`) runs the test mode around a behavioural pipeline with stage
 gains of 1.99 and 1.984. With stage 1's upper threshold at +110 mV and every other comparator
 and flash threshold 45 mV off in each of the 8192 combinations of direction, and over 200 draws
-of 17.9 mV sigma on every comparator, each run writes weights within 0.42 LSB of the true ones.
+of 17.9 mV sigma on every comparator, each run writes weights within 0.42 LSB of the true ones
+(`make test`, commit 2d32585).
 
 ## Power-down
 
