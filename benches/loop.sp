@@ -57,6 +57,12 @@ vac2m ac2m 0 dc 0 ac -0.5
 cbk2p ac2p xcell.sump 1
 cbk2m ac2m xcell.summ 1
 
+* operating point started at mid-supply: from ngspice's own start, gmin and source stepping fail
+* at slow_cold with the drawn stage 1, and the transient fallback, with the summing nodes held at
+* 0 V by the 1 F injection capacitors, lands the outputs at vdd
+.nodeset v(o1p)={vdd/2} v(o1m)={vdd/2} v(xdut.sump)={vdd/2} v(xdut.summ)={vdd/2}
++ v(o6p)={vdd/2} v(o6m)={vdd/2} v(xcell.sump)={vdd/2} v(xcell.summ)={vdd/2}
+
 * CMFB first-stage gates held at their auto-zero level for DC only
 rdc1a xdut.xcore.xcm.ain xdut.xcore.xcm.mid 1g
 rdc2a xcell.xcore.xcm.ain xcell.xcore.xcm.mid 1g

@@ -9,8 +9,9 @@ xpab phab pha vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xnab phab pha vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * sense caps straight onto the first-stage gate
-* their outer plates sit at VCM while refreshing and on the outputs while amplifying,
-* so the output common mode reaches ain with a gain near 0.9 and switch charge stays small
+* their outer plates sit at VCM while refreshing and on the outputs while amplifying, so the
+* output common mode reaches ain divided only by ain's own gates, switches and wiring, and
+* switch charge stays small
 xcsp platep ain cap_cmim w={sqrt(cse/1.5f)*1u} l={sqrt(cse/1.5f)*1u}
 xcsm platem ain cap_cmim w={sqrt(cse/1.5f)*1u} l={sqrt(cse/1.5f)*1u}
 xopn platep pha outp vss sg13_lv_nmos w={wsw} l=0.13u
