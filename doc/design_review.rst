@@ -28,8 +28,8 @@ signoff/pending lists it.
      - high
      - In sampling the driven plate of each CINJECT (node ``ctl`` of cmfb_ringamp) is reset to
        VCM, so every amplify phase injects a level Cinj x (ctl - VCM).
-     - cmfb bench, rows cmfb_stability and cmfb_stability_stage, five clocks with the input
-       common mode 100 mV off in both directions (pending); the sine bench prints each stage's
+     - cmfb bench, rows cmfb_stability and cmfb_stability_stage, thirteen clocks over ten
+       differential levels with the input common mode 100 mV off in both directions (pending); the sine bench prints each stage's
        output common mode at the end of the run.
    * - 2
      - Rounding the weighted sum a second time costs up to 6 dB of SNDR.
@@ -243,3 +243,8 @@ signoff/pending lists it.
      - medium
      - Test input +75 mV, d2 forced in setting A, flash end codes judged with d6.
      - logic testbench (3-sigma combinations, 200 draws); trim bench.
+   * - C2
+     - The full-scale cmfb bench read 28.5 mV for stage 1 at fast.
+     - medium
+     - Sense capacitors 40 fF, not 30, against the drawn sense node's 25 fF of wiring.
+     - cmfb bench: ten levels, each after the other sign, both offsets.
