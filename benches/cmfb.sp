@@ -38,11 +38,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Differential levels over the full scale, each of the other sign from the one before (negative
-* values in brackets, or compose reads them as differences). The first
-* three wake the loops; the next ten are judged: every magnitude of both signs, and -0.55 V after
-* +0.3 V. Stage 1's sample n is taken at 50n+50 ns and amplified until 50n+75 ns; its level is
-* set 5 ns into the amplify phase before, with 0.2 ns edges. The cell takes the same levels
-* 25 ns later.
+* values in brackets, or compose reads them as differences). The first three wake the loops; the
+* next ten are judged: every magnitude of both signs, and -0.55 V after +0.3 V. Stage 1's sample n
+* is taken at 50n+50 ns and amplified until 50n+75 ns; its level is set 5 ns into the amplify
+* phase before, with 0.2 ns edges. The cell takes the same levels 25 ns later.
 compose levels values 0.1 (-0.1) 0.3 (-0.55) 0.55 (-0.3) 0.1 (-0.1) 0.45 (-0.45) 0.6 (-0.6) 0.3
 let count = length(levels)
 let first = 3
@@ -50,8 +49,11 @@ let tstop = 50n*count + 55n
 let half = @vdd[dc]/2
 let points_p = vector(4*count)
 let points_m = vector(4*count)
-let points_cq = vector(4*count)
-let points_cn = vector(4*count)
+
+* the cell's points are stage 1's with 25 ns added to each time, the even entries
+let index = vector(4*count)
+let shift = 25n*(index - 2*floor(index/2) lt 0.5)
+
 let worst1 = 0
 let worst2 = 0
 let failed = 0
@@ -71,17 +73,11 @@ foreach offset 0.1 -0.1
     let points_m[4*n+1] = common - previous/2
     let points_m[4*n+2] = start + 0.2n
     let points_m[4*n+3] = common - level/2
-    let points_cq[4*n] = start + 25n
-    let points_cq[4*n+1] = common + previous/2
-    let points_cq[4*n+2] = start + 25.2n
-    let points_cq[4*n+3] = common + level/2
-    let points_cn[4*n] = start + 25n
-    let points_cn[4*n+1] = common - previous/2
-    let points_cn[4*n+2] = start + 25.2n
-    let points_cn[4*n+3] = common - level/2
     let previous = level
     let n = n + 1
   end
+  let points_cq = points_p + shift
+  let points_cn = points_m + shift
   reset
   alter @vsrc_p[pwl] = points_p
   alter @vsrc_m[pwl] = points_m

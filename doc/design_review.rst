@@ -244,7 +244,7 @@ signoff/pending lists it.
      - Test input +75 mV, d2 forced in setting A, flash end codes judged with d6.
      - logic testbench (3-sigma combinations, 200 draws); trim bench.
    * - C2
-     - The full-scale cmfb bench read 28.5 mV for stage 1 at fast.
+     - The full-scale cmfb bench read 28.5 mV for stage 1 at fast (commit a99c60e).
      - medium
      - Sense capacitors 40 fF, not 30, against the drawn sense node's 25 fF of wiring.
      - cmfb bench: ten levels, each after the other sign, both offsets.

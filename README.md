@@ -59,7 +59,8 @@ stage-1 MDAC extracted from its drawing and the other blocks on their schematics
 of the trim, sine, wake, residue, settling and cmfb benches, one bench at one corner, with the
 mismatch samples of trim and residue, and `signoff run signoff/mdac1.toml` for the loop rows and
 the drawn cell. sleep_current comes from the CI run of commit 8abaee2 and was not run again:
-commit 3e2c073 changes only capacitors of stage 1. At slow the test mode rejects its run where the
+commit 3e2c073 changes only capacitors of stage 1. The CI run of commit 7e8af33 (`.ci/run` on a
+clean clone) gave every figure of the table again. At slow the test mode rejects its run where the
 test input of commit 27e6f14 wrote weights 3.19 LSB off (ramp 3 LSB), because the comparators
 behind a cell sit near +-0.28 V there and alternate at the new input; doc/design_notes.md gives
 the run.
@@ -119,7 +120,7 @@ PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pen
 | `make crossed` | runs the block benches at the crossed corners, outside CI |
 | `signoff sim signoff/varinga.toml BENCH --corner typical` | one bench at one corner while designing |
 
-A whole `make check` took 34.3 minutes on 8 cores (`.ci/run` on a clean clone of commit 8abaee2), most of it in the trim and sine benches.
+A whole `make check` took 33.7 minutes on 8 cores (`.ci/run` on a clean clone of commit 7e8af33), most of it in the trim and sine benches.
 
 ## Files
 

@@ -137,7 +137,8 @@ Figures in bold miss their row. Every figure comes from runs of commit 3e2c073: 
 of the trim, sine, wake, residue, settling and cmfb benches, one bench at one corner, with the
 mismatch samples of trim and residue, and `signoff run signoff/mdac1.toml` for the loop rows and
 the drawn cell. sleep_current comes from the CI run of commit 8abaee2 and was not run again:
-commit 3e2c073 changes only capacitors of stage 1. At slow the
+commit 3e2c073 changes only capacitors of stage 1. The CI run of commit 7e8af33 (`.ci/run` on a
+clean clone) gave every figure of the table again. At slow the
 test mode rejects its run, because the comparators behind a cell sit near +-0.28 V there and
 alternate with the stage-3 input of +-0.3 V that the test settings give. "trim_error" is
 a test mode that rejected its own run, and "still moving" a settling record that never settles to

@@ -74,15 +74,16 @@ The cmfb bench read one differential input (+0.3 V). Stepped over ten levels fro
 each after one of the other sign, with the input common mode 100 mV high and low, stage 1 read
 18.4, 56.0, 62.2 and 28.5 mV at typical, slow, slow_cold and fast, worst at -0.6 V after +0.6 V
 (cmfb bench, stage 1 extracted, commit a99c60e, outside CI). A copy of the fast deck that writes
-hold, ctl and ain (outside signoff, common mode 100 mV high) shows the cause: hold fell from 226 to
+hold, ctl and ain (commit a99c60e, outside signoff, common mode 100 mV high) shows the cause: hold fell from 226 to
 about 165 mV above VCM when it was joined to ctl, the pair pulled it further down to 125 mV against the main
 chains' first -60 mV of common mode, and then raised it at 7 mV/ns while the error was over 50 mV
 but at 0.6 mV/ns at 20 mV, at the end of the phase, where ain sat 9 mV from its auto-zero level.
-The schematic reads 11.1 mV at fast (same bench, outside CI): the drawn ain carries 25 fF of
+The schematic reads 11.1 mV at fast (cmfb bench, schematic, commit a99c60e, outside CI): the drawn ain carries 25 fF of
 wiring, 17 fF of it to its vss shields, so the output common mode reaches ain weaker than on the
 schematic and the pair spends the phase inside its dead zone.
 
-Attempts on copies of the extracted fast deck (common mode 100 mV high, outside signoff):
+Attempts on copies of the extracted fast deck of commit a99c60e (common mode 100 mV high, outside
+signoff):
 
 - The plan's hold of 1.4 pF, with the output pair scaled with it: 28.0 mV; with the pair doubled,
   39.0 mV; 600 fF with the pair doubled, 30.9 mV. A larger hold loses less voltage at the join but
@@ -93,19 +94,20 @@ Attempts on copies of the extracted fast deck (common mode 100 mV high, outside 
   time step, and the runs were stopped after 15 minutes at 39 and 49 ns.
 - Sense capacitors of 45 fF: 17.0 mV at fast and 23.2 mV at typical, where the loop now
   overshoots: with the common mode 100 mV low the main chains' first -131 mV turn the pair's NMOS
-  fully on, hold runs past its level, and the end error is the crawl back. 40 fF: 20.0 and
-  22.0 mV.
+  fully on, hold runs past its level, and the end error is the crawl back (copy of the typical
+  deck). 40 fF: 20.0 and 22.0 mV at fast and typical.
 
 Stage 1 takes 40 fF (commit 3e2c073). Drawn and extracted, it reads 22.4, 55.9, 64.8 and 20.3 mV
 at typical, slow, slow_cold and fast; the cell, unchanged, 7.5, 8.2, 72.7 and 17.6 mV (cmfb bench,
-outside CI). The listed misses move by less than a tenth: settling 18.5 mV at slow (17.8 before),
-residue linearity 15.9 and 75.4 mV at slow and slow_cold (15.2 and 72.4); settling reads 0.67 and
-0.12 mV and residue linearity 0.40 and 0.81 mV at typical and fast (settling and residue benches,
-commit 3e2c073, outside CI).
+commit 3e2c073, outside CI). The listed misses move by less than a tenth: settling 18.5 mV at slow,
+residue linearity 15.9 and 75.4 mV at slow and slow_cold, against 17.8, 15.2 and 72.4 mV before
+(CI run of 27e6f14); settling reads 0.67 and 0.12 mV and residue linearity 0.40 and 0.81 mV at
+typical and fast (settling and residue benches, commit 3e2c073, outside CI).
 
 With that drawing the loop bench found no operating point at slow_cold: gmin and source stepping
 failed, and ngspice's transient fallback, with the summing nodes held at 0 V by the bench's 1 F
-injection capacitors, put the outputs at vdd (loop bench, slow_cold, outside CI). The DC circuit
+injection capacitors, put the outputs at vdd (loop bench, slow_cold, commit 3e2c073 before the
+nodeset, `signoff run signoff/mdac1.toml` outside CI). The DC circuit
 did not change, only capacitors did, so the start was at fault: the bench now sets a nodeset at
 mid-supply on both loops' outputs and summing nodes, and `signoff run signoff/mdac1.toml` passes
 with 73.5, 76.5, 77.2 and 77.7 deg (commit 3e2c073).
