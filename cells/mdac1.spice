@@ -9,7 +9,7 @@
 * shields besides the first-stage gates, and with 30 fF the CMFB sensed too little of the output
 * common mode to leave its dead zone before the end of the amplify phase at fast
 xcore inp inm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss mdac_core
-+ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.45u wcm=0.15u
++ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.15u
 + kcm=3 ksum=14 ktrack=8
 
 .ends

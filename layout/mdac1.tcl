@@ -7,7 +7,7 @@ set cinj 70.0
 set cse 30.0
 set chold 300.0
 set wsw 1.0
-set wout 0.45
+set wout 0.3
 set wcm 0.15
 set ringamp {w1n 1.35 w1p 3.0 l1 0.13 w2n 1.0 w2p 3.0 l2 0.13 wrn 0.3 wrp 1.8 lr 0.4 l3 0.3 k1 1.5}
 dict set ringamp w3n $wout
