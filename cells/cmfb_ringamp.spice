@@ -1,6 +1,6 @@
 * Common-mode ring amplifier
 .subckt cmfb_ringamp outp outm sump summ vcm phs pha en enb preset vch vcl vdd vss
-+ cse=30f cinj=70f chold=300f w1n=0.5u w1p=1.5u l1=0.4u wrn=0.3u wrp=1.8u lr=0.2u w3n=0.15u w3p=0.45u l3=1u wsw=0.5u
++ cse=30f cinj=70f chold=300f w1n=0.5u w1p=1.5u l1=0.4u lr=0.2u w3n=0.15u w3p=0.45u l3=1u wsw=0.5u
 
 * local phase complements
 xpsb phsb phs vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -57,10 +57,10 @@ xgpn gp_c en vcl vss sg13_lv_nmos w=0.15u l=0.13u
 * l1 of 0.4 um raises its gain, which narrows the input-referred dead zone
 xe1p s1p enb vdd vdd sg13_lv_pmos w={2*w1p} l=0.13u
 xm1p gp ain s1p vdd sg13_lv_pmos w={w1p} l={l1}
-xrpn gp gn_c mid vss sg13_lv_nmos w={wrn} l={lr}
-xrpp gp gp_c mid vdd sg13_lv_pmos w={wrp} l={lr}
-xrnn mid gn_c gn vss sg13_lv_nmos w={wrn} l={lr}
-xrnp mid gp_c gn vdd sg13_lv_pmos w={wrp} l={lr}
+xrpn gp gn_c mid vss sg13_lv_nmos w=0.3u l={lr}
+xrpp gp gp_c mid vdd sg13_lv_pmos w=1.8u l={lr}
+xrnn mid gn_c gn vss sg13_lv_nmos w=0.3u l={lr}
+xrnp mid gp_c gn vdd sg13_lv_pmos w=1.8u l={lr}
 xm1n gn ain s1n vss sg13_lv_nmos w={w1n} l={l1}
 xe1n s1n en vss vss sg13_lv_nmos w={2*w1n} l=0.13u
 xkp gp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u

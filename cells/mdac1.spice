@@ -10,6 +10,6 @@
 * common mode to leave its dead zone before the end of the amplify phase at fast
 xcore inp inm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss mdac_core
 + cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.15u
-+ kcm=3 ksum=14 ktrack=8
++ ksum=14 ktrack=8
 
 .ends

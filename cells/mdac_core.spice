@@ -1,6 +1,6 @@
 * Flip-around MDAC core
 .subckt mdac_core bsp bsm sump summ outp outm vrefp vrefn vcm dh dl phs phse pha en enb vbh vbl vch vcl vdd vss
-+ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.5u kcm=1 ksum=7 ktrack=1
++ cs=100f cf=100f cinj=70f cse=30f chold=300f wsw=1u wout=0.3u wcm=0.5u ksum=7 ktrack=1
 
 .include cells/ringamp.spice
 .include cells/cmfb_ringamp.spice
@@ -87,5 +87,4 @@ xdmy bsm zgb vcm vdd sg13_lv_pmos w={2*wsw} l=0.13u
 * starts to sample, so part of that stage's kick on the outputs is still stored
 xra sump summ outp outm pha phab vbh vbl vdd vss ringamp w3n={wout} w3p={3*wout}
 xcm outp outm sump summ vcm phse pha en enb enb vch vcl vdd vss cmfb_ringamp cse={cse} cinj={cinj} chold={chold} w3n={wcm} w3p={3*wcm}
-+ w1n={kcm*0.5e-6} w1p={kcm*1.5e-6} wrn={kcm*0.3e-6} wrp={kcm*1.8e-6}
 .ends

@@ -14,8 +14,7 @@ dict set ringamp w3n $wout
 dict set ringamp w3p [expr {3 * $wout}]
 set ksum 14
 set ktrack 8
-set kcm 3
-set cmfb [list w1n [expr {0.5 * $kcm}] w1p [expr {1.5 * $kcm}] wrn [expr {0.3 * $kcm}] wrp [expr {1.8 * $kcm}] l1 0.4 lr 0.2 l3 1 wsw 0.5]
+set cmfb {w1n 0.5 w1p 1.5 l1 0.4 lr 0.2 l3 1 wsw 0.5}
 dict set cmfb w3n $wcm
 dict set cmfb w3p [expr {3 * $wcm}]
 proc ra {key} {dict get $::ringamp $key}
@@ -69,14 +68,14 @@ size c_gnp p 0.3 0.13
 size c_gnn n 0.15 0.13
 size c_gpp p 0.3 0.13
 size c_gpn n 0.15 0.13
-size c_e1p p [expr {2 * [cm w1p]}] 0.13 6
-size c_m1p p [cm w1p] [cm l1] 3
-size c_rpn n [cm wrn] [cm lr]
-size c_rpp p [cm wrp] [cm lr] 4
-size c_rnn n [cm wrn] [cm lr]
-size c_rnp p [cm wrp] [cm lr] 4
+size c_e1p p [expr {2 * [cm w1p]}] 0.13 2
+size c_m1p p [cm w1p] [cm l1]
+size c_rpn n 0.3 [cm lr]
+size c_rpp p 1.8 [cm lr] 2
+size c_rnn n 0.3 [cm lr]
+size c_rnp p 1.8 [cm lr] 2
 size c_m1n n [cm w1n] [cm l1]
-size c_e1n n [expr {2 * [cm w1n]}] 0.13 2
+size c_e1n n [expr {2 * [cm w1n]}] 0.13
 size c_kp p 0.3 0.13
 size c_kn n 0.15 0.13
 size c_e3p p [expr {2 * [cm w3p]}] 0.13 2
