@@ -4,7 +4,7 @@
 set cs 100.0
 set cf 100.0
 set cinj 70.0
-set cse 40.0
+set cse 30.0
 set chold 300.0
 set wsw 1.0
 set wout 0.3
