@@ -246,5 +246,11 @@ signoff/pending lists it.
    * - C2
      - The full-scale cmfb bench read 28.5 mV for stage 1 at fast (commit a99c60e).
      - medium
-     - Sense capacitors 40 fF, not 30, against the drawn sense node's 25 fF of wiring.
-     - cmfb bench: ten levels, each after the other sign, both offsets.
+     - Sense capacitors of 40 fF met it, but were left out under row C3; open.
+     - cmfb bench: ten levels, each after the other sign, both offsets (pending).
+   * - C3
+     - Typical devices at 1.08 V, 0 C: stage-1 settling 2.87 mV, linearity 2.23 mV (commit
+       ddb0dd6); the CMFB rings after each phase's start dip.
+     - high
+     - None in three attempts; 40 fF sense capacitors left out.
+     - rows residue_settling_typical_low_cold, residue_linearity_typical_low_cold (pending).

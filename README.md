@@ -24,7 +24,7 @@ Each stage is a pseudo-differential 1.5-bit flip-around MDAC (Cs = Cf = 100 fF a
 stage 1, 50 fF in stages 2 to 6) with one ringamp a side and a two-stage dead-zone ringamp for
 the common mode. The full scale is +-0.6 V differential (1 LSB = 4.6875 mV), with VCM = vdd/2
 and VREFP, VREFN = VCM +- 0.3 V from the board. The stage-1 MDAC is drawn in Magic
-(layout/mdac1.tcl, 7,499 um2 in `signoff run signoff/mdac1.toml` on commit 3e2c073) and every bench that names it simulates its extracted netlist
+(layout/mdac1.tcl, 7,499 um2 in `signoff run signoff/mdac1.toml` on commit 8caa4b4) and every bench that names it simulates its extracted netlist
 (capacitance only); the other blocks are simulated as schematics with junction areas and
 estimated wire loads. doc/datasheet.md describes the pins, timing and test mode.
 
@@ -38,29 +38,31 @@ not met, with its best figure and its reason.
 |---|---|---|---|---|---|
 | sine_codes | at most 2 LSB | 1 LSB | | | |
 | active_power | at most 2 mW | 0.70 mW | | | |
-| trim_weights | at most 1 LSB | 0.34 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0.57 LSB |
+| trim_weights | at most 1 LSB | 0.37 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0.60 LSB |
 | ramp_codes | at most 2 LSB | 0 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0 LSB |
-| trim_weights_mismatch | at most 1 LSB | 0.11 to 0.33 LSB (3 samples) | | | |
-| ramp_codes_mismatch | at most 2 LSB | 0 to 1 LSB (3 samples) | | | |
+| trim_weights_mismatch | at most 1 LSB | 0.20 to 0.32 LSB (3 samples) | | | |
+| ramp_codes_mismatch | at most 2 LSB | 0 LSB (3 samples) | | | |
 | wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
-| residue_linearity | at most 1.5 mV | 0.40 mV | **15.9 mV** | **75.4 mV** | 0.81 mV |
-| residue_linearity_mismatch | at most 1.5 mV | **3.37 mV** (0.40 to 3.37 in 8 samples) | | | |
-| residue_settling | at most 1.0 mV | 0.67 mV | **18.5 mV** | **no figure** (still moving) | 0.12 mV |
-| loop_stability | at least 45 deg | 73.5 deg | 76.5 deg | 77.2 deg | 77.7 deg |
+| residue_linearity | at most 1.5 mV | 0.62 mV | **15.2 mV** | **72.4 mV** | 0.74 mV |
+| residue_linearity_mismatch | at most 1.5 mV | **4.07 mV** (0.30 to 4.07 in 8 samples) | | | |
+| residue_settling | at most 1.0 mV | 0.58 mV | **17.8 mV** | **no figure** (still moving) | 0.060 mV |
+| residue_settling_typical_low_cold: typical at 1.08 V and 0 C | at most 1.0 mV | **2.91 mV** | | | |
+| residue_linearity_typical_low_cold: typical at 1.08 V and 0 C | at most 1.5 mV | **1.67 mV** | | | |
+| loop_stability | at least 45 deg | 72.9 deg | 76.0 deg | 76.8 deg | 77.2 deg |
 | loop_stability_stage | at least 45 deg | 72.9 deg | 78.0 deg | 78.5 deg | 75.3 deg |
-| cmfb_stability | at most 25 mV | 22.4 mV | **55.9 mV** | **64.8 mV** | 20.3 mV |
-| cmfb_stability_stage | at most 25 mV | 7.5 mV | 8.2 mV | **72.7 mV** | 17.6 mV |
+| cmfb_stability | at most 25 mV | 18.4 mV | **56.0 mV** | **62.2 mV** | **28.4 mV** |
+| cmfb_stability_stage | at most 25 mV | 7.4 mV | 8.2 mV | **71.7 mV** | 17.6 mV |
 | sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.29 uA |
 | mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,499 um2 | | | |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | | | |
 
-Figures in bold miss their row. Every figure comes from runs of commit 3e2c073, with the
+Figures in bold miss their row. Every figure comes from runs of commit 8caa4b4, with the
 stage-1 MDAC extracted from its drawing and the other blocks on their schematics: `signoff sim`
-of the trim, sine, wake, residue, settling and cmfb benches, one bench at one corner, with the
-mismatch samples of trim and residue, and `signoff run signoff/mdac1.toml` for the loop rows and
-the drawn cell. sleep_current comes from the CI run of commit 8abaee2 and was not run again:
-commit 3e2c073 changes only capacitors of stage 1. The CI run of commit 7e8af33 (`.ci/run` on a
-clean clone) gave every figure of the table again. At slow the test mode rejects its run where the
+of the trim, sine, wake, residue, settling, cmfb, loop and sleep benches, one bench at one
+corner, with the mismatch samples of trim and residue and the two rows at typical, 1.08 V and
+0 C, and `signoff run signoff/mdac1.toml` for the loop row and the drawn cell. The rows at
+typical, 1.08 V and 0 C are the project's own, for a crossing of the specification's supply and
+temperature ranges that no locked corner holds. At slow the test mode rejects its run where the
 test input of commit 27e6f14 wrote weights 3.19 LSB off (ramp 3 LSB), because the comparators
 behind a cell sit near +-0.28 V there and alternate at the new input; doc/design_notes.md gives
 the run.
@@ -70,7 +72,7 @@ on every missed row.
 
 The phase margin of the loop rows uses an estimated feedback factor. The loop bench measures
 the summing node's capacitance at 10 MHz with the outputs shorted and takes beta as Cf over it
-(0.29 at typical on the drawn cell, loop bench, typical, commit 3e2c073), so it includes the switches, wiring and the first stage's
+(0.29 at typical on the drawn cell, loop bench, typical, commit 8caa4b4), so it includes the switches, wiring and the first stage's
 Miller capacitance at that frequency but not its change over the swing.
 
 ## Measured CPU time

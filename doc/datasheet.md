@@ -106,7 +106,7 @@ gates are pulled to the rails, vbh rests at vdd and vbl at vss with the replicas
 cut, the flash ladders are opened, and the comparators rest in reset. Every node then sits at
 a rail or a reference. After en rises the bias settles before stage 1's first amplify phase,
 and the sample taken at 100 ns equals the settled code at every corner for both -0.53 V and
-+0.53 V (wake bench, commit 3e2c073).
++0.53 V (wake bench, commit 8caa4b4).
 
 ## Results
 
@@ -117,28 +117,31 @@ from its schematic. signoff/pending lists each row that is not met.
 |---|---|---|---|---|---|
 | sine_codes | at most 2 LSB | 1 LSB | | | |
 | active_power | at most 2 mW | 0.70 mW | | | |
-| trim_weights | at most 1 LSB | 0.34 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0.57 LSB |
+| trim_weights | at most 1 LSB | 0.37 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0.60 LSB |
 | ramp_codes | at most 2 LSB | 0 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0 LSB |
-| trim_weights_mismatch | at most 1 LSB | 0.11 to 0.33 LSB (3 samples) | | | |
-| ramp_codes_mismatch | at most 2 LSB | 0 to 1 LSB (3 samples) | | | |
+| trim_weights_mismatch | at most 1 LSB | 0.20 to 0.32 LSB (3 samples) | | | |
+| ramp_codes_mismatch | at most 2 LSB | 0 LSB (3 samples) | | | |
 | wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
-| residue_linearity | at most 1.5 mV | 0.40 mV | **15.9 mV** | **75.4 mV** | 0.81 mV |
-| residue_linearity_mismatch | at most 1.5 mV | **3.37 mV** (0.40 to 3.37 in 8 samples) | | | |
-| residue_settling | at most 1.0 mV | 0.67 mV | **18.5 mV** | **no figure** (still moving) | 0.12 mV |
-| loop_stability | at least 45 deg | 73.5 deg | 76.5 deg | 77.2 deg | 77.7 deg |
+| residue_linearity | at most 1.5 mV | 0.62 mV | **15.2 mV** | **72.4 mV** | 0.74 mV |
+| residue_linearity_mismatch | at most 1.5 mV | **4.07 mV** (0.30 to 4.07 in 8 samples) | | | |
+| residue_settling | at most 1.0 mV | 0.58 mV | **17.8 mV** | **no figure** (still moving) | 0.060 mV |
+| residue_settling_typical_low_cold: typical at 1.08 V and 0 C | at most 1.0 mV | **2.91 mV** | | | |
+| residue_linearity_typical_low_cold: typical at 1.08 V and 0 C | at most 1.5 mV | **1.67 mV** | | | |
+| loop_stability | at least 45 deg | 72.9 deg | 76.0 deg | 76.8 deg | 77.2 deg |
 | loop_stability_stage | at least 45 deg | 72.9 deg | 78.0 deg | 78.5 deg | 75.3 deg |
-| cmfb_stability | at most 25 mV | 22.4 mV | **55.9 mV** | **64.8 mV** | 20.3 mV |
-| cmfb_stability_stage | at most 25 mV | 7.5 mV | 8.2 mV | **72.7 mV** | 17.6 mV |
+| cmfb_stability | at most 25 mV | 18.4 mV | **56.0 mV** | **62.2 mV** | **28.4 mV** |
+| cmfb_stability_stage | at most 25 mV | 7.4 mV | 8.2 mV | **71.7 mV** | 17.6 mV |
 | sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.29 uA |
 | mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,499 um2 | | | |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | | | |
 
-Figures in bold miss their row. Every figure comes from runs of commit 3e2c073: `signoff sim`
-of the trim, sine, wake, residue, settling and cmfb benches, one bench at one corner, with the
-mismatch samples of trim and residue, and `signoff run signoff/mdac1.toml` for the loop rows and
-the drawn cell. sleep_current comes from the CI run of commit 8abaee2 and was not run again:
-commit 3e2c073 changes only capacitors of stage 1. The CI run of commit 7e8af33 (`.ci/run` on a
-clean clone) gave every figure of the table again. At slow the
+Figures in bold miss their row. Every figure comes from runs of commit 8caa4b4: `signoff sim`
+of the trim, sine, wake, residue, settling, cmfb, loop and sleep benches, one bench at one
+corner, with the mismatch samples of trim and residue and the two rows at typical, 1.08 V and
+0 C, and `signoff run signoff/mdac1.toml` for the loop row and the drawn cell. The rows at
+typical, 1.08 V and 0 C are the project's own, for a crossing of the supply and temperature
+ranges that no locked corner holds; there, and at fast for the common mode of stage 1, the
+design notes give the attempts. At slow the
 test mode rejects its run, because the comparators behind a cell sit near +-0.28 V there and
 alternate with the stage-3 input of +-0.3 V that the test settings give. "trim_error" is
 a test mode that rejected its own run, and "still moving" a settling record that never settles to
@@ -157,20 +160,20 @@ figure missed there.
 ![Stage-1 residue against the input at typical](plots/residue.png)
 
 The stage-1 residue over 33 inputs at typical, taken in an order in which every level jumps
-about half the range (residue bench, typical, commit 3e2c073, extracted stage 1, stage 2 as the
-load). The three segments share a slope of 1.978 and deviate from their lines by 0.40 mV at most.
+about half the range (residue bench, typical, commit 8caa4b4, extracted stage 1, stage 2 as the
+load). The three segments share a slope of 1.977 and deviate from their lines by 0.62 mV at most.
 
 ![Settling of the stage-1 residue at typical](plots/settling.png)
 
 The six settling records at typical, each taken after the sample whose residue lies farthest
-from it (settling bench, typical, commit 3e2c073). The worst record is within 0.67 mV of its
+from it (settling bench, typical, commit 8caa4b4). The worst record is within 0.58 mV of its
 final value over 20 to 22 ns.
 
 ![Codes of the sine record at typical](plots/sine.png)
 
 The 64 codes of the sine record at typical with the weights that the test mode wrote in the
 same run (63.25 and 32.00), against the source at each measured fall of stage 1's ΦSE (sine
-bench, typical, commit 3e2c073). The largest error after the best-fit gain and offset is
+bench, typical, commit 8caa4b4). The largest error after the best-fit gain and offset is
 1 LSB.
 
 ![Drawn stage-1 MDAC](plots/mdac1_layout.png)

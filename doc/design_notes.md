@@ -97,7 +97,7 @@ signoff):
   fully on, hold runs past its level, and the end error is the crawl back (copy of the typical
   deck). 40 fF: 20.0 and 22.0 mV at fast and typical.
 
-Stage 1 takes 40 fF (commit 3e2c073). Drawn and extracted, it reads 22.4, 55.9, 64.8 and 20.3 mV
+Stage 1 took 40 fF in commit 3e2c073, and takes 30 fF again from commit 8caa4b4 (next section). Drawn and extracted, it reads 22.4, 55.9, 64.8 and 20.3 mV
 at typical, slow, slow_cold and fast; the cell, unchanged, 7.5, 8.2, 72.7 and 17.6 mV (cmfb bench,
 commit 3e2c073, outside CI). The listed misses move by less than a tenth: settling 18.5 mV at slow,
 residue linearity 15.9 and 75.4 mV at slow and slow_cold, against 17.8, 15.2 and 72.4 mV before
@@ -111,6 +111,62 @@ nodeset, `signoff run signoff/mdac1.toml` outside CI). The DC circuit
 did not change, only capacitors did, so the start was at fault: the bench now sets a nodeset at
 mid-supply on both loops' outputs and summing nodes, and `signoff run signoff/mdac1.toml` passes
 with 73.5, 76.5, 77.2 and 77.7 deg (commit 3e2c073).
+
+### Stage 1 with typical transistors at 1.08 V and 0 C
+
+With typical transistors and passives at 1.08 V and 0 C, the rows residue_settling_typical_low_cold
+and residue_linearity_typical_low_cold read 2.87 and 2.23 mV against 1.0 and 1.5 mV (settling and
+residue benches, commit ddb0dd6, stage 1 extracted). Copies of the extracted settling deck of that
+commit (outside signoff, not kept) show three causes:
+
+- With hold forced to its final level by an ideal source, the record of -0.14 V after +0.59 V still
+  read 2.4 mV at 21 ns. The loop crosses at 22.7 MHz there against 40.7 MHz at typical (loop bench,
+  commit ddb0dd6), and the bias draws 9.8 against 20.9 uA (bias bench, commit ddb0dd6), as the
+  self-biased currents fall with the supply and the temperature.
+- Every amplify phase opens with a common-mode dip of 127 to 147 mV: o1m falls 90 mV as stage 2
+  starts to sample, and at wake gn rises to 0.75 to 0.97 V in both chains before gp falls, so both
+  output NMOS pull down. The CMFB pair then winds hold by 60 to 107 mV. Its first stage draws
+  6.0 uA against 10.3 uA at typical and its pair settles at 34 against 71 nA (mean over 300 to
+  400 ns of the long phase), so hold runs on about 4 ns after the error reverses, and the common
+  mode swings from +54 to -24 mV through the phase (record -0.59 V after +0.59 V).
+- At full scale the residue moves 0.17 to 0.44 mV for each mV of output common mode (records of
+  +-0.59 V on attempt 3 below).
+
+The recorded attempts, `signoff sim` at 1.08 V and 0 C with stage 1 extracted, on trees kept on
+branch low-cold-attempts and merged into main's history with main's tree unchanged (commit 39b9c12):
+
+| Attempt | Commit | settling | linearity | cmfb at fast | cmfb at typical |
+|---|---|---|---|---|---|
+| 1: main output pair 1.5 and 2 times wider (wout 0.45, 0.6 um) | ca597e0, 7ba2a71 | 1.93, 2.31 mV | 2.49, 4.05 mV | not run | not run |
+| 2: CMFB first stage and resistor 3 times wider (kcm 3) | abfc396 | 1.76 mV | 0.94 mV | **37.7 mV** | not run |
+| 3: both (kcm 3, wout 0.45 um) | 816001c | 1.79 mV | 0.64 mV | **36.7 mV** | 15.1 mV |
+| 3 with 30 fF sense capacitors | ee2e487 | 1.85 mV | 1.14 mV | **46.4 mV** | 21.6 mV |
+| 2 with 30 fF sense capacitors | b1fd766 | 2.87 mV | 1.11 mV | not run | not run |
+
+The wider pair speeds the mid-range records but not the full-scale ones, whose error is the common
+mode's. kcm 3 shortens the CMFB's lag, but its first stage's Miller capacitance weakens the sense:
+at 9 ns ain moves by 0.41 of the output common mode against 0.71 (record -0.59 V), and the CMFB
+at fast, which needs that sense, misses with a steady error of 30 to 37 mV at the +100 mV offset (cmfb bench,
+fast, attempt 3). kcm 3 with larger sense capacitors was not tried.
+
+Copies of the extracted deck (outside signoff, not kept), read on the records of +-0.59 V:
+
+- A blank of the pair behind an RC of 3 or 6 ns (ddb0dd6), or behind a starved inverter (PMOS
+  0.15/4 um) on attempt 3: hold still winds up after the blank, and the worst of three records is
+  still about 1.3 mV off at 19 ns.
+- The CMFB resistor 1.5 or 2 times wider, for a narrower dead zone: the common mode rings harder
+  (+58 to +61 and -30 to -34 mV).
+- The pair's enable devices 1 or 2 um long, to limit its current: less wind-up, but at 20 ns the
+  common mode is still 21 to 35 mV off.
+- v1 of both chains parked at VCM instead of vss: the dip reads -113 against -127 mV.
+
+None meets both rows with the met cmfb row at fast, so the 40 fF sense capacitors of commit
+3e2c073 are left out: with 30 fF the rows read 2.91 and 1.67 mV (commit b2780b5), so 40 fF
+worsened the linearity miss by a third. Stage 1 takes 30 fF again (commit 8caa4b4), where the
+two rows read 2.91 and 1.67 mV and cmfb_stability reads 28.4 mV at fast and 18.4 mV at typical
+(settling, residue and cmfb benches, commit 8caa4b4, outside CI). The currents that fall with
+the supply come from ringamp_bias, which takes its targets from self-biased trip-point copies and
+not from the reference current on a pin of the plan. That is listed as bias_reference.
 
 ## Stage-1 settling at the slow corners
 
