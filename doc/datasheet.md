@@ -140,8 +140,8 @@ of the trim, sine, wake, residue, settling, cmfb, loop and sleep benches, one be
 corner, with the mismatch samples of trim and residue and the two rows at typical, 1.08 V and
 0 C, and `signoff run signoff/mdac1.toml` for the loop row and the drawn cell. The rows at
 typical, 1.08 V and 0 C are the project's own, for a crossing of the supply and temperature
-ranges that no locked corner holds; there, and at fast for the common mode of stage 1, the
-design notes give the attempts. At slow the
+ranges that no locked corner holds. The design notes give the attempts on them and on the
+common mode of stage 1 at fast. At slow the
 test mode rejects its run, because the comparators behind a cell sit near +-0.28 V there and
 alternate with the stage-3 input of +-0.3 V that the test settings give. "trim_error" is
 a test mode that rejected its own run, and "still moving" a settling record that never settles to

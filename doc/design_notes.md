@@ -97,7 +97,8 @@ signoff):
   fully on, hold runs past its level, and the end error is the crawl back (copy of the typical
   deck). 40 fF: 20.0 and 22.0 mV at fast and typical.
 
-Stage 1 took 40 fF in commit 3e2c073, and takes 30 fF again from commit 8caa4b4 (next section). Drawn and extracted, it reads 22.4, 55.9, 64.8 and 20.3 mV
+Stage 1 took 40 fF in commit 3e2c073, and takes 30 fF again from commit 8caa4b4 (next section).
+Drawn and extracted with 40 fF, it reads 22.4, 55.9, 64.8 and 20.3 mV
 at typical, slow, slow_cold and fast; the cell, unchanged, 7.5, 8.2, 72.7 and 17.6 mV (cmfb bench,
 commit 3e2c073, outside CI). The listed misses move by less than a tenth: settling 18.5 mV at slow,
 residue linearity 15.9 and 75.4 mV at slow and slow_cold, against 17.8, 15.2 and 72.4 mV before
@@ -146,8 +147,8 @@ branch low-cold-attempts and merged into main's history with main's tree unchang
 The wider pair speeds the mid-range records but not the full-scale ones, whose error is the common
 mode's. kcm 3 shortens the CMFB's lag, but its first stage's Miller capacitance weakens the sense:
 at 9 ns ain moves by 0.41 of the output common mode against 0.71 (record -0.59 V), and the CMFB
-at fast, which needs that sense, misses with a steady error of 30 to 37 mV at the +100 mV offset (cmfb bench,
-fast, attempt 3). kcm 3 with larger sense capacitors was not tried.
+at fast, which needs that sense, misses with a steady error of 30 to 37 mV at the +100 mV offset
+(cmfb bench, fast, attempt 3). kcm 3 with larger sense capacitors was not tried.
 
 Copies of the extracted deck (outside signoff, not kept), read on the records of +-0.59 V:
 
