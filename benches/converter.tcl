@@ -208,6 +208,33 @@ proc sine {} {
     ::wrdata::report trim_w2 $w2
 }
 
+# Count the forced samples whose stage-3 decision is not the one of its nominal input.
+# The test input hands stage 3 about +0.3 V in setting A (d1 and d2 forced to 0), so it
+# decides +1 there, and about -0.3 V in settings B (d1 forced to 1) and C (d2 forced to 1),
+# so it decides -1. Another decision uses the redundancy at the test input.
+proc stage3_decisions {table} {
+    foreach name {force1 fcode1 force2 fcode2 d3h d3l} {
+        set $name [::wrdata::column $table $name]
+    }
+    set off 0
+    set forced 0
+    foreach f1 $force1 c1 $fcode1 f2 $force2 c2 $fcode2 high $d3h low $d3l {
+        if {!$f1} {
+            continue
+        }
+        set expected [expr {!$c1 && $f2 && !$c2 ? 1 : -1}]
+        set decision [expr {($high ? 1 : 0) - ($low ? 1 : 0)}]
+        incr forced
+        if {$decision != $expected} {
+            incr off
+        }
+    }
+    if {$forced < 12} {
+        error "only $forced forced samples were probed, not 12 or more"
+    }
+    ::wrdata::report stage3_off_decisions $off
+}
+
 # Stage-bench weights: each stage's DAC step at its output over one LSB there. One LSB at
 # stage 2's output is 0.3 V over stage 3's design weight, and one LSB at stage 1's output is
 # 0.3 V over the stage-bench W2, since the logic reconstructs with the measured W2.
@@ -254,6 +281,7 @@ proc trim {} {
     ::wrdata::report w1_error_lsb [expr {abs($w1 - $bench1)}]
     ::wrdata::report w2_error_lsb [expr {abs($w2 - $bench2)}]
     ::wrdata::report weight_error_lsb [expr {max(abs($w1 - $bench1), abs($w2 - $bench2))}]
+    stage3_decisions $table
 
     control_timing [file join $folder timing.txt]
 

@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xadc.p1se) v(in_src) v(vdd) v(xadc.o1p) v(xadc.o1m) v(xadc.o2p) v(xadc.o2m)
 + v(force1) v(fcode1) v(force2) v(fcode2) v(dither0) v(dither1)
-+ v(xadc.p1a) v(xadc.p2a) v(xadc.p2se) v(xadc.p1q)
++ v(xadc.p1a) v(xadc.p2a) v(xadc.p2se) v(xadc.p1q) v(d3h) v(d3l)
 tran 0.5n 2540n
 
 * force and dither pins against the phases that they must keep out of
@@ -40,9 +40,10 @@ let p2se = v(xadc.p2se)
 let p1q = v(xadc.p1q)
 wrdata timing.txt force1 fcode1 force2 fcode2 dither0 dither1 p1a p2a p1se p2se p1q
 
-* stage outputs and force pins of every sample of the test mode
-* stage 1 amplifies the sample taken at t until t + 25 ns, stage 2 until t + 50 ns
-echo "time r1 r2 force1 fcode1 force2 fcode2" > probe.txt
+* stage outputs, force pins and stage-3 decisions of every sample of the test mode
+* stage 1 amplifies the sample taken at t until t + 25 ns, stage 2 until t + 50 ns, and
+* stage 3 holds its decision from t + 50 ns while it amplifies
+echo "time r1 r2 force1 fcode1 force2 fcode2 d3h d3l" > probe.txt
 let n = 2
 while n < 31
   meas tran edge when v(xadc.p1se)=0.6 fall=$&n
@@ -58,13 +59,18 @@ while n < 31
   meas tran c1 find v(fcode1) at=$&tf1
   meas tran f2 find v(force2) at=$&tf2
   meas tran c2 find v(fcode2) at=$&tf2
+  let t3 = edge + 62n
+  meas tran h3 find v(d3h) at=$&t3
+  meas tran l3 find v(d3l) at=$&t3
   let d1 = r1 - s1
   let d2 = r2 - s2
   let b1 = f1 gt 0.6
   let b2 = c1 gt 0.6
   let b3 = f2 gt 0.6
   let b4 = c2 gt 0.6
-  echo "$&edge $&d1 $&d2 $&b1 $&b2 $&b3 $&b4" >> probe.txt
+  let b5 = h3 gt 0.6
+  let b6 = l3 gt 0.6
+  echo "$&edge $&d1 $&d2 $&b1 $&b2 $&b3 $&b4 $&b5 $&b6" >> probe.txt
   let n = n + 1
 end
 

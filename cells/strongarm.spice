@@ -15,6 +15,16 @@ xinm dm inm tail vss sg13_lv_nmos w=1u l=0.25u
 xrefm dp refm tail vss sg13_lv_nmos w={1u*kref} l=0.25u
 xrefp dm refp tail vss sg13_lv_nmos w={1u*kref} l=0.25u
 
+* kick cancellers, one on each gate
+* An NMOS capacitor with its channel on clk returns its channel charge to the gate as the
+* strobe rises, while the input device beside it fills its channel and pulls the gate down.
+* Behind a cell that pull moved the common mode by 105 mV and the quarter threshold to about
+* +236 mV at typical; at three quarters of the input width the threshold sits near +165 mV.
+xcinp clk inp clk vss sg13_lv_nmos w=0.75u l=0.25u
+xcinm clk inm clk vss sg13_lv_nmos w=0.75u l=0.25u
+xcrefm clk refm clk vss sg13_lv_nmos w={0.75u*kref} l=0.25u
+xcrefp clk refp clk vss sg13_lv_nmos w={0.75u*kref} l=0.25u
+
 * cross-coupled latch
 * The NMOS pair is longer than minimum to cut its share of the offset, which the small signal
 * pair amplifies less before the latch fires.

@@ -55,6 +55,20 @@ module tb_varinga_logic;
         end
     endtask
 
+    // Count a result that signoff/pending lists as a miss
+    // A listed case that passes counts as failed, so that the list is mended with it.
+    int listed = 0;
+
+    task automatic check_listed(input bit ok, input string name, input string row);
+        if (ok) begin
+            failed++;
+            $display("FAIL %s (passes, so take %s off signoff/pending)", name, row);
+        end else begin
+            listed++;
+            $display("MISS %s (listed as %s)", name, row);
+        end
+    endtask
+
     // Drive the clock, falling at 50, 100, 150 ns
     initial
         forever begin
@@ -94,7 +108,18 @@ module tb_varinga_logic;
     real shift [1:6];
     real flash_shift [0:2];
 
-    function automatic int sub_adc(input real x, input int k);
+    // Stage 3's upper comparator can sit on the input of setting A, where it decides
+    // against its own previous decision; elsewhere it decides +1 at that input
+    bit alternating = 1'b0;
+    bit previous_above = 1'b0;
+
+    function automatic int sub_adc(input real x, input int k, input bit setting_a = 1'b0);
+        if (k == 3 && alternating && x > upper[k] - 0.001 && x < upper[k] + 0.001) begin
+            previous_above = setting_a ? !previous_above : 1'b1;
+            return previous_above ? 1 : 0;
+        end
+        if (k == 3)
+            previous_above = x > upper[k];
         if (x > upper[k])
             return 1;
         else if (x < lower[k])
@@ -110,6 +135,7 @@ module tb_varinga_logic;
                            input int tolerance, input real scale);
         real x = sample;
         bit  setting_a = 1'b0;
+        bit  forced_a = 1'b0;
         int  d;
         int  expected;
         int  count;
@@ -120,7 +146,7 @@ module tb_varinga_logic;
             dh[k] = 1'bx;
             dl[k] = 1'bx;
             #1.5;
-            d = sub_adc(x, k);
+            d = sub_adc(x, k, forced_a);
             if (k == 1 && force1) begin
                 d = fcode1 ? 1 : 0;
                 setting_a = !fcode1;
@@ -133,6 +159,8 @@ module tb_varinga_logic;
             end
             if (k == 2 && force2)
                 d = fcode2 ? 1 : 0;
+            if (k == 2)
+                forced_a = setting_a && force2 && !fcode2;
             x = gain[k] * (x - d * VREF / 2) + shift[k];
             #1;
             dh[k] = d == 1;
@@ -479,6 +507,18 @@ module tb_varinga_logic;
         check(rejected == 0, "every combination writes weights");
         check(missed == 0, "every combination within 1 LSB of the true weights");
 
+        // Trim with stage 3's upper comparator alternating at the input of setting A
+        // Setting A hands stage 3 about +0.296 V. In a mismatch sample of the converter at
+        // typical that comparator's threshold sat there, and it decided 0 and +1 on
+        // alternate samples of setting A, starting with 0.
+        upper[3] = TEST_INPUT * gain[1] * gain[2];
+        alternating = 1'b1;
+        $display("test mode, stage-3 upper threshold at %0.4f V, alternating in setting A", upper[3]);
+        trim_error_lsb(written, error);
+        check_listed(written && error <= 1.0, "stage-3 alternation in setting A, weights within 1 LSB",
+                     "logic_stage3_alternation");
+        alternating = 1'b0;
+
         // Trim over draws of the measured comparator spread
         // Every comparator of the six stages and the flash is offset by a draw of
         // sigma 17.9 mV, more than the 15.4 mV of the strongarm bench at typical.
@@ -510,7 +550,7 @@ module tb_varinga_logic;
         check(unknown_count == 0, "no output x or z before any clock edge");
         check(timing_errors == 0, "force and dither steady in their windows");
 
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("%0d passed, %0d failed, %0d listed misses", passed, failed, listed);
         $finish(0);
     end
 

@@ -94,10 +94,12 @@ proc trimlog {last} {
 }
 
 # Write the probed stage outputs of the three force settings, with skipped rows between
-# Each setting gives stage 1's outputs and, where d2 is forced, stage 2's.
-proc probe {settings} {
+# Each setting gives stage 1's outputs and, where d2 is forced, stage 2's. Stage 3 decides
+# +1 in A and -1 in B and C, unless decisions gives a setting's list of stage-3 decisions.
+proc probe {settings {decisions {}}} {
     set pins {A {1 0 1 0} B {1 1 0 0} C {1 0 1 1}}
-    set lines [list "time r1 r2 force1 fcode1 force2 fcode2"]
+    set decisions [dict merge {A {1 1 1 1} B {-1 -1 -1 -1} C {-1 -1 -1 -1}} $decisions]
+    set lines [list "time r1 r2 force1 fcode1 force2 fcode2 d3h d3l"]
     set time 100
     for {set sample 0} {$sample < 4} {incr sample} {
         foreach setting {A B C} {
@@ -109,8 +111,10 @@ proc probe {settings} {
                 continue
             }
             set r2 [expr {$setting eq "B" ? -7.0 : [lindex $second $sample]}]
-            lappend lines "[incr time 50]e-9 [lindex $first $sample] $r2 [dict get $pins $setting]"
-            lappend lines "[incr time 50]e-9 5.0 -5.0 0 1 1 1"
+            set decision [lindex [dict get $decisions $setting] $sample]
+            set stage3 [list [expr {$decision == 1}] [expr {$decision == -1}]]
+            lappend lines "[incr time 50]e-9 [lindex $first $sample] $r2 [dict get $pins $setting] $stage3"
+            lappend lines "[incr time 50]e-9 5.0 -5.0 0 1 1 1 1 1"
         }
     }
     write probe.txt $lines
@@ -467,6 +471,50 @@ test trim-10 {a test mode that finished after the first ramp sample fails} -body
     ramp 1000
     printed trim
 } -returnCodes error -result {the test mode finished after the first ramp sample}
+
+test stage3-1 {stage 3 deciding as its nominal inputs gives no off decision} -body {
+    fresh
+    trimlog "800 62 31 1 0"
+    probe $stages
+    timing
+    ramp 1000
+    figure [printed trim] stage3_off_decisions
+} -result 0
+
+test stage3-2 {stage 3 deciding 0 on alternate samples of setting A counts twice} -body {
+    fresh
+    trimlog "800 62 31 1 0"
+    probe $stages {A {0 1 0 1}}
+    timing
+    ramp 1000
+    figure [printed trim] stage3_off_decisions
+} -result 2
+
+test stage3-3 {an off decision in B and one in C each count, a +1 in C too} -body {
+    fresh
+    trimlog "800 62 31 1 0"
+    probe $stages {B {-1 0 -1 -1} C {1 -1 -1 -1}}
+    timing
+    ramp 1000
+    figure [printed trim] stage3_off_decisions
+} -result 2
+
+test stage3-4 {a probe record without the stage-3 decisions fails} -body {
+    fresh
+    trimlog "800 62 31 1 0"
+    probe $stages
+    set lines [split [string trim [viewFile probe.txt $::folder]] \n]
+    write probe.txt [lmap line $lines {lrange $line 0 end-2}]
+    timing
+    ramp 1000
+    printed trim
+} -returnCodes error -match glob -result {*no column d3h*}
+
+test stage3-5 {fewer than 12 forced samples fail} -body {
+    fresh
+    probe [dict create A [dict get $stages A] C [dict get $stages C]] {}
+    printed {stage3_decisions [::wrdata::load [file join $::folder probe.txt]]}
+} -returnCodes error -result {only 8 forced samples were probed, not 12 or more}
 
 test trim-11 {the command runs the trim entry} -body {
     fresh
