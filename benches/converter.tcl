@@ -208,31 +208,32 @@ proc sine {} {
     ::wrdata::report trim_w2 $w2
 }
 
-# Count the forced samples whose stage-3 decision is not the one of its nominal input.
-# The test input hands stage 3 about +0.3 V in setting A (d1 and d2 forced to 0), so it
-# decides +1 there, and about -0.3 V in settings B (d1 forced to 1) and C (d2 forced to 1),
-# so it decides -1. Another decision uses the redundancy at the test input.
-proc stage3_decisions {table} {
+# Count the changes of stage 3's decision between successive forced samples of one setting.
+# The input is held through the test mode, so a stage-3 comparator whose decision changes
+# within a setting sits on its input there and decides against its own previous decision.
+proc stage3_changes {table} {
     foreach name {force1 fcode1 force2 fcode2 d3h d3l} {
         set $name [::wrdata::column $table $name]
     }
-    set off 0
+    set changes 0
     set forced 0
+    set previous {}
     foreach f1 $force1 c1 $fcode1 f2 $force2 c2 $fcode2 high $d3h low $d3l {
         if {!$f1} {
             continue
         }
-        set expected [expr {!$c1 && $f2 && !$c2 ? 1 : -1}]
-        set decision [expr {($high ? 1 : 0) - ($low ? 1 : 0)}]
         incr forced
-        if {$decision != $expected} {
-            incr off
+        set setting [list $c1 $f2 $c2]
+        set decision [expr {($high ? 1 : 0) - ($low ? 1 : 0)}]
+        if {$previous ne {} && [lindex $previous 0] eq $setting && [lindex $previous 1] != $decision} {
+            incr changes
         }
+        set previous [list $setting $decision]
     }
     if {$forced < 12} {
         error "only $forced forced samples were probed, not 12 or more"
     }
-    ::wrdata::report stage3_off_decisions $off
+    ::wrdata::report stage3_changes $changes
 }
 
 # Stage-bench weights: each stage's DAC step at its output over one LSB there. One LSB at
@@ -281,7 +282,7 @@ proc trim {} {
     ::wrdata::report w1_error_lsb [expr {abs($w1 - $bench1)}]
     ::wrdata::report w2_error_lsb [expr {abs($w2 - $bench2)}]
     ::wrdata::report weight_error_lsb [expr {max(abs($w1 - $bench1), abs($w2 - $bench2))}]
-    stage3_decisions $table
+    stage3_changes $table
 
     control_timing [file join $folder timing.txt]
 

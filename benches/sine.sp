@@ -2,6 +2,10 @@ Whole converter converting a near-full-scale sine after the test mode
 .include benches/fixture.inc
 .include benches/converter.inc
 
+* Gear integration, since the trapezoidal run at typical stopped with "timestep too small" at
+* 3.75 us once the comparators carried kick cancellers
+.options method=gear
+
 * 64 samples of 13 periods at 20 MS/s, -0.5 dBFS; before the sine the input is held at
 * +75 mV for the test mode, and the sine starts from that level so the input has no step
 .param fsig={13/64*20e6} amp={0.6*10**(-0.5/20)} tsine=1565n phase0={asin(0.075/amp)}

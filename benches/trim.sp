@@ -3,7 +3,7 @@ Test-mode weights against the stage DAC steps, then a ramp
 .include benches/converter.inc
 
 * Gear integration, since trapezoidal runs at reltol 1e-3 stopped with "timestep too small"
-* (wake at slow, +0.53 V, and trim at fast); the sine bench keeps trap, which has not stopped.
+* (wake at slow, +0.53 V, and trim at fast).
 .options method=gear
 
 * +75 mV for the test mode, then 16 levels over the full scale, one a sample;

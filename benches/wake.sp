@@ -3,7 +3,7 @@ Whole converter waking from power-down
 .include benches/converter.inc
 
 * Gear integration, since trapezoidal runs at reltol 1e-3 stopped with "timestep too small"
-* (wake at slow, +0.53 V, and trim at fast); the sine bench keeps trap, which has not stopped.
+* (wake at slow, +0.53 V, and trim at fast).
 .options method=gear
 
 .param vin_diff=0.53

@@ -93,7 +93,7 @@ proc trimlog {last} {
     write trim.txt [list "100 0 0 0 0" "400 15 7 0 0" $last]
 }
 
-# Write the probed stage outputs of the three force settings, with skipped rows between
+# Write the probed stage outputs of the three force settings in turn, with skipped rows between
 # Each setting gives stage 1's outputs and, where d2 is forced, stage 2's. Stage 3 decides
 # +1 in A and -1 in B and C, unless decisions gives a setting's list of stage-3 decisions.
 proc probe {settings {decisions {}}} {
@@ -101,8 +101,8 @@ proc probe {settings {decisions {}}} {
     set decisions [dict merge {A {1 1 1 1} B {-1 -1 -1 -1} C {-1 -1 -1 -1}} $decisions]
     set lines [list "time r1 r2 force1 fcode1 force2 fcode2 d3h d3l"]
     set time 100
-    for {set sample 0} {$sample < 4} {incr sample} {
-        foreach setting {A B C} {
+    foreach setting {A B C} {
+        for {set sample 0} {$sample < 4} {incr sample} {
             if {![dict exists $settings $setting]} {
                 continue
             }
@@ -472,32 +472,32 @@ test trim-10 {a test mode that finished after the first ramp sample fails} -body
     printed trim
 } -returnCodes error -result {the test mode finished after the first ramp sample}
 
-test stage3-1 {stage 3 deciding as its nominal inputs gives no off decision} -body {
+test stage3-1 {stage 3 deciding alike within each setting gives no change} -body {
     fresh
     trimlog "800 62 31 1 0"
-    probe $stages
+    probe $stages {A {0 0 0 0}}
     timing
     ramp 1000
-    figure [printed trim] stage3_off_decisions
+    figure [printed trim] stage3_changes
 } -result 0
 
-test stage3-2 {stage 3 deciding 0 on alternate samples of setting A counts twice} -body {
+test stage3-2 {stage 3 deciding 0 and +1 on alternate samples of setting A changes three times} -body {
     fresh
     trimlog "800 62 31 1 0"
     probe $stages {A {0 1 0 1}}
     timing
     ramp 1000
-    figure [printed trim] stage3_off_decisions
-} -result 2
+    figure [printed trim] stage3_changes
+} -result 3
 
-test stage3-3 {an off decision in B and one in C each count, a +1 in C too} -body {
+test stage3-3 {changes in B and C each count, and none between settings} -body {
     fresh
     trimlog "800 62 31 1 0"
-    probe $stages {B {-1 0 -1 -1} C {1 -1 -1 -1}}
+    probe $stages {A {-1 -1 -1 -1} B {-1 0 -1 -1} C {1 -1 -1 -1}}
     timing
     ramp 1000
-    figure [printed trim] stage3_off_decisions
-} -result 2
+    figure [printed trim] stage3_changes
+} -result 3
 
 test stage3-4 {a probe record without the stage-3 decisions fails} -body {
     fresh
@@ -513,7 +513,7 @@ test stage3-4 {a probe record without the stage-3 decisions fails} -body {
 test stage3-5 {fewer than 12 forced samples fail} -body {
     fresh
     probe [dict create A [dict get $stages A] C [dict get $stages C]] {}
-    printed {stage3_decisions [::wrdata::load [file join $::folder probe.txt]]}
+    printed {stage3_changes [::wrdata::load [file join $::folder probe.txt]]}
 } -returnCodes error -result {only 8 forced samples were probed, not 12 or more}
 
 test trim-11 {the command runs the trim entry} -body {
