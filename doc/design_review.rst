@@ -254,3 +254,9 @@ signoff/pending lists it.
      - high
      - None in three attempts; 40 fF sense capacitors left out.
      - rows residue_settling_typical_low_cold, residue_linearity_typical_low_cold (pending).
+   * - C4
+     - At typical with mismatch, stage 3's upper comparator behind a cell sat on setting A's
+       +0.27 V, moved +86 mV by the strobe's kick, so trim_error.
+     - high
+     - Kick cancellers on StrongARM gates (commit b89cfce).
+     - trim_stage3_steady rows; logic testbench listed miss.

@@ -38,37 +38,40 @@ not met, with its best figure and its reason.
 |---|---|---|---|---|---|
 | sine_codes | at most 2 LSB | 1 LSB | | | |
 | active_power | at most 2 mW | 0.70 mW | | | |
-| trim_weights | at most 1 LSB | 0.37 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0.60 LSB |
-| ramp_codes | at most 2 LSB | 0 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0 LSB |
-| trim_weights_mismatch | at most 1 LSB | 0.20 to 0.32 LSB (3 samples) | | | |
+| trim_weights | at most 1 LSB | 0.36 LSB | **1.07 LSB** | **13.97 LSB** | 0.35 LSB |
+| ramp_codes | at most 2 LSB | 0 LSB | **3 LSB** | **7 LSB** | 0 LSB |
+| trim_weights_mismatch | at most 1 LSB | 0.06 to 0.26 LSB (3 samples) | | | |
 | ramp_codes_mismatch | at most 2 LSB | 0 LSB (3 samples) | | | |
-| wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
-| residue_linearity | at most 1.5 mV | 0.62 mV | **15.2 mV** | **72.4 mV** | 0.74 mV |
-| residue_linearity_mismatch | at most 1.5 mV | **4.07 mV** (0.30 to 4.07 in 8 samples) | | | |
-| residue_settling | at most 1.0 mV | 0.58 mV | **17.8 mV** | **no figure** (still moving) | 0.060 mV |
+| trim_weights_ten_samples | at most 1 LSB | 0.02 to 0.30 LSB (10 samples) | | | |
+| trim_stage3_steady | 0 changes | 0 | 0 | 0 | 0 |
+| trim_stage3_steady_mismatch | 0 changes | 0 (10 samples) | | | |
+| wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 1, 1 LSB | 0, 0 LSB |
+| residue_linearity | at most 1.5 mV | 0.57 mV | **15.0 mV** | **75.1 mV** | 0.65 mV |
+| residue_linearity_mismatch | at most 1.5 mV | **4.84 mV** (0.30 to 4.84 in 8 samples) | | | |
+| residue_settling | at most 1.0 mV | 0.54 mV | **17.6 mV** | **no figure** (still moving) | 0.063 mV |
 | residue_settling_typical_low_cold: typical at 1.08 V and 0 C | at most 1.0 mV | **2.91 mV** | | | |
-| residue_linearity_typical_low_cold: typical at 1.08 V and 0 C | at most 1.5 mV | **1.67 mV** | | | |
-| loop_stability | at least 45 deg | 72.9 deg | 76.0 deg | 76.8 deg | 77.2 deg |
-| loop_stability_stage | at least 45 deg | 72.9 deg | 78.0 deg | 78.5 deg | 75.3 deg |
-| cmfb_stability | at most 25 mV | 18.4 mV | **56.0 mV** | **62.2 mV** | **28.4 mV** |
-| cmfb_stability_stage | at most 25 mV | 7.4 mV | 8.2 mV | **71.7 mV** | 17.6 mV |
-| sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.29 uA |
+| residue_linearity_typical_low_cold: typical at 1.08 V and 0 C | at most 1.5 mV | **1.68 mV** | | | |
+| loop_stability | at least 45 deg | 73.0 deg | 76.2 deg | 76.9 deg | 77.3 deg |
+| loop_stability_stage | at least 45 deg | 73.4 deg | 78.3 deg | 78.8 deg | 75.8 deg |
+| cmfb_stability | at most 25 mV | 18.2 mV | **59.2 mV** | **67.2 mV** | **28.2 mV** |
+| cmfb_stability_stage | at most 25 mV | 7.6 mV | 7.9 mV | **55.7 mV** | 17.7 mV |
+| sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.28 uA |
 | mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,499 um2 | | | |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | | | |
 
-Figures in bold miss their row. Every figure comes from runs of commit 8caa4b4, with the
+Figures in bold miss their row. Every figure comes from runs of commit b89cfce, with the
 stage-1 MDAC extracted from its drawing and the other blocks on their schematics: `signoff sim`
-of the trim, sine, wake, residue, settling, cmfb, loop and sleep benches, one bench at one
-corner, with the mismatch samples of trim and residue and the two rows at typical, 1.08 V and
-0 C, and `signoff run signoff/mdac1.toml` for the loop row and the drawn cell. The rows at
+of the trim, wake, residue, settling, cmfb, loop and sleep benches, one bench at one corner, with
+the mismatch samples of trim and residue and the two rows at typical, 1.08 V and 0 C. The sine
+figures come from the sine bench at typical on commit 2414197, which moved that deck to gear
+integration, and the drawn cell from `signoff run signoff/mdac1.toml` on commit 2414197. The rows at
 typical, 1.08 V and 0 C are the project's own, for a crossing of the specification's supply and
-temperature ranges that no locked corner holds. At slow the test mode rejects its run where the
-test input of commit 27e6f14 wrote weights 3.19 LSB off (ramp 3 LSB), because the comparators
-behind a cell sit near +-0.28 V there and alternate at the new input; doc/design_notes.md gives
-the run.
-"trim_error" is a test mode that rejected its own run, and "still moving" a settling record whose
-long phase never settles to a line; both are explained in doc/design_notes.md, with the attempts
-on every missed row.
+temperature ranges that no locked corner holds. The trim rows over ten samples and the
+stage-3 rows are the project's own too. With the kick cancellers in the comparators the test
+mode writes weights at every corner. At slow and slow_cold they miss, because the stages there
+do not settle within the amplify phase.
+"still moving" is a settling record whose long phase never settles to a line. doc/design_notes.md
+explains it, with the attempts on every missed row.
 
 The phase margin of the loop rows uses an estimated feedback factor. The loop bench measures
 the summing node's capacitance at 10 MHz with the outputs shorted and takes beta as Cf over it

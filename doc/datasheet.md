@@ -68,10 +68,19 @@ dither positions:
 | A again | 0, forced | 0, forced | +0.15 V | +0.3 V |
 
 W2 is the back-end code of A less that of C. W1 is the code of A less that of B, where the code
-of B includes d2 W2 with the new W2. Every stage-3 input then lies in the middle of a decision
-region, so stages 4 to 6 see about 0 V, 150 mV from their thresholds, and comparator offsets
-do not move the back end out of its range. Stage 2's input in setting A lies on its threshold,
-which is why d2 is forced there.
+of B includes d2 W2 with the new W2. Stage 3 then decides +1 in A and -1 in B and C, and stages 4
+to 6 see about 0 V, 150 mV from their thresholds. Stage 2's input in setting A lies on its
+threshold, which is why d2 is forced there.
+
+The stage-3 inputs of +-0.3 V lie 150 mV outside the nominal thresholds, which is also the edge
+of the stage's redundancy. A comparator whose threshold reaches the input decides 0 on some
+samples, the back end then runs to the top of its range, and the test mode rejects the run. The
+strobe's kick on a cell's outputs moves the thresholds outward. With the kick cancellers in the
+comparators stage 3's upper threshold behind a cell reads 156 to 174 mV at typical, 139 to 156
+mV at fast and 162 to 180 mV at slow without mismatch (short deck of stages 1 to 4, commit
+b89cfce). That leaves about 120 mV at typical, eight times the comparator's offset sigma. No
+forced sample of ten mismatch samples at typical changed its stage-3 decision within a setting
+(trim bench, commit b89cfce).
 
 The logic writes the weights and raises trim_done only if every check below holds. Otherwise
 the old weights stay and trim_error is asserted.
@@ -96,7 +105,9 @@ The logic's testbench (`make test`) runs the test mode around a behavioural pipe
 gains of 1.99 and 1.984. With stage 1's upper threshold at +110 mV and every other comparator
 and flash threshold 45 mV off in each of the 8192 combinations of direction, and over 200 draws
 of 17.9 mV sigma on every comparator, each run writes weights within 0.42 LSB of the true ones
-(`make test`, commit 2d32585).
+(`make test`, commit 2d32585). With stage 3's upper threshold on the setting-A input, deciding 0
+and +1 on alternate samples, the test mode ends with trim_error. The testbench keeps that case as
+a listed miss (`make test`, commit b89cfce).
 
 ## Power-down
 
@@ -105,8 +116,9 @@ phases low. The ringamps' CMOS resistors and first inverters are switched off an
 gates are pulled to the rails, vbh rests at vdd and vbl at vss with the replicas' own current
 cut, the flash ladders are opened, and the comparators rest in reset. Every node then sits at
 a rail or a reference. After en rises the bias settles before stage 1's first amplify phase,
-and the sample taken at 100 ns equals the settled code at every corner for both -0.53 V and
-+0.53 V (wake bench, commit 8caa4b4).
+and the sample taken at 100 ns converts within 1 LSB of the settled code at every corner for
+both -0.53 V and +0.53 V. It equals the settled code at typical, slow and fast, and lies 1 LSB
+off at slow_cold (wake bench, commit b89cfce).
 
 ## Results
 
@@ -117,43 +129,43 @@ from its schematic. signoff/pending lists each row that is not met.
 |---|---|---|---|---|---|
 | sine_codes | at most 2 LSB | 1 LSB | | | |
 | active_power | at most 2 mW | 0.70 mW | | | |
-| trim_weights | at most 1 LSB | 0.37 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0.60 LSB |
-| ramp_codes | at most 2 LSB | 0 LSB | **no figure** (trim_error) | **no figure** (trim_error) | 0 LSB |
-| trim_weights_mismatch | at most 1 LSB | 0.20 to 0.32 LSB (3 samples) | | | |
+| trim_weights | at most 1 LSB | 0.36 LSB | **1.07 LSB** | **13.97 LSB** | 0.35 LSB |
+| ramp_codes | at most 2 LSB | 0 LSB | **3 LSB** | **7 LSB** | 0 LSB |
+| trim_weights_mismatch | at most 1 LSB | 0.06 to 0.26 LSB (3 samples) | | | |
 | ramp_codes_mismatch | at most 2 LSB | 0 LSB (3 samples) | | | |
-| wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB | 0, 0 LSB |
-| residue_linearity | at most 1.5 mV | 0.62 mV | **15.2 mV** | **72.4 mV** | 0.74 mV |
-| residue_linearity_mismatch | at most 1.5 mV | **4.07 mV** (0.30 to 4.07 in 8 samples) | | | |
-| residue_settling | at most 1.0 mV | 0.58 mV | **17.8 mV** | **no figure** (still moving) | 0.060 mV |
+| trim_weights_ten_samples | at most 1 LSB | 0.02 to 0.30 LSB (10 samples) | | | |
+| trim_stage3_steady | 0 changes | 0 | 0 | 0 | 0 |
+| trim_stage3_steady_mismatch | 0 changes | 0 (10 samples) | | | |
+| wake_first_sample, -0.53 V and +0.53 V | at most 1 LSB | 0, 0 LSB | 0, 0 LSB | 1, 1 LSB | 0, 0 LSB |
+| residue_linearity | at most 1.5 mV | 0.57 mV | **15.0 mV** | **75.1 mV** | 0.65 mV |
+| residue_linearity_mismatch | at most 1.5 mV | **4.84 mV** (0.30 to 4.84 in 8 samples) | | | |
+| residue_settling | at most 1.0 mV | 0.54 mV | **17.6 mV** | **no figure** (still moving) | 0.063 mV |
 | residue_settling_typical_low_cold: typical at 1.08 V and 0 C | at most 1.0 mV | **2.91 mV** | | | |
-| residue_linearity_typical_low_cold: typical at 1.08 V and 0 C | at most 1.5 mV | **1.67 mV** | | | |
-| loop_stability | at least 45 deg | 72.9 deg | 76.0 deg | 76.8 deg | 77.2 deg |
-| loop_stability_stage | at least 45 deg | 72.9 deg | 78.0 deg | 78.5 deg | 75.3 deg |
-| cmfb_stability | at most 25 mV | 18.4 mV | **56.0 mV** | **62.2 mV** | **28.4 mV** |
-| cmfb_stability_stage | at most 25 mV | 7.4 mV | 8.2 mV | **71.7 mV** | 17.6 mV |
-| sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.29 uA |
+| residue_linearity_typical_low_cold: typical at 1.08 V and 0 C | at most 1.5 mV | **1.68 mV** | | | |
+| loop_stability | at least 45 deg | 73.0 deg | 76.2 deg | 76.9 deg | 77.3 deg |
+| loop_stability_stage | at least 45 deg | 73.4 deg | 78.3 deg | 78.8 deg | 75.8 deg |
+| cmfb_stability | at most 25 mV | 18.2 mV | **59.2 mV** | **67.2 mV** | **28.2 mV** |
+| cmfb_stability_stage | at most 25 mV | 7.6 mV | 7.9 mV | **55.7 mV** | 17.7 mV |
+| sleep_current (stretch, fast at 70 C) | at most 5 uA | | | | 1.28 uA |
 | mdac1: drc, lvs, loop_stability extracted | clean, matched, 45 deg | met at every corner, 7,499 um2 | | | |
 | model_gain, sndr, logic_bench, logic_reset, flow rows | | not built yet | | | |
 
-Figures in bold miss their row. Every figure comes from runs of commit 8caa4b4: `signoff sim`
-of the trim, sine, wake, residue, settling, cmfb, loop and sleep benches, one bench at one
-corner, with the mismatch samples of trim and residue and the two rows at typical, 1.08 V and
-0 C, and `signoff run signoff/mdac1.toml` for the loop row and the drawn cell. The rows at
-typical, 1.08 V and 0 C are the project's own, for a crossing of the supply and temperature
-ranges that no locked corner holds. The design notes give the attempts on them and on the
-common mode of stage 1 at fast. At slow the
-test mode rejects its run, because the comparators behind a cell sit near +-0.28 V there and
-alternate with the stage-3 input of +-0.3 V that the test settings give. "trim_error" is
-a test mode that rejected its own run, and "still moving" a settling record that never settles to
-a line in its long phase; both are explained in the design notes, with the attempts on every
-missed row. At slow_cold stage 1 does not settle within its amplify phase, which is behind every
-figure missed there.
+Figures in bold miss their row. Every figure comes from runs of commit b89cfce: `signoff sim`
+of the trim, wake, residue, settling, cmfb, loop and sleep benches, one bench at one corner, with
+the mismatch samples of trim and residue and the two rows at typical, 1.08 V and 0 C. The sine
+figures come from the sine bench at typical on commit 2414197, and the drawn cell from `signoff
+run signoff/mdac1.toml` on commit 2414197. The rows at typical, 1.08 V and 0 C, the trim rows over
+ten samples and the stage-3 rows are the project's own. The design notes give the attempts on
+the missed rows. At slow and slow_cold the stages do not settle within the amplify phase, which
+is behind every figure missed there. "still moving" is a settling record that never settles to
+a line in its long phase.
 
 | Budget of the architecture | Budget | Figure | Run |
 |---|---|---|---|
-| StrongARM offset sigma, quarter threshold | 15 mV | 15.4 mV | strongarm bench, typical, 40 mismatch samples, commit 6c98bec |
-| StrongARM offset sigma, zero threshold | 15 mV | 14.4 mV | strongarm bench, typical, 40 mismatch samples, commit 6c98bec |
-| sub-ADC thresholds behind stage 1 | +-150 mV | +163.9 and -153.7 mV typical, +146.5 and -137.8 mV fast | subadc_stage bench, commit 3402d9f |
+| StrongARM offset sigma, quarter threshold | 15 mV | 14.5 mV | strongarm bench, typical, 40 mismatch samples, commit b89cfce |
+| StrongARM offset sigma, zero threshold | 15 mV | 15.9 mV | strongarm bench, typical, 40 mismatch samples, commit b89cfce |
+| sub-ADC thresholds behind stage 1 | +-150 mV | +163.9 and -153.7 mV typical, +146.5 and -137.8 mV fast, before the kick cancellers | subadc_stage bench, commit 3402d9f, not run again |
+| stage-3 upper threshold behind a cell | +150 mV | 156 to 174 mV typical, 139 to 156 mV fast, 162 to 180 mV slow | short deck outside signoff, commit b89cfce |
 | bootstrap on-resistance, 0.3 to 0.9 V | 400 ohm | 178 to 334 ohm over the crossed corners | bootstrap bench through `make crossed`, commit dd11f6a |
 | amplify phase | 22 ns | 23.02 ns or more | clockgen bench, every locked and crossed corner, commit dd11f6a |
 
