@@ -430,79 +430,19 @@ the cells' settling).
 
 ### Stage 3 alternates at the test input at typical
 
-A deck of the whole converter at typical with device mismatch, run outside the project's
-configuration, ended the test mode with trim_error in one of three samples. Its decision pins
-carried a kit inverter and 10 fF each, and its references came through 5 ohm. Stage 3's input in
-setting A was steady at +0.271 V, yet its upper comparator decided 0 and +1 on alternate
-samples, against the decision before. After d3 = 0 stages 4 to 6 ran near the top of their
-range, and the flash read code 3 at dither position 0 after d6 = +1, which the logic counts as
-over range. The comparator's threshold sat about 120 mV above +0.15 V, at the edge of the stage's
-redundancy.
-
-The project's trim bench did not show the case. Ten mismatch samples at typical completed with
-weight errors of 0.12 to 0.51 LSB (trim bench, commit b0e725f), and six more with an inverter and
-10 fF on every decision and flash pin and the input about vdd/2 completed with 0.12 to 0.32 LSB
-(a copy of the trim deck, commit b0e725f, run outside the configuration). The bench now prints
-stage3_changes, the changes of stage 3's decision between successive forced samples of one
-setting, and runs ten samples at typical.
-
-The shortest deck that shows the cause drives stage 1 and stage 2 with their decisions forced to
-0, so stage 3 sees four times the input, and loads stage 3 with stage 4 and stage 4 with a
-next-stage dummy. The input comes from ideal sources through 50 ohm and alternates sample by
-sample between a staircase level and a level that hands stage 3 -0.3 V. Stage 3's upper threshold
-behind the cell, without mismatch, then reads (decks outside signoff):
-
-| StrongARM | typical | fast | slow | Common-mode dip at typical |
-|---|---|---|---|---|
-| no cancellers (commit b0e725f) | 227 to 245 mV | 191 to 209 mV | above 272 mV, lower one below -279 mV | 105 mV |
-| cancellers at half the input width | 174 to 191 mV | 156 to 174 mV | 199 to 217 mV | 80 mV |
-| cancellers at three quarters of the input width | 156 to 174 mV | 139 to 156 mV | 162 to 180 mV | 80 mV |
-
-The strobe of stage 3's two comparators pulls stage 2's outputs down by 105 mV of common mode
-just after stage 3's bottom plates have opened, so little capacitance holds those outputs then. The
-threshold follows the input common mode, because the reference gates sit at VREFP and VREFN. On
-one comparator with stiff inputs the quarter threshold moves from 146 to 242 mV as the input
-common mode falls by 100 mV (deck outside signoff, typical), and a reference pair of equal width
-on taps at VCM +- 75 mV moves the same way (150 to 258 mV), so taps alone would not mend it. With
-a mismatch offset of about 3 sigma (45 mV) the threshold of 236 mV reaches the +0.27 V of setting
-A, which is the case above.
-
-Each StrongARM gate now carries a kick canceller: an NMOS capacitor with its channel on clk,
-0.75 um wide and 0.25 um long (commit b89cfce). With it the test mode wrote weights at every
-corner, where slow and slow_cold had ended with trim_error (trim bench, commit b89cfce, in the
-table below).
-
-| Run | W1 written, bench | W2 written, bench | Weight error | Ramp error | Stage-3 changes |
-|---|---|---|---|---|---|
-| typical | 63.25, 62.89 | 32.00, 31.86 | 0.36 LSB | 0 LSB | 0 |
-| fast | 63.00, 62.65 | 32.00, 31.80 | 0.35 LSB | 0 LSB | 0 |
-| slow | 62.50, 63.57 | 32.25, 32.48 | 1.07 LSB | 3 LSB | 0 |
-| slow_cold | 64.00, 50.03 | 33.25, 33.43 | 13.97 LSB | 7 LSB | 0 |
-| ten samples at typical | | | 0.02 to 0.30 LSB | 0 to 1 LSB | 0 |
-
-At slow the cells do not settle (residue_settling), and at slow_cold stage 1 neither settles nor
-forgets its previous sample, so the stage bench's own W1 reads 50 there. The trim rows at those
-corners stay listed. The stage-3 changes of the ten samples were read by the post step of commit
-2414197 from the records of these runs, since the first five of them printed an earlier figure.
-In sample 2, whose stage 1 is 57 mV low, stage 3 sees +0.157 V in setting A and decides 0 in all
-eight samples, which the redundancy covers.
-
-The cancellers put the strongarm bench's offset sigma at 14.5 mV at the quarter threshold and
-15.9 mV at zero, against 15.4 and 14.4 mV before (strongarm bench, typical, 40 mismatch samples,
-commits b89cfce and 6c98bec). With them the sine deck's trapezoidal run stopped with "timestep
-too small" at 3.75 us (sine bench, typical, commit b89cfce), as it had with the 1.5 um pair, so
-the sine deck uses gear integration since commit 2414197. The subadc_stage bench was not run
-again.
-
-The logic's testbench holds the same case as a listed miss (logic_stage3_alternation): with the
-upper threshold of stage 3 on the setting-A input (+0.296 V at gains of 1.99 and 1.984) and the
-decisions 0, +1, 0, +1 in A and +1, 0, +1, 0 in A again, the test mode ends with trim_error
-(`make test`, commit b89cfce). After d3 = 0 the back end runs to the top of its range, and by the
-testbench's stage equations stage 6 hands the flash +0.47 V, past the +0.375 V that the four dither positions resolve, so the reading
-is lost and the rejection is right. A comparator 146 mV off is at the edge of a 1.5-bit stage's
-redundancy. No single DC input avoids it, since the settings that differ in d2 hand stage 3 inputs
-0.6 V apart, and +-0.3 V keeps both farthest from a range end. The mend is therefore in the
-comparators.
+A whole-converter deck with mismatch, run outside the configuration, ended the test mode with
+trim_error at typical: stage 3's upper comparator decided 0 and +1 on alternate samples at the
++0.271 V of setting A. Ten trim-bench samples (commit b0e725f) did not show it, so the bench now
+prints stage3_changes and runs ten samples. Cause, from a deck of stages 1 to 4 with d1 and d2
+forced to 0 and a staircase input (outside signoff, no mismatch): the strobe pulls a cell's
+outputs down by 105 mV of common mode, and the threshold follows it because the reference gates
+sit at VREFP and VREFN, so stage 3's upper threshold read 227 to 245 mV at typical, 191 to 209
+mV at fast and above 272 mV at slow. Fix: a kick canceller on every StrongARM gate (commit
+b89cfce), after which it reads 156 to 174, 139 to 156 and 162 to 180 mV. The test mode then
+writes weights at every corner, 0.36 LSB at typical and 0.02 to 0.30 LSB over ten samples (trim
+bench, commit b89cfce). The sine deck's trapezoidal run stopped at 3.75 us with the cancellers,
+so it uses gear since commit 2414197. The logic testbench keeps the case as a listed miss
+(logic_stage3_alternation), since a comparator 146 mV off is at the edge of the redundancy.
 
 ## Crossed corners
 
